@@ -1,0 +1,39 @@
+# URBIS build
+CELLS   := ladder bias coarse_cmp refsw resamp fine_cmp clkgen
+NETDIR  := build/netlist
+XSCHEM  := xschem -n -s -q -x --rcfile xschem/xschemrc --tcl 'set undo_type memory; set top_is_subckt 1'
+CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
+
+.PHONY: all netlists stair test unit signoff pending clean
+
+all: netlists cosim
+
+include rtl/enc.mk
+
+netlists: $(CELLS:%=$(NETDIR)/%.spice)
+
+# netlist one leaf cell
+$(NETDIR)/%.spice: xschem/%.sch xschem/%.sym
+	@mkdir -p $(NETDIR) $(HOME)/.xschem
+	$(XSCHEM) -o $(NETDIR) --netlist_filename $*.spice $<
+	@grep -q '^\.subckt $* ' $@ || { echo "netlist of $* has no .subckt line"; rm -f $@; exit 1; }
+
+# staircase at typical, one line a step
+stair: all
+	signoff sim signoff/urbis.toml adc_stair --corner tt
+
+# unit tests, every sign-off configuration, then what is still open
+test: all unit signoff pending
+
+unit:
+	python3 -m pytest -q tests
+
+signoff:
+	@for config in $(CONFIGS); do echo "signoff run $$config"; signoff run $$config || exit 1; done
+
+pending:
+	@echo "Open items (signoff/pending):"
+	@cat signoff/pending
+
+clean:
+	rm -rf build

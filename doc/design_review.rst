@@ -1,0 +1,83 @@
+Design review
+=============
+
+The plan was reviewed before design by reviewers who worked concrete cases through it by hand.
+A second reading of the plan added case S1. Each case below held for the plan and was fixed
+there or in the design. The last column names the bench or run that covers it in this project.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 34 10 30 20
+
+   * - Case
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - R1
+     - Reference gates keyed by the previous sample's code tie the held bottom plates to levels
+       about 0.4 V away; the kick moves coarse threshold 1 by 5 to 24 LSB when the input jumps
+       from 60.5 to 12.5 LSB.
+     - serious
+     - Windows are self-timed from the dual-rail coarse outputs, both low in reset, so a gate
+       closes only after both bounding comparators have decided in this period.
+     - ``adc_jump`` at every corner; ``cmp_coarse`` (far-jump errors)
+   * - R2
+     - No switch conducts at a 0.9 V common mode at 1.62 V and the ss corners.
+     - serious
+     - Two common-mode domains: bottom plates at 0.40 V with NMOS gates, top plates at VCMH
+       (about 1.15 V) with PMOS switches.
+     - ``sw_gates`` at every corner (row ``switch_ron``); ``adc_stair`` at ss_cold
+   * - R3
+     - The fourteen coarse capacitors landing on their taps at PH2 move the outer thresholds by
+       0.86 LSB at tt and 1.22 LSB at ss_hot with the strobe 0.5 ns later.
+     - serious
+     - STC comes 1.0 ns after PH2, and the coarse offset budget is 4 mV.
+     - ``cmp_coarse`` through the ladder with all fourteen capacitors (row ``coarse_kick``)
+   * - R4
+     - A planted fault caught only by the staircase reruns it at five corners and pushes CI past
+       30 minutes.
+     - serious
+     - No fault aims at ``adc_stair``, ``agree`` or ``adc_jump``; offsets are found by bisection
+       inside one run; the staircase's measured time sets its ``minutes``.
+     - CI wall time on 8 cores, recorded in the README
+   * - R5
+     - The settling budget spent exactly 4.6 time constants and left out the reference source
+       and the larger MIM units at cap high.
+     - moderate
+     - A 4 kOhm string, a source of at most 1.8 kOhm, and a loop time constant of at most 3.8 ns
+       at ss_hot with cap high.
+     - ``resamp_step`` through the ladder's Thevenin resistance and a reference gate
+   * - R6
+     - The CMFB nodes have no DC path, so the staircase starts with its control node near 0 V.
+     - moderate
+     - The staircase starts its CMFB nodes by ``.ic`` from the settled start-up run and judges
+       nothing unless every amplifier is within 10 mV of VCMH at the first judged step.
+     - ``adc_stair`` itself
+   * - R7
+     - A stuck amplifier reached its own final value, so a start-up figure counted against it
+       read 0 cycles.
+     - moderate
+     - Cycles are counted until the common mode stays within 10 mV of VCMH over 300 cycles, so a
+       stuck amplifier reads 300.
+     - ``resamp_start``
+   * - R8
+     - Levels -1 and 0 gate on an untied bit below T1, so codes 0 to 5 collapse.
+     - moderate
+     - P(-1) and P(0) are tied high, and N(8) and N(9) too.
+     - ``adc_stair`` codes 0 to 7 and 56 to 63
+   * - R9
+     - A 40-sample sigma scatters by about 11%, so a 4.8 mV comparator fails the 5 mV row one
+       time in three.
+     - moderate
+     - Design for 4.2 mV at the network input, with 30 fF interpolation units.
+     - ``fine_offset`` at every corner
+   * - S1
+     - In the amplify phase the comparator top plates float. When the four residues move
+       together, each output sees only its share of the top-plate parasitics, about 220 fF in
+       all rather than 630 fF, so crossover rises about threefold and a 60 degree margin on the
+       planned load falls to about 31 degrees in the converter.
+     - serious
+     - The amplify-phase loop rows load the amplifier with the real comparator networks, top
+       plates floating, and move the neighbouring residues in step with the one under test.
+     - ``resamp_loop`` (rows ``pm_diff`` and ``pm_cm``)

@@ -1,0 +1,1 @@
+"""URBIS converter support code."""

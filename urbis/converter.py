@@ -1,0 +1,224 @@
+"""Whole-converter transient runs in ngspice"""
+
+import os
+import subprocess
+from pathlib import Path
+
+import numpy as np
+
+from urbis.conversion import MeasureError, average, decode_bits, sample
+
+REFT = 0.68
+REFB = 0.12
+VCML = 0.40
+FULL_SCALE = 16.0 / 9.0 * (REFT - REFB)
+LSB = FULL_SCALE / 64
+PERIOD = 50e-9
+INPUT_EDGE = 1e-9
+INPUT_SETTLE = 2e-9
+CODE_LATENCY_PERIODS = 2
+COARSE_BITS = 7
+FINE_BITS = 16
+CODE_BITS = 6
+
+
+def input_levels(inputs_lsb):
+    """Differential input in volts for inputs counted in LSB from the bottom of the range."""
+    return (np.asarray(inputs_lsb, dtype=float) - 32.0) * LSB
+
+
+def input_pwl(inputs_lsb, side):
+    """PWL text holding each input for one period, stepped early in phase 1."""
+    sign = 1.0 if side == "p" else -1.0
+    levels = VCML + sign * input_levels(inputs_lsb) / 2
+    points = [(0.0, levels[0])]
+    for index in range(1, len(levels)):
+        start = index * PERIOD + INPUT_SETTLE
+        points.append((start, levels[index - 1]))
+        points.append((start + INPUT_EDGE, levels[index]))
+    return " ".join(f"{time:.4e} {level:.6f}" for time, level in points)
+
+
+def encoder_lines():
+    """Encoder co-simulation through d_cosim, with bridges at VDD/2."""
+    library = Path(os.environ.get("ROOT", Path.cwd())) / "build" / "cosim" / "urbis_enc_cosim.so"
+    if not library.is_file():
+        raise MeasureError(f"encoder library {library} is missing; run make first")
+    digital_in = ["rst_n", "encclk"] + [f"q{p}" for p in reversed(range(FINE_BITS))] \
+        + [f"t{c}" for c in reversed(range(1, COARSE_BITS + 1))]
+    lines = [
+        "* encoder",
+        "vrst rst_s 0 pwl(0 0 {t} 0 {t2} {{vdd}})".format(t=2.2 * PERIOD, t2=2.2 * PERIOD + 0.1e-9),
+        "rrst rst_s rst_n 50",
+        f"aadc [{' '.join(digital_in)}] [{' '.join('d_' + n for n in digital_in)}] enc_in",
+        ".model enc_in adc_bridge(in_low={vdd/2} in_high={vdd/2} rise_delay=1p fall_delay=1p)",
+        f"aenc [{' '.join('d_' + n for n in digital_in)}] [{' '.join(f'd_code{b}' for b in reversed(range(CODE_BITS)))}] enc",
+        f'.model enc d_cosim simulation="{library}"',
+        f"adac [{' '.join(f'd_code{b}' for b in range(CODE_BITS))}] [{' '.join(f'code{b}' for b in range(CODE_BITS))}] enc_out",
+        ".model enc_out dac_bridge(out_low=0 out_high={vdd} out_undef={vdd/2} t_rise=100p t_fall=100p input_load=5f)",
+    ]
+    return lines
+
+
+def deck(title, header, netlist, core, inputs_lsb, initial=None, save_inner=()):
+    """Whole-converter deck for a list of inputs, one per period."""
+    stop = (len(inputs_lsb) + CODE_LATENCY_PERIODS + 1) * PERIOD
+    lines = [
+        title,
+        f".include {header}",
+        f".include {netlist}",
+        f".include {core}",
+        ".option num_threads=1 klu",
+        "",
+        "* supply, references through 10 Ohm, bias current with 1 MOhm",
+        "vdd vdd 0 {vdd}",
+        f"vreft reft_s 0 {REFT}",
+        "rreft reft_s reft 10",
+        f"vrefb refb_s 0 {REFB}",
+        "rrefb refb_s refb 10",
+        "vbsup bsup 0 {vdd}",
+        "ibias bsup ibias 20u",
+        "rbias bsup ibias 1meg",
+        "",
+        "* clocks through 50 Ohm, starting in the amplify phase",
+        "vck1 ck1_s 0 pulse(0 {vdd} 0 100p 100p 24.9n 50n)",
+        "rck1 ck1_s ck1 50",
+        "vck2 ck2_s 0 pulse({vdd} 0 0 100p 100p 24.9n 50n)",
+        "rck2 ck2_s ck2 50",
+        "",
+        "* input through 50 Ohm",
+        f"vinp inp_s 0 pwl({input_pwl(inputs_lsb, 'p')})",
+        "rinp inp_s inp 50",
+        f"vinn inn_s 0 pwl({input_pwl(inputs_lsb, 'n')})",
+        "rinn inn_s inn 50",
+        "",
+        "* converter",
+        "xcore inp inn reft refb ibias ck1 ck2",
+        "+ " + " ".join(f"t{c}" for c in range(1, COARSE_BITS + 1)),
+        "+ " + " ".join(f"q{p}" for p in range(FINE_BITS)),
+        "+ encclk vdd 0 urbis_core",
+        "",
+    ]
+    lines += encoder_lines()
+    if initial:
+        lines.append("")
+        lines.append("* amplifiers start from the settled start-up run")
+        lines += [f".ic v({node})={value}" for node, value in initial.items()]
+    saved = [f"v(code{b})" for b in range(CODE_BITS)] + ["v(encclk)", "v(xcore.vcmh)", "v(ibias)"]
+    saved += [f"v(xcore.r{a}{s})" for a in range(4) for s in "pn"]
+    saved += [f"v({node})" for node in save_inner]
+    lines += [
+        "",
+        f".tran 1n {stop:.4e} 0 1n",
+        ".save " + " ".join(saved) + " i(vdd) i(vreft) i(vrefb)",
+        ".control",
+        "set num_threads=1",
+        "run",
+        "set wr_singlescale",
+        "set wr_vecnames",
+        "option numdgt=8",
+        "wrdata wave.txt " + " ".join(saved) + " i(vdd) i(vreft) i(vrefb)",
+        ".endc",
+        ".end",
+    ]
+    return "\n".join(lines) + "\n"
+
+
+def run_ngspice(deck_text, folder, name="run"):
+    """Run one deck in batch mode; raise on any ngspice error."""
+    folder = Path(folder)
+    folder.mkdir(parents=True, exist_ok=True)
+    deck_path = folder / f"{name}.sp"
+    deck_path.write_text(deck_text)
+    print(f"ngspice {deck_path}", flush=True)
+    result = subprocess.run(["ngspice", "-b", deck_path.name], cwd=folder,
+                            capture_output=True, text=True)
+    log = result.stdout + result.stderr
+    (folder / f"{name}.log").write_text(log)
+    bad = [line for line in log.splitlines()
+           if line.lower().startswith("error") or "simulation interrupted" in line.lower()
+           or "timestep too small" in line.lower()]
+    if result.returncode != 0 or bad:
+        raise MeasureError(f"ngspice failed ({result.returncode}): " + "; ".join(bad[:3]))
+    return log
+
+
+def read_waves(path):
+    """Columns of a wrdata file with vector names, by name."""
+    path = Path(path)
+    if not path.is_file():
+        raise MeasureError(f"{path} was not written")
+    with path.open() as handle:
+        names = handle.readline().split()
+    data = np.loadtxt(path, skiprows=1, ndmin=2)
+    if data.shape[0] < 2 or data.shape[1] != len(names):
+        raise MeasureError(f"{path} is empty or garbled")
+    return {name.lower(): data[:, column] for column, name in enumerate(names)}
+
+
+def codes(waves, vdd, count):
+    """Output code of every sample, read in the middle of its output period."""
+    time = waves["time"]
+    reads = [(index + CODE_LATENCY_PERIODS) * PERIOD + 25e-9 for index in range(count)]
+    bits = np.column_stack([sample(time, waves[f"v(code{b})"], reads) for b in range(CODE_BITS)])
+    return decode_bits(bits, vdd)
+
+
+def common_mode_errors(waves, period_index):
+    """Output common mode of each amplifier against VCMH at the end of auto-zero."""
+    time = waves["time"]
+    at = period_index * PERIOD + 24.0e-9
+    vcmh = float(sample(time, waves["v(xcore.vcmh)"], [at])[0])
+    errors = []
+    for amp in range(4):
+        plus = float(sample(time, waves[f"v(xcore.r{amp}p)"], [at])[0])
+        minus = float(sample(time, waves[f"v(xcore.r{amp}n)"], [at])[0])
+        errors.append((plus + minus) / 2 - vcmh)
+    return errors
+
+
+def analog_power(waves, vdd, start, stop):
+    """Power from VDD, both references and the bias pin, in watts."""
+    time = waves["time"]
+    supply = -average(time, waves["i(vdd)"], start, stop) * vdd
+    top = -average(time, waves["i(vreft)"], start, stop) * REFT
+    bottom = -average(time, waves["i(vrefb)"], start, stop) * REFB
+    pin_voltage = waves["v(ibias)"]
+    pin_current = 20e-6 + (vdd - pin_voltage) / 1e6
+    bias_pin = average(time, pin_voltage * pin_current, start, stop)
+    return supply + top + bottom + bias_pin
+
+
+def signoff_conversions(label, warmup, judged, cm_limit=10e-3):
+    """Run warm-up and judged inputs at the signoff corner; return the judged codes and power."""
+    from urbis.cmfb_start import initial_conditions
+
+    root = Path(__file__).resolve().parent.parent
+    header = os.environ.get("SIGNOFF_HEADER")
+    netlist = os.environ.get("SIGNOFF_NETLIST")
+    if not header or not netlist or "SIGNOFF_VDD" not in os.environ:
+        raise MeasureError("SIGNOFF_HEADER, SIGNOFF_NETLIST and SIGNOFF_VDD must be set")
+    folder = Path(os.environ.get("SIGNOFF_DIR", root / "build" / label))
+    corner = os.environ.get("SIGNOFF_CORNER", "tt")
+    vdd = float(os.environ["SIGNOFF_VDD"])
+
+    # run the converter
+    inputs = list(warmup) + list(judged)
+    text = deck(f"URBIS {label} at {corner}", header, netlist, root / "spice" / "urbis_core.spice",
+                inputs, initial=initial_conditions(corner))
+    run_ngspice(text, folder, label)
+    waves = read_waves(folder / "wave.txt")
+
+    # check the start before judging
+    first = len(warmup)
+    cm = common_mode_errors(waves, first)
+    print("amplifier common mode at the first judged step (mV): "
+          + " ".join(f"{1e3 * value:+.2f}" for value in cm))
+    if max(abs(value) for value in cm) > cm_limit:
+        raise MeasureError("an amplifier common mode is more than 10 mV from VCMH at the first judged step")
+    judged_codes = codes(waves, vdd, len(inputs))[first:]
+    undecoded = [index for index, code in enumerate(judged_codes) if code is None]
+    if undecoded:
+        raise MeasureError(f"steps {undecoded} were not decoded")
+    power = analog_power(waves, vdd, first * PERIOD, len(inputs) * PERIOD)
+    return judged_codes, power, cm
