@@ -7,11 +7,11 @@
 # judge nothing unless every amplifier's common mode is within 10 mV of VCMH at the first
 # judged step, so a stale value fails the run.
 SETTLED = {
-    "tt": {"ctrl": 1.0392, "vcmh": 1.2312},
-    "ss_cold": {"ctrl": 0.6978, "vcmh": 1.1018},
-    "ss_hot": {"ctrl": 0.9048, "vcmh": 1.1069},
-    "ff_cold": {"ctrl": 1.2140, "vcmh": 1.3562},
-    "ff_hot": {"ctrl": 1.4212, "vcmh": 1.3627},
+    "tt": {"ctrl": 1.0395, "vcmh": 1.2278},
+    "ss_cold": {"ctrl": 0.6980, "vcmh": 1.0998},
+    "ss_hot": {"ctrl": 0.9051, "vcmh": 1.1042},
+    "ff_cold": {"ctrl": 1.2143, "vcmh": 1.3518},
+    "ff_hot": {"ctrl": 1.4218, "vcmh": 1.3568},
 }
 
 AMPLIFIERS = 4

@@ -8,6 +8,7 @@ import numpy as np
 
 from urbis.conversion import MeasureError, average, decode_bits, sample
 
+PROJECT = Path(__file__).resolve().parent.parent
 REFT = 0.68
 REFB = 0.12
 VCML = 0.40
@@ -41,7 +42,7 @@ def input_pwl(inputs_lsb, side):
 
 def encoder_lines():
     """Encoder co-simulation through d_cosim, with bridges at VDD/2."""
-    library = Path(os.environ.get("ROOT", Path.cwd())) / "build" / "cosim" / "urbis_enc_cosim.so"
+    library = PROJECT / "build" / "cosim" / "urbis_enc_cosim.so"
     if not library.is_file():
         raise MeasureError(f"encoder library {library} is missing; run make first")
     digital_in = ["rst_n", "encclk"] + [f"q{p}" for p in reversed(range(FINE_BITS))] \
@@ -193,7 +194,7 @@ def signoff_conversions(label, warmup, judged, cm_limit=10e-3):
     """Run warm-up and judged inputs at the signoff corner; return the judged codes and power."""
     from urbis.cmfb_start import initial_conditions
 
-    root = Path(__file__).resolve().parent.parent
+    root = PROJECT
     header = os.environ.get("SIGNOFF_HEADER")
     netlist = os.environ.get("SIGNOFF_NETLIST")
     if not header or not netlist or "SIGNOFF_VDD" not in os.environ:

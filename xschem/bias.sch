@@ -128,28 +128,28 @@ C {sky130_fd_pr/cap_mim_m3_1.sym} 1000 200 0 0 {name=CBP model=cap_mim_m3_1 W=20
 C {lab_pin.sym} 1000 170 0 0 {name=l88 lab=VBP}
 C {lab_pin.sym} 1000 230 0 0 {name=l89 lab=VSS}
 T {VBP decoupling} 1020 150 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8_lvt.sym} 1200 100 0 0 {name=MB3 W=4 L=0.5 nf=1 mult=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 nrd=0.0725 nrs=0.0725 sa=0 sb=0 sd=0 model=nfet_01v8_lvt spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8_lvt.sym} 1200 100 0 0 {name=MB3 W=20 L=0.5 nf=1 mult=1 ad=5.8 as=5.8 pd=40.58 ps=40.58 nrd=0.0145 nrs=0.0145 sa=0 sb=0 sd=0 model=nfet_01v8_lvt spiceprefix=X}
 C {lab_pin.sym} 1220 70 0 0 {name=l90 lab=NM}
 C {lab_pin.sym} 1220 130 0 0 {name=l91 lab=OT}
 C {lab_pin.sym} 1180 100 0 0 {name=l92 lab=VCMR}
 C {lab_pin.sym} 1220 100 0 0 {name=l93 lab=VSS}
-T {unity buffer for VCMH, 20 uA tail} 1240 50 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8_lvt.sym} 1400 100 0 0 {name=MB4 W=4 L=0.5 nf=1 mult=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 nrd=0.0725 nrs=0.0725 sa=0 sb=0 sd=0 model=nfet_01v8_lvt spiceprefix=X}
+T {unity buffer for VCMH, 100 uA tail: the top-plate resets draw their charge at PH1 rise, and a 20 uA buffer left VCMH 8 mV low in the converter} 1240 50 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8_lvt.sym} 1400 100 0 0 {name=MB4 W=20 L=0.5 nf=1 mult=1 ad=5.8 as=5.8 pd=40.58 ps=40.58 nrd=0.0145 nrs=0.0145 sa=0 sb=0 sd=0 model=nfet_01v8_lvt spiceprefix=X}
 C {lab_pin.sym} 1420 70 0 0 {name=l94 lab=VCMH}
 C {lab_pin.sym} 1420 130 0 0 {name=l95 lab=OT}
 C {lab_pin.sym} 1380 100 0 0 {name=l96 lab=VCMH}
 C {lab_pin.sym} 1420 100 0 0 {name=l97 lab=VSS}
-C {sky130_fd_pr/nfet_01v8.sym} 1300 300 0 0 {name=MB5 W=4 L=1 nf=1 mult=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 nrd=0.0725 nrs=0.0725 sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8.sym} 1300 300 0 0 {name=MB5 W=20 L=1 nf=1 mult=1 ad=5.8 as=5.8 pd=40.58 ps=40.58 nrd=0.0145 nrs=0.0145 sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 1320 270 0 0 {name=l98 lab=OT}
 C {lab_pin.sym} 1320 330 0 0 {name=l99 lab=VSS}
 C {lab_pin.sym} 1280 300 0 0 {name=l100 lab=VBN}
 C {lab_pin.sym} 1320 300 0 0 {name=l101 lab=VSS}
-C {sky130_fd_pr/pfet_01v8_lvt.sym} 1200 -100 0 0 {name=MB6 W=4 L=1 nf=1 mult=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 nrd=0.0725 nrs=0.0725 sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 1200 -100 0 0 {name=MB6 W=20 L=1 nf=1 mult=1 ad=5.8 as=5.8 pd=40.58 ps=40.58 nrd=0.0145 nrs=0.0145 sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
 C {lab_pin.sym} 1220 -70 0 0 {name=l102 lab=NM}
 C {lab_pin.sym} 1220 -130 0 0 {name=l103 lab=VDD}
 C {lab_pin.sym} 1180 -100 0 0 {name=l104 lab=NM}
 C {lab_pin.sym} 1220 -100 0 0 {name=l105 lab=VDD}
-C {sky130_fd_pr/pfet_01v8_lvt.sym} 1400 -100 0 0 {name=MB7 W=4 L=1 nf=1 mult=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 nrd=0.0725 nrs=0.0725 sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 1400 -100 0 0 {name=MB7 W=20 L=1 nf=1 mult=1 ad=5.8 as=5.8 pd=40.58 ps=40.58 nrd=0.0145 nrs=0.0145 sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
 C {lab_pin.sym} 1420 -70 0 0 {name=l106 lab=VCMH}
 C {lab_pin.sym} 1420 -130 0 0 {name=l107 lab=VDD}
 C {lab_pin.sym} 1380 -100 0 0 {name=l108 lab=NM}
