@@ -3,10 +3,18 @@ CELLS   := ladder bias coarse_cmp refsw resamp fine_cmp clkgen
 NETDIR  := build/netlist
 XSCHEM  := xschem -n -s -q -x --rcfile xschem/xschemrc --tcl 'set undo_type memory; set top_is_subckt 1'
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
+VENV    := build/venv
+export PATH := $(CURDIR)/$(VENV)/bin:$(PATH)
 
 .PHONY: all netlists stair test unit signoff pending clean
 
-all: netlists cosim
+all: netlists cosim $(VENV)/ready
+
+# Python packages the benches and tests import
+$(VENV)/ready: requirements.txt
+	python3 -m venv $(VENV)
+	$(VENV)/bin/python -m pip install -q --disable-pip-version-check -r requirements.txt
+	touch $@
 
 include rtl/enc.mk
 
@@ -21,6 +29,7 @@ $(NETDIR)/%.spice: xschem/%.sch xschem/%.sym
 # staircase at typical, one line a step
 stair: all
 	signoff sim signoff/urbis.toml adc_stair --corner tt
+	@cat build/signoff/urbis.sim.adc_stair/spec/adc_stair/tt/command.log
 
 # unit tests, every sign-off configuration, then what is still open
 test: all unit signoff pending

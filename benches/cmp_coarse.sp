@@ -1,6 +1,7 @@
 URBIS coarse comparators on the ladder, tap kick and decision time
 .option num_threads=1
-.param vcmh=1.15
+* VCMH follows the bias block, 13/19 of the supply
+.param vcmh={13/19*vdd}
 .param vcml=0.40
 .param lsb=15.625m
 * ladder step between adjacent taps, (REFT-REFB)/36

@@ -1,7 +1,8 @@
 URBIS fine comparator, input-referred offset at the network input
 .option num_threads=1
 .param vin=0
-.param vcmh=1.15
+* VCMH follows the bias block, 13/19 of the supply
+.param vcmh={13/19*vdd}
 .csparam vddc = {vdd}
 
 * supply and top-plate common mode

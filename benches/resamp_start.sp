@@ -1,7 +1,7 @@
 Residue amplifier start-up from a supply ramp
 
 .option num_threads=1
-.include benches/resamp_load.inc
+.include benches/resamp_load_plates.inc
 
 * The supply ramps over 1 us and every capacitor starts discharged (uic).
 vdd vdd 0 pwl 0 0 1u {vdd}
@@ -42,7 +42,9 @@ xdp gate win vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=0.15 nf=1 ad=0.58 as=0.58 pd=
 * amplifier under test, neighbours holding at VCMH
 xdut inp inn csp csn outp outn vcmh vbn vbc vbp ph1 ph1e vdd 0 resamp
 ehold hold 0 vcmh 0 1
-xload outp outn hold hold hold hold hold hold rstb vcmh vdd 0 residue_load
+* The 300-cycle run loads the outputs with the comparator top plates alone, because the
+* sixteen latches would make it several times longer; the loop and step benches use them.
+xload outp outn hold hold hold hold hold hold rstb vcmh vdd 0 residue_plates
 
 .control
 set num_threads=1

@@ -80,4 +80,5 @@ there or in the design. The last column names the bench or run that covers it in
      - serious
      - The amplify-phase loop rows load the amplifier with the real comparator networks, top
        plates floating, and move the neighbouring residues in step with the one under test.
-     - ``resamp_loop`` (rows ``pm_diff`` and ``pm_cm``)
+     - ``resamp_loop`` with the sixteen fine comparators as load and four amplifiers driven
+       alike (rows ``pm_diff`` and ``pm_cm``)

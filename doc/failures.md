@@ -1,3 +1,47 @@
 # Design failures
 
 Each entry is a failure met while designing, with its cause and the fix.
+
+## Residue amplifier and bias
+
+- **No lvt PMOS at L = 0.15 um.** ngspice reported "could not find a valid modelname" because pfet_01v8_lvt has no model below L = 0.35 um. Every lvt PMOS switch now uses L = 0.35 um.
+- **PMOS switch at VCMH too resistive.** A pfet_01v8 W = 2 um measured about 35 kOhm at 1.15 V and ss_cold. Switches on VCMH and on the outputs became pfet_01v8_lvt.
+- **Loads near triode at the hot corners.** W = 20 um, L = 1 um loads had 0.41 to 0.45 V of saturation voltage against 0.48 to 0.62 V across them. They were widened to a total of W = 40 um.
+- **CMFB reference off at ff_hot.** A plain diode replica for VBP left CTRL up to 16 mV from the value needed. An input-pair replica under the load replica brought it within 4 mV.
+- **Loop bench operating point lost to leakage.** A 1 TOhm resistor meant to set CTRL in the operating point lost to switch leakage. It was replaced by a current servo behind a 1e12 s low-pass, which acts in the operating point and not in the AC analysis.
+- **Floating gates in the amplify-phase operating point.** The outputs railed and the loop gain read 1.8 instead of about 70. A DC-only servo now holds each gate at its own output, as auto-zero leaves it.
+- **Slow CMFB recovery.** With every load gate on CTRL (about 460 fF), the CMFB recovered from a railed output by about 2% per cycle. The loads were split 24/16 between VBP and CTRL, and the refresh capacitor became one unit.
+- **Amplify-phase common mode 33 mV low.** Switch charge on CTRL and on the amplifier inputs caused it. Matched transmission-gate areas, two sense units, minimum-width refresh switches and a W = 4 um auto-zero switch brought it to 1 to 4 mV.
+- **VCMH 8 mV low in the converter.** The top-plate resets draw their charge from VCMH at every PH1 rise, and a buffer with a 20 uA tail could not restore it, so the amplifiers' common mode read 10.5 mV above VCMH at the end of auto-zero. The buffer tail became 100 uA, and the error fell to about 0.1 mV.
+
+## Comparators
+
+- **Fine offset 4.9 mV.** The latch NMOS added 0.4 mV per mV of its own mismatch. Latch NMOS of 4/0.5 um and a narrower tail gave 3.7 mV.
+- **Undecided SR latch.** The common-mode dip on the latch nodes set both SR inputs. Inverters with a low switching point now drive the latch.
+- **Double-tail latch.** It gave 8.7 mV of offset and was dropped.
+- **Fine offset 4.5 mV at ss_cold.** The weak PMOS reset left the strobe kick unsettled. The reset became pfet_01v8_lvt 2/0.35 um.
+- **Slow regeneration at ss_cold.** Near-threshold decisions were still open 2 ns after STF. The latch PMOS became 8/0.15 um.
+- **Coarse comparators kicking each other.** Comparators c and 8-c share taps, and a StrongARM straight on the plates moved them by about 22 mV at the strobe, so comparator 1 was wrong at +1 LSB. A static preamplifier now isolates the latch.
+- **Switched preamplifier.** A preamplifier enabled by PH2 dropped its own turn-on charge on the taps and lagged. It became a static one.
+- **Coarse offset 5.8 mV.** The preamplifier gain was about 1.9. More preamplifier current and larger latch devices gave 3.3 mV.
+- **Tap gate too resistive.** A 3/0.15 um lvt gate measured 1.06 to 1.27 kOhm at 0.67 V at ss. The gates became W = 9 um.
+- **Kick figure blind to the preamplifier.** The tap-only figure read 0.19 LSB while landings 0.5 LSB from a threshold failed. The figure now includes the preamplifier error at STC.
+
+- **Fine offset 5.4 mV at ff_hot (open).** With the bench's top plates at 1.15 V the fine comparator met 4.0 mV at every corner, but VCMH is 13/19 of VDD (1.35 V at 1.98 V), and there the input pair runs at a larger overdrive and its gain over the latch falls. Latch PMOS of 8/0.3 um gave 5.47 mV and a 3 um tail with 6 um latch NMOS gave 5.93 mV at ff_hot, so neither was kept. A VCMH that rises less with the supply, or a longer input pair behind larger interpolation units, is the next step.
+
+## Clock generator and encoder
+
+- **Undefined phase state at time zero.** With both clocks low at the start, the NOR pair had no defined state. The benches start with CK2 high.
+- **Short non-overlap.** Feedback taken straight from the phase lines gave 0.25 ns at tt. Two long-channel inverters in each feedback path raised it to 0.58 ns.
+- **Phase offsets off target.** PH1E lead, PH2 fall and STC lag were 0.09, 0.20 and 1.24 ns at tt. The PH1 and PH2 delay chains became six inverters and the STC delay was trimmed to L = 0.4 um.
+- **ENCCLK behind STF.** It came 14 ps after STF, so the encoder could miss the fine result. Its two output inverters were enlarged.
+- **Co-simulation library misnamed.** vlnggen names the library after a `.v` source and exits 0 on a failed build. The make rule builds in its own folder, checks for the library and renames it.
+
+## Converter benches
+
+- **Converter start far from settled.** Setting only the CMFB control node by `.ic` left the output common mode 235 mV low, because the amplifier's common-mode gain turns a millivolt on CTRL into tens of millivolts at the output. The converter benches now also start the outputs and inputs at VCMH, with the clocks in the amplify phase.
+- **Slow whole-converter runs.** A 200 ps step limit gave about 20 minutes for the staircase with ideal stand-ins. The KLU solver and a 1 ns limit cut the device-load time by a third.
+
+## Bench scripting
+
+- **ngspice control traps.** A `>` inside `let` is taken as a redirect, `$c.bp` is read as a variable name, vectors defined in a transient plot vanish after `destroy all`, and `min()` and `max()` take one argument. The benches use `gt` and `lt`, `{$c}`, vectors defined before the first analysis, and loops over `vecmax`.
