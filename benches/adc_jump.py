@@ -5,8 +5,8 @@ from pathlib import Path
 
 sys.path.insert(0, str(Path(__file__).resolve().parent.parent))
 
-from urbis.conversion import MeasureError, code_errors, max_code_error
-from urbis.converter import signoff_conversions
+from urbis.conversion import max_code_error
+from urbis.converter import bench_main, print_codes, signoff_conversions
 
 WARMUP = [31.5, 31.5, 31.5, 31.5]
 
@@ -22,20 +22,10 @@ def jump_inputs():
 
 def main():
     inputs = jump_inputs()
-    codes, power, cm = signoff_conversions("jump", WARMUP, inputs)
-
-    # report every sample
-    errors = code_errors(codes, inputs)
-    print("sample  input_lsb  code  error_lsb")
-    for index, (level, code, error) in enumerate(zip(inputs, codes, errors)):
-        print(f"{index:6d}  {level:9.2f}  {code:4d}  {error:+9.0f}")
-
+    codes, _, _ = signoff_conversions("jump", WARMUP, inputs)
+    print_codes("sample", inputs, codes)
     print(f"max_code_error_lsb = {max_code_error(codes, inputs):g}")
 
 
 if __name__ == "__main__":
-    try:
-        main()
-    except MeasureError as error:
-        print(f"adc_jump: {error}", file=sys.stderr)
-        sys.exit(1)
+    bench_main("adc_jump", main)

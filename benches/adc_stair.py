@@ -5,8 +5,8 @@ from pathlib import Path
 
 sys.path.insert(0, str(Path(__file__).resolve().parent.parent))
 
-from urbis.conversion import MeasureError, code_errors, max_code_error, nonmonotonic_steps
-from urbis.converter import signoff_conversions
+from urbis.conversion import max_code_error, nonmonotonic_steps
+from urbis.converter import bench_main, print_codes, signoff_conversions
 
 WARMUP = [31.5, 31.5, 31.5, 31.5]
 STEPS = [code + 0.5 for code in range(64)]
@@ -14,13 +14,7 @@ STEPS = [code + 0.5 for code in range(64)]
 
 def main():
     codes, power, cm = signoff_conversions("stair", WARMUP, STEPS)
-
-    # report every step
-    errors = code_errors(codes, STEPS)
-    print("step  input_lsb  code  error_lsb")
-    for index, (level, code, error) in enumerate(zip(STEPS, codes, errors)):
-        print(f"{index:4d}  {level:9.2f}  {code:4d}  {error:+9.0f}")
-
+    print_codes("step", STEPS, codes)
     print(f"max_code_error_lsb = {max_code_error(codes, STEPS):g}")
     print(f"nonmonotonic_steps = {nonmonotonic_steps(codes)}")
     print(f"analog_power_mw = {1e3 * power:.4f}")
@@ -28,8 +22,4 @@ def main():
 
 
 if __name__ == "__main__":
-    try:
-        main()
-    except MeasureError as error:
-        print(f"adc_stair: {error}", file=sys.stderr)
-        sys.exit(1)
+    bench_main("adc_stair", main)

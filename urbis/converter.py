@@ -2,11 +2,12 @@
 
 import os
 import subprocess
+import sys
 from pathlib import Path
 
 import numpy as np
 
-from urbis.conversion import MeasureError, average, decode_bits, sample
+from urbis.conversion import MeasureError, average, code_errors, decode_bits, sample
 
 PROJECT = Path(__file__).resolve().parent.parent
 REFT = 0.68
@@ -151,7 +152,10 @@ def read_waves(path):
         raise MeasureError(f"{path} was not written")
     with path.open() as handle:
         names = handle.readline().split()
-    data = np.loadtxt(path, skiprows=1, ndmin=2)
+    try:
+        data = np.loadtxt(path, skiprows=1, ndmin=2)
+    except ValueError as error:
+        raise MeasureError(f"{path} is garbled: {error}") from error
     if data.shape[0] < 2 or data.shape[1] != len(names):
         raise MeasureError(f"{path} is empty or garbled")
     return {name.lower(): data[:, column] for column, name in enumerate(names)}
@@ -223,3 +227,20 @@ def signoff_conversions(label, warmup, judged, cm_limit=10e-3):
         raise MeasureError(f"steps {undecoded} were not decoded")
     power = analog_power(waves, vdd, first * PERIOD, len(inputs) * PERIOD)
     return judged_codes, power, cm
+
+
+def print_codes(heading, inputs_lsb, judged_codes):
+    """Print input, code and error of every judged sample."""
+    errors = code_errors(judged_codes, inputs_lsb)
+    print(f"{heading:>6}  input_lsb  code  error_lsb")
+    for index, (level, code, error) in enumerate(zip(inputs_lsb, judged_codes, errors)):
+        print(f"{index:6d}  {level:9.2f}  {code:4d}  {error:+9.0f}")
+
+
+def bench_main(name, body):
+    """Run a converter bench; a failed measurement exits non-zero with its reason."""
+    try:
+        body()
+    except MeasureError as error:
+        print(f"{name}: {error}", file=sys.stderr)
+        sys.exit(1)

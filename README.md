@@ -38,7 +38,42 @@ MIT, 1995, sections 3.4, 4.4, 4.5 and 6.2.
 
 ## Results
 
-RESULTS_TABLE
+Every figure below is from the schematic (leaf cells netlisted from xschem, with estimated
+wire loads and junction areas) with the transistors simulated in ngspice; none is from the
+model or an extracted layout yet. The converter rows come from `signoff run
+signoff/urbis.toml` at commit e2fe4d9; the block rows from `signoff sim` of each bench at all
+five corners at commit 3431397, after the amplifier benches took the real comparator networks
+as load and the comparator benches took VCMH at 13/19 of the supply.
+
+| row | limit | result | worst corner | status |
+| --- | --- | --- | --- | --- |
+| staircase error at typical | at most 1 LSB | 1 LSB | tt | met |
+| staircase falling steps at typical | 0 | 0 | tt | met |
+| staircase error, every corner | at most 1 LSB | 1 LSB at tt and ff_cold, 0 at ss_cold and ss_hot | ff_hot not judged | open |
+| staircase falling steps, every corner | 0 | 0 at four corners | ff_hot not judged | open |
+| far-code alternation error | at most 1 LSB | 1 LSB at tt and ff_cold, 0 at ss_cold and ss_hot | ff_hot not judged | open |
+| analog power | at most 7.5 mW | 2.57 mW | tt | met |
+| amplifier settling, rising step | at most 1% | 0.0066% | ss_hot | met on the schematic |
+| amplifier settling, falling step | at most 1% | 0.0104% | ss_hot | met on the schematic |
+| phase margin, differential, amplify | at least 55 deg | 98.2 deg | ff_cold | met on the schematic |
+| phase margin, common mode, amplify | at least 55 deg | 84.8 deg | ss_cold | met on the schematic |
+| phase margin, differential, auto-zero | at least 55 deg | 89.5 deg | ss_cold | met on the schematic |
+| phase margin, common mode, auto-zero | at least 55 deg | 106.0 deg | tt | met on the schematic |
+| amplifier start-up | at most 100 cycles | 14 cycles | ss_hot | met |
+| fine comparator offset sigma (40 samples) | at most 5 mV | 5.38 mV (3.40 to 4.46 elsewhere) | ff_hot | open |
+| coarse threshold shift at the strobe | at most 0.4 LSB | 0.86 LSB (0.23 to 0.38 at tt and ff) | ss_hot | open |
+| coarse errors after a far sample | 0 | 2 | ss_hot | open |
+| coarse decision time | at most 1 ns | 0.67 ns | ss_hot | met |
+| input and reference gate resistance | at most 500 Ohm | 423 Ohm | ss_hot | met |
+| PH1 to PH2 non-overlap | 0.3 to 1.0 ns | 0.42 to 0.85 ns | ff_cold, ss_cold | met |
+| DNL, SNDR, model agreement, encoder bench, reset test and flow | | not built | | open |
+
+At ff_hot the converter benches refuse to judge, because the amplifiers' common mode sits
+14.2 mV above VCMH at the end of auto-zero against the 10 mV bound that proves the CMFB has
+settled. The staircase at typical misses the ideal code by one LSB at four steps (7.5, 16.5,
+47.5 and 56.5 LSB), each within half an LSB of a coarse threshold, in mirror pairs about
+mid-scale. Everything still open is listed with its figure in `signoff/pending`, and
+`signoff run` therefore ends `SIGNOFF OPEN`.
 
 ## Getting started
 
@@ -84,4 +119,16 @@ schematics by the Makefile and are never committed.
 
 ## Run time
 
-RUN_TIME_TABLE
+The whole-converter benches are the long runs. Their times below were measured in the
+`signoff run` at commit e2fe4d9, with eight simulations at once on 8 cores, one ngspice thread
+each. The staircase bench's `minutes` is 40, from the slowest corner.
+
+| corner | staircase (71 periods) | far-code alternation (41 periods) |
+| --- | --- | --- |
+| tt | 25.1 min | 15.8 min |
+| ss_cold | 27.2 min | 17.8 min |
+| ss_hot | 22.6 min | 14.5 min |
+| ff_cold | 26.5 min | CI_FF_COLD |
+| ff_hot | 23.2 min | CI_FF_HOT |
+
+CI_WALL
