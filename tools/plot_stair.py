@@ -33,7 +33,8 @@ def main():
     figure, (upper, lower) = plt.subplots(2, 1, figsize=(6, 5), sharex=True,
                                           gridspec_kw={"height_ratios": [3, 1]})
     upper.step(inputs, codes, where="mid", label="transistors")
-    upper.plot([0, 64], [0, 64], "k:", linewidth=0.8, label="ideal")
+    upper.step(inputs, [int(level) for level in inputs], "k:", where="mid", linewidth=0.8,
+               label="ideal")
     upper.set_ylabel("code")
     upper.legend(loc="upper left")
     upper.set_title(f"64-step staircase, {label}")

@@ -40,10 +40,9 @@ MIT, 1995, sections 3.4, 4.4, 4.5 and 6.2.
 
 Every figure below is from the schematic (leaf cells netlisted from xschem, with estimated
 wire loads and junction areas) with the transistors simulated in ngspice; none is from the
-model or an extracted layout yet. The converter rows come from `signoff run
-signoff/urbis.toml` at commit e2fe4d9; the block rows from `signoff sim` of each bench at all
-five corners at commit 3431397, after the amplifier benches took the real comparator networks
-as load and the comparator benches took VCMH at 13/19 of the supply.
+model or an extracted layout yet. All come from one run: `.ci/run` on a clean clone of
+commit bcb834d, which ran `signoff run signoff/urbis.toml` whole at the five corners and
+ended `SIGNOFF OPEN`.
 
 | row | limit | result | worst corner | status |
 | --- | --- | --- | --- | --- |
@@ -77,9 +76,8 @@ mid-scale. Everything still open is listed with its figure in `signoff/pending`,
 
 ## Getting started
 
-You need the machine's EDA tools on `PATH` (ngspice 45, xschem, Verilator, Magic, Netgen,
-KLayout, Yosys, OpenROAD), the SKY130 PDK under `$PDK_ROOT`, Python 3.11, and `signoff`, the
-project's sign-off command. `signoff` judges every bench against the locked limits of the
+You need ngspice 45, xschem and Verilator on `PATH`, the SKY130 PDK under `$PDK_ROOT` (with
+`PDK=sky130A`), Python 3.11, and `signoff`, the project's sign-off command. `signoff` judges every bench against the locked limits of the
 specification. Only a last line of `SIGNOFF PASS` is signed off; `SIGNOFF OPEN` means that
 everything that failed is listed in `signoff/pending`.
 
@@ -112,23 +110,26 @@ the system packages it needs and then calls `make test`.
 | `tests/` | unit tests of the figures and the encoder co-simulation |
 | `signoff/` | sign-off configuration, the locked limits and the open items |
 | `doc/` | datasheet, design review and design failures |
+| `tools/` | the datasheet plot script |
 
-The leaf schematics, the coarse comparator bench and the core netlist were first drafted with
-small scripts that are not kept; they are edited directly since. Netlists are made from the
-schematics by the Makefile and are never committed.
+The leaf schematics, the core netlist, the coarse comparator bench and the clock lists of the
+amplifier step bench were first drafted with small scripts that are not kept; they are edited
+directly since. Netlists are made from the schematics by the Makefile and are never committed.
 
 ## Run time
 
-The whole-converter benches are the long runs. Their times below were measured in the
-`signoff run` at commit e2fe4d9, with eight simulations at once on 8 cores, one ngspice thread
-each. The staircase bench's `minutes` is 40, from the slowest corner.
+The whole-converter benches are the long runs. Their times below are ngspice's time in that
+CI run, with eight simulations at once on 8 cores and one ngspice thread each. The staircase
+bench's `minutes` is 40, from its slowest corner.
 
 | corner | staircase (71 periods) | far-code alternation (41 periods) |
 | --- | --- | --- |
-| tt | 25.1 min | 15.8 min |
-| ss_cold | 27.2 min | 17.8 min |
-| ss_hot | 22.6 min | 14.5 min |
-| ff_cold | 26.5 min | CI_FF_COLD |
-| ff_hot | 23.2 min | CI_FF_HOT |
+| tt | 27.9 min | 17.8 min |
+| ss_cold | 32.1 min | 19.4 min |
+| ss_hot | 26.8 min | 16.2 min |
+| ff_cold | 32.0 min | 17.1 min |
+| ff_hot | 26.8 min (not judged) | 14.9 min (not judged) |
 
-CI_WALL
+The whole of `.ci/run` took 2675 s (44.6 minutes) of wall time on 8 cores in that run, against
+the 30 minutes the plan aims at, because each corner of the staircase alone takes about half
+an hour of one core.

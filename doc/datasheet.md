@@ -40,3 +40,45 @@ so its gain error moves no zero crossing.
 | `fine_cmp` | four MIM units per side, PMOS top-plate reset, StrongARM, SR latch |
 | `clkgen` | cross-coupled NOR phase generator with inverter delays |
 | `urbis_enc` | SystemVerilog: circular thermometer decode, leap-frog correction, time alignment |
+
+## Timing
+
+Each period is 50 ns. The clock generator derives every phase from CK1 and CK2.
+
+| event | time (ns), tt |
+| --- | --- |
+| STF rises, fine comparators decide the previous sample | 0 |
+| STC and PH2 fall, coarse comparators reset, every reference gate opens | 0.3 |
+| PH1 rises, amplifiers auto-zero, bottom plates track, top plates reset | 0.9 |
+| PH1E falls, top plates released (sampling instant) | 25.0 |
+| PH1 falls, bottom plates released | 25.3 |
+| PH2 rises, coarse capacitors move to their threshold taps | 25.9 |
+| STC rises, coarse decision | 26.9 |
+| reference gates closed, residues settle | about 28 |
+
+The times are those of the `clk_phases` bench at tt, rounded to 0.1 ns.
+
+The encoder registers the coarse thermometer on the rising edge of ENCCLK and the fine
+thermometer on the falling edge, and updates the code on the next rising edge, so the code
+of a sample appears 75 ns after its sampling instant.
+
+## Performance
+
+The figures below are from the schematic, in the `.ci/run` of commit bcb834d. The README
+lists every row with its limit and its status.
+
+| quantity | tt | ss_cold | ss_hot | ff_cold | ff_hot |
+| --- | --- | --- | --- | --- | --- |
+| staircase, largest code error (LSB) | 1 | 0 | 0 | 1 | not judged |
+| staircase, falling steps | 0 | 0 | 0 | 0 | not judged |
+| analog power (mW) | 2.57 | | | | |
+| fine comparator offset sigma (mV) | 4.00 | 3.40 | 3.63 | 4.46 | 5.38 |
+
+At ff_hot the converter benches judge nothing because the amplifiers' common mode sits
+14.2 mV above VCMH at the end of auto-zero, beyond the 10 mV that shows the CMFB has settled.
+
+![64-step staircase at tt](plots/stair_tt.png)
+
+The plot is made by `tools/plot_stair.py` from the step table that the staircase bench
+printed at tt in that run. At tt the code misses the ideal by one LSB at 7.5, 16.5, 47.5 and
+56.5 LSB, each half an LSB from a coarse threshold; the cause is not found yet.
