@@ -1,6 +1,8 @@
 # Design failures
 
-Each entry is a failure met while designing, with its cause and the fix.
+Each entry is a failure met while designing, with its cause and the fix. The figures in
+these notes come from the scratch simulations run while each fix was made, at tt unless a
+corner is named, and are not repeated in CI; the README gives the signed-off figures.
 
 ## Residue amplifier and bias
 
