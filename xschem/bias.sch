@@ -21,7 +21,7 @@ C {sky130_fd_pr/res_high_po.sym} 200 0 0 0 {name=RBN W=0.35 L=30 model=res_high_
 C {lab_pin.sym} 200 -30 0 0 {name=l12 lab=IBIAS}
 C {lab_pin.sym} 200 30 0 0 {name=l13 lab=VBN}
 C {lab_pin.sym} 180 0 0 0 {name=l14 lab=VSS}
-T {VBN filter} 220 -50 0 0 0.2 0.2 {}
+T {VBN filter, about 28 kOhm with 1 pF, keeps tail noise and kicks off the mirrors} 220 -50 0 0 0.2 0.2 {}
 C {sky130_fd_pr/cap_mim_m3_1.sym} 300 0 0 0 {name=CBN model=cap_mim_m3_1 W=20 L=25 MF=1 spiceprefix=X}
 C {lab_pin.sym} 300 -30 0 0 {name=l15 lab=VBN}
 C {lab_pin.sym} 300 30 0 0 {name=l16 lab=VSS}
@@ -32,6 +32,7 @@ C {lab_pin.sym} 520 130 0 0 {name=l18 lab=RT}
 C {lab_pin.sym} 480 100 0 0 {name=l19 lab=VCMH}
 C {lab_pin.sym} 520 100 0 0 {name=l20 lab=VSS}
 T {input replica, so the sink sees the tail voltage} 540 50 0 0 0.2 0.2 {}
+T {20 uA sink, one unit of the bias diode} 540 220 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8.sym} 500 250 0 0 {name=MB1 W=4 L=1 nf=1 mult=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 nrd=0.0725 nrs=0.0725 sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 520 220 0 0 {name=l21 lab=RT}
 C {lab_pin.sym} 520 280 0 0 {name=l22 lab=VSS}
@@ -47,7 +48,7 @@ C {sky130_fd_pr/res_high_po.sym} 800 600 0 0 {name=RD1 W=0.35 L=30 model=res_hig
 C {lab_pin.sym} 800 570 0 0 {name=l29 lab=D1}
 C {lab_pin.sym} 800 630 0 0 {name=l30 lab=VSS}
 C {lab_pin.sym} 780 600 0 0 {name=l31 lab=VSS}
-T {19 identical units, VCMH reference at 13/19 and VBC at 18/19 of VDD} 820 550 0 0 0.2 0.2 {}
+T {19 identical units, VCMH reference at 13/19 and VBC at 18/19 of VDD; W=0.35 L=30 gives about 29 kOhm each, so the string draws about 3 uA} 820 550 0 0 0.2 0.2 {}
 C {sky130_fd_pr/res_high_po.sym} 800 520 0 0 {name=RD2 W=0.35 L=30 model=res_high_po spiceprefix=X mult=1}
 C {lab_pin.sym} 800 490 0 0 {name=l32 lab=D2}
 C {lab_pin.sym} 800 550 0 0 {name=l33 lab=D1}
@@ -133,7 +134,7 @@ C {lab_pin.sym} 1220 70 0 0 {name=l90 lab=NM}
 C {lab_pin.sym} 1220 130 0 0 {name=l91 lab=OT}
 C {lab_pin.sym} 1180 100 0 0 {name=l92 lab=VCMR}
 C {lab_pin.sym} 1220 100 0 0 {name=l93 lab=VSS}
-T {unity buffer for VCMH, 100 uA tail: the top-plate resets draw their charge at PH1 rise, and a 20 uA buffer left VCMH 8 mV low in the converter} 1240 50 0 0 0.2 0.2 {}
+T {unity buffer for VCMH, tail and mirror five units of the diode (100 uA), long channels for gain: the top-plate resets draw their charge at PH1 rise, and a 20 uA buffer left VCMH 8 mV low in the converter} 1240 50 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8_lvt.sym} 1400 100 0 0 {name=MB4 W=20 L=0.5 nf=1 mult=1 ad=5.8 as=5.8 pd=40.58 ps=40.58 nrd=0.0145 nrs=0.0145 sa=0 sb=0 sd=0 model=nfet_01v8_lvt spiceprefix=X}
 C {lab_pin.sym} 1420 70 0 0 {name=l94 lab=VCMH}
 C {lab_pin.sym} 1420 130 0 0 {name=l95 lab=OT}

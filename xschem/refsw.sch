@@ -6,6 +6,7 @@ S {}
 E {}
 T {Reference gates: window n closes the gates of levels 2n-1 and 2n} -600 -1150 0 0 0.4 0.4 {}
 T {P(-1), P(0), N(8) and N(9) are tied high, so every window is one NAND2 and one inverter with equal delay} -600 -1110 0 0 0.3 0.3 {}
+T {Every window and every gate is sized as the ones annotated in window 0} -600 -1050 0 0 0.3 0.3 {}
 T {Level m takes tap 2m+3 on the P side and tap 33-2m on the N side, into amplifier m mod 4} -600 -1080 0 0 0.3 0.3 {}
 C {iopin.sym} -900 -1000 0 1 {name=p1 lab=T1}
 C {iopin.sym} -900 -970 0 1 {name=p2 lab=T3}

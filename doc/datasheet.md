@@ -48,7 +48,7 @@ Each period is 50 ns. The clock generator derives every phase from CK1 and CK2.
 | event | time (ns), tt |
 | --- | --- |
 | STF rises, fine comparators decide the previous sample | 0 |
-| STC and PH2 fall, coarse comparators reset, every reference gate opens | 0.3 |
+| PH2 and STC fall, coarse comparators reset, every reference gate opens | 0.3 and 0.4 |
 | PH1 rises, amplifiers auto-zero, bottom plates track, top plates reset | 0.9 |
 | PH1E falls, top plates released (sampling instant) | 25.0 |
 | PH1 falls, bottom plates released | 25.3 |
@@ -56,7 +56,8 @@ Each period is 50 ns. The clock generator derives every phase from CK1 and CK2.
 | STC rises, coarse decision | 26.9 |
 | reference gates closed, residues settle | about 28 |
 
-The times are those of the `clk_phases` bench at tt, rounded to 0.1 ns.
+The times are those that the `clk_phases` bench printed at tt in the `.ci/run` of commit
+bcb834d (schematic), rounded to 0.1 ns.
 
 The encoder registers the coarse thermometer on the rising edge of ENCCLK and the fine
 thermometer on the falling edge, and updates the code on the next rising edge, so the code
