@@ -74,3 +74,46 @@ def test_garbled_wave_file_fails(tmp_path):
         converter.read_waves(path)
     with pytest.raises(MeasureError):
         converter.read_waves(tmp_path / "missing.txt")
+
+
+def settle_waves(cycles):
+    """Settling-run columns whose values grow with time, different for every amplifier."""
+    stop = converter.SETTLE_RAMP + cycles * converter.PERIOD
+    time = np.linspace(0, stop, 20001)
+    waves = {"time": time, "v(vcmh)": 1.2 + 0.01 * time / stop}
+    for amp in range(4):
+        waves[f"v(xamp{amp}.ctrl)"] = 1.0 + 0.1 * amp + time * 1e3
+        for side, sign in (("p", 1), ("n", -1)):
+            waves[f"v(r{amp}{side})"] = 1.2 + sign * 0.01 * amp + time * 1e3
+            waves[f"v(xamp{amp}.x{side})"] = 1.25 + sign * 0.02 * amp + time * 1e3
+    return waves
+
+
+def test_settled_state_is_read_late_in_the_last_amplify_phase():
+    cycles = 10
+    at = converter.SETTLE_RAMP + (cycles - 1) * converter.PERIOD + 48e-9
+    initial, vcmh = converter.settled_state(settle_waves(cycles), cycles)
+    assert vcmh == pytest.approx(1.2 + 0.01 * at / (converter.SETTLE_RAMP + cycles * converter.PERIOD))
+    assert initial["xcore.xamp3.ctrl"] == pytest.approx(1.3 + at * 1e3)
+    assert initial["xcore.xamp0.ctrl"] == pytest.approx(1.0 + at * 1e3)
+    assert initial["xcore.r2p"] == pytest.approx(1.22 + at * 1e3)
+    assert initial["xcore.r2n"] == pytest.approx(1.18 + at * 1e3)
+    assert initial["xcore.xamp1.xn"] == pytest.approx(1.23 + at * 1e3)
+    assert len(initial) == 20
+
+
+def test_settled_state_of_a_short_run_fails():
+    with pytest.raises(MeasureError):
+        converter.settled_state(settle_waves(5), 10)
+
+
+def test_jump_inputs_drive_over_range_then_the_other_end():
+    import importlib.util
+    spec = importlib.util.spec_from_file_location("adc_jump", converter.PROJECT / "benches" / "adc_jump.py")
+    bench = importlib.util.module_from_spec(spec)
+    spec.loader.exec_module(bench)
+    inputs = bench.jump_inputs()
+    full_scale_lsb = 64
+    assert inputs[-4] - 32 == pytest.approx(0.75 * full_scale_lsb)
+    assert 32 - inputs[-2] == pytest.approx(0.75 * full_scale_lsb)
+    assert inputs[-3] < 8 and inputs[-1] > 56

@@ -23,6 +23,15 @@ COARSE_BITS = 7
 FINE_BITS = 16
 CODE_BITS = 6
 
+# The whole converter runs at half the kit-wide accuracy, which halves its cost; the
+# staircase gave the same codes and residues at both settings (datasheet, run time).
+RELTOL = 1e-3
+
+# The amplifiers settle in a short run of their own before each conversion run, because a
+# switched-capacitor CMFB has no DC path and needs tens of cycles to recover from a bad start.
+SETTLE_RAMP = 1e-6
+SETTLE_CYCLES = 40
+
 
 def input_levels(inputs_lsb):
     """Differential input in volts for inputs counted in LSB from the bottom of the range."""
@@ -62,7 +71,7 @@ def encoder_lines():
     return lines
 
 
-def deck(title, header, netlist, core, inputs_lsb, initial=None, save_inner=()):
+def deck(title, header, netlist, core, inputs_lsb, initial=None, save_inner=(), reltol=RELTOL):
     """Whole-converter deck for a list of inputs, one per period."""
     stop = (len(inputs_lsb) + CODE_LATENCY_PERIODS + 1) * PERIOD
     lines = [
@@ -70,7 +79,7 @@ def deck(title, header, netlist, core, inputs_lsb, initial=None, save_inner=()):
         f".include {header}",
         f".include {netlist}",
         f".include {core}",
-        ".option num_threads=1 klu",
+        f".option num_threads=1 klu reltol={reltol:g}",
         "",
         "* supply, references through 10 Ohm, bias current with 1 MOhm",
         "vdd vdd 0 {vdd}",
@@ -194,10 +203,96 @@ def analog_power(waves, vdd, start, stop):
     return supply + top + bottom + bias_pin
 
 
+def settle_deck(title, header, netlist, cycles=SETTLE_CYCLES, reltol=RELTOL):
+    """Four amplifiers with their comparator top plates, from a supply ramp, clocked by clkgen."""
+    stop = SETTLE_RAMP + cycles * PERIOD
+    lines = [
+        title,
+        f".include {header}",
+        f".include {netlist}",
+        f".include {PROJECT / 'benches' / 'resamp_load_plates.inc'}",
+        f".option num_threads=1 klu reltol={reltol:g}",
+        "",
+        "* supply ramp with every capacitor discharged, bias current with 1 MOhm",
+        f"vdd vdd 0 pwl(0 0 {SETTLE_RAMP:.4e} {{vdd}})",
+        "vbsup bsup 0 {vdd}",
+        "ibias bsup ibias 20u",
+        "rbias bsup ibias 1meg",
+        "xbias ibias vbn vbc vbp vcmh vdd 0 bias",
+        "",
+        "* clocks through 50 Ohm into the phase generator",
+        f"vck1 ck1_s 0 pulse(0 {{vdd}} {SETTLE_RAMP:.4e} 100p 100p 24.9n 50n)",
+        "rck1 ck1_s ck1 50",
+        f"vck2 ck2_s 0 pulse({{vdd}} 0 {SETTLE_RAMP:.4e} 100p 100p 24.9n 50n)",
+        "rck2 ck2_s ck2 50",
+        "xclk ck1 ck2 ph1 ph1e ph2 stc stf encclk vdd 0 clkgen",
+        "cwph1 ph1 0 100f",
+        "cwph1e ph1e 0 100f",
+        "cwph2 ph2 0 100f",
+        "",
+        "* mid-scale input through 50 Ohm, references gated in by PH2",
+        f"vinp inp_s 0 {VCML}",
+        "rinp inp_s inp 50",
+        f"vinn inn_s 0 {VCML}",
+        "rinn inn_s inn 50",
+        f"vref ref_s 0 {VCML}",
+        "rref ref_s ref 10",
+    ]
+    for amp in range(4):
+        for side in "pn":
+            lines.append(f"xg{amp}{side} ref ph2 cs{amp}{side} 0 sky130_fd_pr__nfet_01v8_lvt w=10 l=0.15 nf=1 "
+                         "ad=2.9 as=2.9 pd=20.58 ps=20.58 nrd=0.029 nrs=0.029 sa=0 sb=0 sd=0 mult=1")
+    lines += [
+        "",
+        "* amplifiers into the fine comparator top plates, reset while PH1E is high",
+    ]
+    for amp in range(4):
+        lines.append(f"xamp{amp} inp inn cs{amp}p cs{amp}n r{amp}p r{amp}n vcmh vbn vbc vbp ph1 ph1e vdd 0 resamp")
+        lines.append(f"cwr{amp}p r{amp}p 0 50f")
+        lines.append(f"cwr{amp}n r{amp}n 0 50f")
+    lines += [
+        "xrstn rstb ph1e 0 0 sky130_fd_pr__nfet_01v8 w=2 l=0.15 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 "
+        "nrd=0.145 nrs=0.145 sa=0 sb=0 sd=0 mult=1",
+        "xrstp rstb ph1e vdd vdd sky130_fd_pr__pfet_01v8 w=4 l=0.15 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 "
+        "nrd=0.0725 nrs=0.0725 sa=0 sb=0 sd=0 mult=1",
+        "xplates r0p r0n r1p r1n r2p r2n r3p r3n rstb vcmh vdd 0 residue_plates",
+    ]
+    saved = ["v(vcmh)"] + [f"v(xamp{a}.ctrl)" for a in range(4)]
+    saved += [f"v({node}{a}{side})" for node in ("r",) for a in range(4) for side in "pn"]
+    saved += [f"v(xamp{a}.x{side})" for a in range(4) for side in "pn"]
+    lines += [
+        "",
+        f".tran 1n {stop:.4e} 0 1n uic",
+        ".save " + " ".join(saved),
+        ".control",
+        "set num_threads=1",
+        "run",
+        "set wr_singlescale",
+        "set wr_vecnames",
+        "option numdgt=8",
+        "wrdata settle.txt " + " ".join(saved),
+        ".endc",
+        ".end",
+    ]
+    return "\n".join(lines) + "\n"
+
+
+def settled_state(waves, cycles=SETTLE_CYCLES):
+    """Start values for the converter's amplifiers, read late in the last amplify phase."""
+    at = [SETTLE_RAMP + (cycles - 1) * PERIOD + 48e-9]
+    time = waves["time"]
+    initial = {}
+    for amp in range(4):
+        initial[f"xcore.xamp{amp}.ctrl"] = float(sample(time, waves[f"v(xamp{amp}.ctrl)"], at)[0])
+        for side in "pn":
+            initial[f"xcore.r{amp}{side}"] = float(sample(time, waves[f"v(r{amp}{side})"], at)[0])
+            initial[f"xcore.xamp{amp}.x{side}"] = float(sample(time, waves[f"v(xamp{amp}.x{side})"], at)[0])
+    vcmh = float(sample(time, waves["v(vcmh)"], at)[0])
+    return initial, vcmh
+
+
 def signoff_conversions(label, warmup, judged, cm_limit=10e-3):
     """Run warm-up and judged inputs at the signoff corner; return the judged codes and power."""
-    from urbis.cmfb_start import initial_conditions
-
     root = PROJECT
     header = os.environ.get("SIGNOFF_HEADER")
     netlist = os.environ.get("SIGNOFF_NETLIST")
@@ -207,10 +302,16 @@ def signoff_conversions(label, warmup, judged, cm_limit=10e-3):
     corner = os.environ.get("SIGNOFF_CORNER", "tt")
     vdd = float(os.environ["SIGNOFF_VDD"])
 
+    # settle the amplifiers at this corner
+    run_ngspice(settle_deck(f"URBIS amplifier settling at {corner}", header, netlist), folder, "settle")
+    initial, settle_vcmh = settled_state(read_waves(folder / "settle.txt"))
+    print(f"settled start: VCMH {settle_vcmh:.4f} V, CTRL "
+          + " ".join(f"{initial[f'xcore.xamp{amp}.ctrl']:.4f}" for amp in range(4)) + " V")
+
     # run the converter
     inputs = list(warmup) + list(judged)
     text = deck(f"URBIS {label} at {corner}", header, netlist, root / "spice" / "urbis_core.spice",
-                inputs, initial=initial_conditions(corner))
+                inputs, initial=initial)
     run_ngspice(text, folder, label)
     waves = read_waves(folder / "wave.txt")
 
