@@ -143,6 +143,7 @@ if failed = 0
   let ph1e_fall_ns = 1e9 * (ph1e_f - stf_r)
   let ph1_fall_ns = 1e9 * (ph1_f - stf_r)
   let stf_fall_ns = 1e9 * (stf_f - stf_r)
+  let stf_reset_lead_ns = 1e9 * (ph1e_f - stf_f)
   let ph2_rise_ns = 1e9 * (ph2_r - stf_r)
   let stc_rise_ns = 1e9 * (stc_r - stf_r)
   let edge_max_ns = 1e9 * edge_max
@@ -160,6 +161,7 @@ if failed = 0
   echo "ph1e_fall_ns = $&ph1e_fall_ns"
   echo "ph1_fall_ns = $&ph1_fall_ns"
   echo "stf_fall_ns = $&stf_fall_ns"
+  echo "stf_reset_lead_ns = $&stf_reset_lead_ns"
   echo "ph2_rise_ns = $&ph2_rise_ns"
   echo "stc_rise_ns = $&stc_rise_ns"
   echo "edge_max_ns = $&edge_max_ns"

@@ -80,12 +80,12 @@ C {lab_pin.sym} 3020 430 0 0 {name=l41 lab=stf_bar}
 C {lab_pin.sym} 3020 370 0 0 {name=l42 lab=VDD}
 C {lab_pin.sym} 2980 400 0 0 {name=l43 lab=stf_early}
 C {lab_pin.sym} 3020 400 0 0 {name=l44 lab=VDD}
-C {sky130_fd_pr/nfet_01v8.sym} 3000 520 0 0 {name=Mstfpren W=1.5 L=0.15 nf=1 mult=1 ad=0.435 as=0.435 pd=3.58 ps=3.58 nrd=0.1933 nrs=0.1933 sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8.sym} 3000 520 0 0 {name=Mstfpren W=3 L=0.15 nf=1 mult=1 ad=0.87 as=0.87 pd=6.58 ps=6.58 nrd=0.0967 nrs=0.0967 sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 3020 490 0 0 {name=l45 lab=stf_bar}
-C {lab_pin.sym} 3020 550 0 0 {name=l46 lab=VSS}
+C {lab_pin.sym} 3020 550 0 0 {name=l46 lab=stf_stack}
 C {lab_pin.sym} 2980 520 0 0 {name=l47 lab=stf_early}
 C {lab_pin.sym} 3020 520 0 0 {name=l48 lab=VSS}
-T {stfpre: Wn=1.5 Wp=3.5
+T {stfpre: NAND of CK1 and the end of the strobe, Wn=3 in series, Wp=3.5
 predriver, fanout near 4} 3200 360 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_01v8.sym} 0 760 0 0 {name=Mstfdrvp W=14 L=0.15 nf=1 mult=1 ad=4.06 as=4.06 pd=28.58 ps=28.58 nrd=0.0207 nrs=0.0207 sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 20 790 0 0 {name=l49 lab=STF}
@@ -680,3 +680,43 @@ C {capa.sym} -360 1040 0 0 {name=Cw40 m=1 value=2f}
 C {lab_pin.sym} -360 1010 0 0 {name=l447 lab=stcgate_stack}
 C {lab_pin.sym} -360 1070 0 0 {name=l448 lab=VSS}
 T {Wire estimate: 2 fF on every inner net} -1200 300 0 0 0.3 0.3 {}
+C {sky130_fd_pr/pfet_01v8.sym} 6000 400 0 0 {name=Mstfprepb W=3.5 L=0.15 nf=1 mult=1 ad=1.015 as=1.015 pd=7.58 ps=7.58 nrd=0.0829 nrs=0.0829 sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 6020 430 0 0 {name=l901 lab=stf_bar}
+C {lab_pin.sym} 5980 400 0 0 {name=l902 lab=stf_end}
+C {lab_pin.sym} 6020 370 0 0 {name=l903 lab=VDD}
+C {lab_pin.sym} 6020 400 0 0 {name=l904 lab=VDD}
+C {sky130_fd_pr/nfet_01v8.sym} 6000 520 0 0 {name=Mstfprenb W=3 L=0.15 nf=1 mult=1 ad=0.87 as=0.87 pd=6.58 ps=6.58 nrd=0.0967 nrs=0.0967 sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 6020 490 0 0 {name=l905 lab=stf_stack}
+C {lab_pin.sym} 5980 520 0 0 {name=l906 lab=stf_end}
+C {lab_pin.sym} 6020 550 0 0 {name=l907 lab=VSS}
+C {lab_pin.sym} 6020 520 0 0 {name=l908 lab=VSS}
+C {sky130_fd_pr/pfet_01v8.sym} 6400 400 0 0 {name=Mstfendp W=1 L=0.15 nf=1 mult=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 nrd=0.29 nrs=0.29 sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 6420 430 0 0 {name=l909 lab=stf_end}
+C {lab_pin.sym} 6380 400 0 0 {name=l910 lab=stf_rc}
+C {lab_pin.sym} 6420 370 0 0 {name=l911 lab=VDD}
+C {lab_pin.sym} 6420 400 0 0 {name=l912 lab=VDD}
+C {sky130_fd_pr/nfet_01v8.sym} 6400 520 0 0 {name=Mstfendn W=0.5 L=0.15 nf=1 mult=1 ad=0.145 as=0.145 pd=1.58 ps=1.58 nrd=0.58 nrs=0.58 sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 6420 490 0 0 {name=l913 lab=stf_end}
+C {lab_pin.sym} 6380 520 0 0 {name=l914 lab=stf_rc}
+C {lab_pin.sym} 6420 550 0 0 {name=l915 lab=VSS}
+C {lab_pin.sym} 6420 520 0 0 {name=l916 lab=VSS}
+C {sky130_fd_pr/res_high_po.sym} 6800 400 0 0 {name=Rstf W=0.35 L=60 model=res_high_po spiceprefix=X mult=1}
+C {lab_pin.sym} 6800 370 0 0 {name=l917 lab=stf_early}
+C {lab_pin.sym} 6800 430 0 0 {name=l918 lab=stf_rc}
+C {lab_pin.sym} 6780 400 0 0 {name=l919 lab=VSS}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 7000 400 0 0 {name=Cstf model=cap_mim_m3_1 W=7 L=7 MF=1 spiceprefix=X}
+C {lab_pin.sym} 7000 370 0 0 {name=l920 lab=stf_rc}
+C {lab_pin.sym} 7000 430 0 0 {name=l921 lab=VSS}
+C {capa.sym} 7200 400 0 0 {name=Cw41 m=1 value=2f}
+C {lab_pin.sym} 7200 370 0 0 {name=l922 lab=stf_stack}
+C {lab_pin.sym} 7200 430 0 0 {name=l923 lab=VSS}
+C {capa.sym} 7320 400 0 0 {name=Cw42 m=1 value=2f}
+C {lab_pin.sym} 7320 370 0 0 {name=l924 lab=stf_rc}
+C {lab_pin.sym} 7320 430 0 0 {name=l925 lab=VSS}
+C {capa.sym} 7440 400 0 0 {name=Cw43 m=1 value=2f}
+C {lab_pin.sym} 7440 370 0 0 {name=l926 lab=stf_end}
+C {lab_pin.sym} 7440 430 0 0 {name=l927 lab=VSS}
+T {stfend: the strobe ends 3.5 to 7.2 ns after CK1 (RC of 60 um res_high_po into 100 fF MIM).
+The fine comparators must be back in reset while their top plates are still held at VCMH,
+because the reset edge kicks the floating plates by about 0.6 V through the input pair.
+Wp=1 Wn=0.5: minimum inverter on the slow RC node} 6000 250 0 0 0.2 0.2 {}
