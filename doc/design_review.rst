@@ -51,9 +51,11 @@ there or in the design. The last column names the bench or run that covers it in
    * - R6
      - The CMFB nodes have no DC path, so the staircase starts with its control node near 0 V.
      - moderate
-     - The staircase starts its CMFB nodes by ``.ic`` from the settled start-up run and judges
-       nothing unless every amplifier is within 10 mV of VCMH at the first judged step.
-     - ``adc_stair`` itself
+     - Each converter bench first settles four amplifiers with their comparator top plates in a
+       40-cycle run of its own, at its own corner and view, and starts its CMFB nodes there by
+       ``.ic``. It judges nothing unless every amplifier is within 10 mV of VCMH at the first
+       judged step.
+     - ``adc_stair`` and ``adc_jump`` themselves
    * - R7
      - A stuck amplifier reached its own final value, so a start-up figure counted against it
        read 0 cycles.
@@ -82,3 +84,11 @@ there or in the design. The last column names the bench or run that covers it in
        plates floating, and move the neighbouring residues in step with the one under test.
      - ``resamp_loop`` with the sixteen fine comparators as load and four amplifiers driven
        alike (rows ``pm_diff`` and ``pm_cm``)
+   * - S2
+     - The fine strobe followed CK1 and fell with PH1E, so every fine comparator went back to
+       reset as its top plates were released. The reset edge kicked the floating plates up by
+       about 0.6 V, and the comparators decided 0.25 V above VCMH. The staircase at tt missed by
+       one LSB at 7.5 and 56.5 LSB.
+     - serious
+     - STF is a pulse that ends 3.5 to 7.7 ns after CK1, while PH1E still holds the plates.
+     - ``adc_stair`` at tt; ``clk_phases`` (rows ``fine_strobe_width`` and ``fine_reset_lead``)
