@@ -1,6 +1,7 @@
 """Whole-converter transient runs in ngspice"""
 
 import os
+import resource
 import subprocess
 import sys
 from pathlib import Path
@@ -142,8 +143,12 @@ def run_ngspice(deck_text, folder, name="run"):
     deck_path = folder / f"{name}.sp"
     deck_path.write_text(deck_text)
     print(f"ngspice {deck_path}", flush=True)
+    before = resource.getrusage(resource.RUSAGE_CHILDREN)
     result = subprocess.run(["ngspice", "-b", deck_path.name], cwd=folder,
                             capture_output=True, text=True)
+    after = resource.getrusage(resource.RUSAGE_CHILDREN)
+    cpu = (after.ru_utime - before.ru_utime) + (after.ru_stime - before.ru_stime)
+    print(f"{name}: {cpu:.0f} s of CPU", flush=True)
     log = result.stdout + result.stderr
     (folder / f"{name}.log").write_text(log)
     bad = [line for line in log.splitlines()
