@@ -52,7 +52,7 @@ there or in the design. The last column names the bench or run that covers it in
      - The CMFB nodes have no DC path, so the staircase starts with its control node near 0 V.
      - moderate
      - Each converter bench first settles four amplifiers with their comparator top plates in a
-       40-cycle run of its own, at its own corner and view, and starts its CMFB nodes there by
+       30-cycle run of its own, at its own corner and view, and starts its CMFB nodes there by
        ``.ic``. It judges nothing unless every amplifier is within 10 mV of VCMH at the first
        judged step.
      - ``adc_stair`` and ``adc_jump`` themselves

@@ -31,7 +31,7 @@ RELTOL = 1e-3
 # The amplifiers settle in a short run of their own before each conversion run, because a
 # switched-capacitor CMFB has no DC path and needs tens of cycles to recover from a bad start.
 SETTLE_RAMP = 1e-6
-SETTLE_CYCLES = 40
+SETTLE_CYCLES = 30
 
 
 def input_levels(inputs_lsb):
