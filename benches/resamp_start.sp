@@ -49,12 +49,12 @@ xload outp outn hold hold hold hold hold hold rstb vcmh vdd 0 residue_plates
 .control
 set num_threads=1
 save outp outn vcmh xdut.ctrl
-tran 0.1n 16u uic
+tran 0.5n 16u uic
 linearize outp outn vcmh xdut.ctrl
 
 * check each cycle at 48 ns, where the fine comparators take the residue
 let ncycles = 300
-let step = 0.1e-9
+let step = 0.5e-9
 let lastbad = -2
 let k = 0
 while k < ncycles
