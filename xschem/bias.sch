@@ -128,29 +128,29 @@ T {VBC decoupling} 1020 -50 0 0 0.2 0.2 {}
 C {sky130_fd_pr/cap_mim_m3_1.sym} 1000 200 0 0 {name=CBP model=cap_mim_m3_1 W=20 L=25 MF=1 spiceprefix=X}
 C {lab_pin.sym} 1000 170 0 0 {name=l88 lab=VBP}
 C {lab_pin.sym} 1000 230 0 0 {name=l89 lab=VSS}
-T {VBP decoupling} 1020 150 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8_lvt.sym} 1200 100 0 0 {name=MB3 W=20 L=0.5 nf=1 mult=1 ad=5.8 as=5.8 pd=40.58 ps=40.58 nrd=0.0145 nrs=0.0145 sa=0 sb=0 sd=0 model=nfet_01v8_lvt spiceprefix=X}
+T {VBP decoupling, four units of about 1 pF with CBP2 to CBP4: the load gates see the residue steps at PH2, and VBP must be back by the next PH1 rise} 1020 150 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8_lvt.sym} 1200 100 0 0 {name=MB3 W=40 L=0.5 nf=1 mult=1 ad=11.6 as=11.6 pd=80.58 ps=80.58 nrd=0.00725 nrs=0.00725 sa=0 sb=0 sd=0 model=nfet_01v8_lvt spiceprefix=X}
 C {lab_pin.sym} 1220 70 0 0 {name=l90 lab=NM}
 C {lab_pin.sym} 1220 130 0 0 {name=l91 lab=OT}
 C {lab_pin.sym} 1180 100 0 0 {name=l92 lab=VCMR}
 C {lab_pin.sym} 1220 100 0 0 {name=l93 lab=VSS}
-T {unity buffer for VCMH, tail and mirror five units of the diode (100 uA), long channels for gain: the top-plate resets draw their charge at PH1 rise, and a 20 uA buffer left VCMH 8 mV low in the converter} 1240 50 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8_lvt.sym} 1400 100 0 0 {name=MB4 W=20 L=0.5 nf=1 mult=1 ad=5.8 as=5.8 pd=40.58 ps=40.58 nrd=0.0145 nrs=0.0145 sa=0 sb=0 sd=0 model=nfet_01v8_lvt spiceprefix=X}
+T {unity buffer for VCMH, tail and mirror ten units of the diode (200 uA), long channels for gain: the top-plate resets draw their charge at PH1 rise, and VCMH must be back within 1 mV by the end of auto-zero} 1240 50 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8_lvt.sym} 1400 100 0 0 {name=MB4 W=40 L=0.5 nf=1 mult=1 ad=11.6 as=11.6 pd=80.58 ps=80.58 nrd=0.00725 nrs=0.00725 sa=0 sb=0 sd=0 model=nfet_01v8_lvt spiceprefix=X}
 C {lab_pin.sym} 1420 70 0 0 {name=l94 lab=VCMH}
 C {lab_pin.sym} 1420 130 0 0 {name=l95 lab=OT}
 C {lab_pin.sym} 1380 100 0 0 {name=l96 lab=VCMH}
 C {lab_pin.sym} 1420 100 0 0 {name=l97 lab=VSS}
-C {sky130_fd_pr/nfet_01v8.sym} 1300 300 0 0 {name=MB5 W=20 L=1 nf=1 mult=1 ad=5.8 as=5.8 pd=40.58 ps=40.58 nrd=0.0145 nrs=0.0145 sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8.sym} 1300 300 0 0 {name=MB5 W=40 L=1 nf=1 mult=1 ad=11.6 as=11.6 pd=80.58 ps=80.58 nrd=0.00725 nrs=0.00725 sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 1320 270 0 0 {name=l98 lab=OT}
 C {lab_pin.sym} 1320 330 0 0 {name=l99 lab=VSS}
 C {lab_pin.sym} 1280 300 0 0 {name=l100 lab=VBN}
 C {lab_pin.sym} 1320 300 0 0 {name=l101 lab=VSS}
-C {sky130_fd_pr/pfet_01v8_lvt.sym} 1200 -100 0 0 {name=MB6 W=20 L=1 nf=1 mult=1 ad=5.8 as=5.8 pd=40.58 ps=40.58 nrd=0.0145 nrs=0.0145 sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 1200 -100 0 0 {name=MB6 W=40 L=1 nf=1 mult=1 ad=11.6 as=11.6 pd=80.58 ps=80.58 nrd=0.00725 nrs=0.00725 sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
 C {lab_pin.sym} 1220 -70 0 0 {name=l102 lab=NM}
 C {lab_pin.sym} 1220 -130 0 0 {name=l103 lab=VDD}
 C {lab_pin.sym} 1180 -100 0 0 {name=l104 lab=NM}
 C {lab_pin.sym} 1220 -100 0 0 {name=l105 lab=VDD}
-C {sky130_fd_pr/pfet_01v8_lvt.sym} 1400 -100 0 0 {name=MB7 W=20 L=1 nf=1 mult=1 ad=5.8 as=5.8 pd=40.58 ps=40.58 nrd=0.0145 nrs=0.0145 sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 1400 -100 0 0 {name=MB7 W=40 L=1 nf=1 mult=1 ad=11.6 as=11.6 pd=80.58 ps=80.58 nrd=0.00725 nrs=0.00725 sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
 C {lab_pin.sym} 1420 -70 0 0 {name=l106 lab=VCMH}
 C {lab_pin.sym} 1420 -130 0 0 {name=l107 lab=VDD}
 C {lab_pin.sym} 1380 -100 0 0 {name=l108 lab=NM}
@@ -228,3 +228,16 @@ C {lab_pin.sym} 2400 780 0 0 {name=l155 lab=VSS}
 C {capa.sym} 2500 750 0 0 {name=Cw20 m=1 value=2f}
 C {lab_pin.sym} 2500 720 0 0 {name=l156 lab=D17}
 C {lab_pin.sym} 2500 780 0 0 {name=l157 lab=VSS}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 2800 0 0 0 {name=CBP2 model=cap_mim_m3_1 W=20 L=25 MF=1 spiceprefix=X}
+C {lab_pin.sym} 2800 -30 0 0 {name=l900 lab=VBP}
+C {lab_pin.sym} 2800 30 0 0 {name=l901 lab=VSS}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 2900 0 0 0 {name=CBP3 model=cap_mim_m3_1 W=20 L=25 MF=1 spiceprefix=X}
+C {lab_pin.sym} 2900 -30 0 0 {name=l902 lab=VBP}
+C {lab_pin.sym} 2900 30 0 0 {name=l903 lab=VSS}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 3000 0 0 0 {name=CBP4 model=cap_mim_m3_1 W=20 L=25 MF=1 spiceprefix=X}
+C {lab_pin.sym} 3000 -30 0 0 {name=l904 lab=VBP}
+C {lab_pin.sym} 3000 30 0 0 {name=l905 lab=VSS}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 3200 0 0 0 {name=CVR model=cap_mim_m3_1 W=20 L=20 MF=1 spiceprefix=X}
+C {lab_pin.sym} 3200 -30 0 0 {name=l910 lab=VCMR}
+C {lab_pin.sym} 3200 30 0 0 {name=l911 lab=VSS}
+T {about 0.8 pF on the buffer reference. The string tap has about 0.7 MOhm, and without it the PH1 kick through the input gate moved VCMR by 25 mV} 3220 -50 0 0 0.2 0.2 {}
