@@ -153,8 +153,8 @@ C {lab_pin.sym} 870 420 0 0 {name=l103 lab=CTRL}
 C {lab_pin.sym} 870 480 0 0 {name=l104 lab=CRBP}
 C {lab_pin.sym} 830 450 0 0 {name=l105 lab=PH1E}
 C {lab_pin.sym} 870 450 0 0 {name=l106 lab=VSS}
-T {gate areas matched so the channel charges cancel on CTRL} 890 400 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8_lvt.sym} 1000 450 0 0 {name=MR3P W=0.42 L=0.35 nf=1 mult=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 nrd=0.6905 nrs=0.6905 sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
+T {PMOS half on CTRL is standard Vt at minimum size: a 0.35 um lvt device left its channel charge on CTRL every cycle and set the auto-zero common mode 12 mV high at ff_hot} 890 400 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8.sym} 1000 450 0 0 {name=MR3P W=0.42 L=0.15 nf=1 mult=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 nrd=0.6905 nrs=0.6905 sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 1020 480 0 0 {name=l107 lab=CTRL}
 C {lab_pin.sym} 1020 420 0 0 {name=l108 lab=CRBP}
 C {lab_pin.sym} 980 450 0 0 {name=l109 lab=PH1EB}
@@ -185,7 +185,7 @@ C {lab_pin.sym} 870 920 0 0 {name=l127 lab=CTRL}
 C {lab_pin.sym} 870 980 0 0 {name=l128 lab=CRBN}
 C {lab_pin.sym} 830 950 0 0 {name=l129 lab=PH1E}
 C {lab_pin.sym} 870 950 0 0 {name=l130 lab=VSS}
-C {sky130_fd_pr/pfet_01v8_lvt.sym} 1000 950 0 0 {name=MR3N W=0.42 L=0.35 nf=1 mult=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 nrd=0.6905 nrs=0.6905 sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8.sym} 1000 950 0 0 {name=MR3N W=0.42 L=0.15 nf=1 mult=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 nrd=0.6905 nrs=0.6905 sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 1020 980 0 0 {name=l131 lab=CTRL}
 C {lab_pin.sym} 1020 920 0 0 {name=l132 lab=CRBN}
 C {lab_pin.sym} 980 950 0 0 {name=l133 lab=PH1EB}
