@@ -77,8 +77,8 @@ C {lab_pin.sym} 1820 210 0 0 {name=l_M23_D sig_type=std_logic lab=PH1EB}
 C {lab_pin.sym} 1780 240 0 1 {name=l_M23_G sig_type=std_logic lab=PH1E}
 C {lab_pin.sym} 1820 270 0 0 {name=l_M23_S sig_type=std_logic lab=VSS}
 C {lab_pin.sym} 1820 240 0 1 {name=l_M23_B sig_type=std_logic lab=VSS}
-C {sky130_fd_pr/nfet_01v8.sym} 0 480 0 0 {name=M0 W=1.5 L=0.15 nf=1 mult=1 ad=0.435 as=0.435 pd=3.58 ps=3.58 nrd=0.1933 nrs=0.1933 sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
-T {narrow tail keeps the input pair at low overdrive, which raises the gain ahead of the latch NMOS} 40 520 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} 0 480 0 0 {name=M0 W=1.5 L=0.8 nf=1 mult=1 ad=0.435 as=0.435 pd=3.58 ps=3.58 nrd=0.1933 nrs=0.1933 sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+T {narrow, long tail keeps the input pair at low overdrive, which raises its gain over the latch NMOS. At 0.15 um the sigma was 5.4 mV at ff_hot, where VCMH is 1.35 V} 40 520 0 0 0.2 0.2 {}
 C {lab_pin.sym} 20 450 0 0 {name=l_M0_D sig_type=std_logic lab=TAIL}
 C {lab_pin.sym} -20 480 0 1 {name=l_M0_G sig_type=std_logic lab=STF}
 C {lab_pin.sym} 20 510 0 0 {name=l_M0_S sig_type=std_logic lab=VSS}
