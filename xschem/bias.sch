@@ -241,12 +241,12 @@ C {sky130_fd_pr/cap_mim_m3_1.sym} 3200 0 0 0 {name=CVR model=cap_mim_m3_1 W=20 L
 C {lab_pin.sym} 3200 -30 0 0 {name=l910 lab=VCMR}
 C {lab_pin.sym} 3200 30 0 0 {name=l911 lab=VSS}
 T {about 0.8 pF on the buffer reference. The string tap has about 0.7 MOhm, and without it the PH1 kick through the input gate moved VCMR by 25 mV} 3220 -50 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8_lvt.sym} 3400 0 0 0 {name=MX W=40 L=0.35 nf=1 mult=1 ad=11.6 as=11.6 pd=80.58 ps=80.58 nrd=0.00725 nrs=0.00725 sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 3400 0 0 0 {name=MX W=16 L=0.35 nf=1 mult=1 ad=4.64 as=4.64 pd=32.58 ps=32.58 nrd=0.0181 nrs=0.0181 sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
 C {lab_pin.sym} 3420 -30 0 0 {name=l912 lab=DRP}
 C {lab_pin.sym} 3420 30 0 0 {name=l913 lab=VBP}
 C {lab_pin.sym} 3380 0 0 0 {name=l914 lab=RT}
 C {lab_pin.sym} 3420 0 0 0 {name=l915 lab=DRP}
-T {level shift from RT, so the load replica's drain sits near VCMH, as the loads' drains do. As a plain diode the replica saw 0.39 V more drain voltage than the loads at ss_cold, and the CTRL needed fell 10 mV below VBP. Wide, so it stays in saturation, and its well is on its source to avoid the body effect. At ff and 1.98 V it runs in triode and the replica acts as a diode again} 3440 -50 0 0 0.2 0.2 {}
+T {level shift from RT, which raises the load replica's drain toward VCMH, where the loads' drains sit. As a plain diode the replica saw 0.39 V more drain voltage than the loads at ss_cold, and the CTRL needed fell 10 mV below VBP. Its well is on its source to avoid the body effect. At ff it runs in triode, where the replica needs no shift} 3440 -50 0 0 0.2 0.2 {}
 C {capa.sym} 2600 750 0 0 {name=Cw21 m=1 value=2f}
 C {lab_pin.sym} 2600 720 0 0 {name=l916 lab=DRP}
 C {lab_pin.sym} 2600 780 0 0 {name=l917 lab=VSS}

@@ -33,7 +33,7 @@ so its gain error moves no zero crossing.
 | cell | contents |
 | --- | --- |
 | `ladder` | 36 res_high_po segments of 111 Ohm (4.0 kOhm); level m uses tap 2m+3 and its mirror |
-| `bias` | 20 uA diode, tail mirrors, cascode bias from a divider, CMFB reference from a load replica, VCMH buffer with 7 pF of MIM |
+| `bias` | 20 uA diode, tail mirrors, cascode bias from a divider, CMFB reference from a level-shifted load replica, 200 uA VCMH buffer with 7 pF of MIM |
 | `coarse_cmp` | 120 fF sampling capacitor per side, static preamplifier, StrongARM, dual-rail P and N, SR latch |
 | `refsw` | 36 low-Vt NMOS reference gates, nine self-timed windows from the coarse outputs |
 | `resamp` | cascoded low-Vt NMOS pair, long PMOS loads, switched-capacitor CMFB, 4 + 1 MIM units per side |
