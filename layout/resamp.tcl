@@ -1,0 +1,418 @@
+# Residue amplifier layout
+
+# Device sizes: model, total W, L, fingers per unit, units
+array set size {
+    MSP  {nfet_01v8_lvt 10   0.15 1  2}
+    MSN  {nfet_01v8_lvt 10   0.15 1  2}
+    MAZP {pfet_01v8_lvt 4    0.35 1  1}
+    MAZN {pfet_01v8_lvt 4    0.35 1  1}
+    M1   {nfet_01v8_lvt 16   0.3  1  4}
+    M2   {nfet_01v8_lvt 16   0.3  1  4}
+    M3   {nfet_01v8     10   0.15 1  2}
+    M4   {nfet_01v8     10   0.15 1  2}
+    M5   {nfet_01v8     40   1    10 1}
+    M6   {pfet_01v8_lvt 24   1    3  2}
+    M7   {pfet_01v8_lvt 24   1    3  2}
+    M8   {pfet_01v8_lvt 16   1    2  2}
+    M9   {pfet_01v8_lvt 16   1    2  2}
+    MR1P {pfet_01v8_lvt 0.42 0.35 1  1}
+    MR2P {nfet_01v8     1    0.15 1  1}
+    MR3P {pfet_01v8_lvt 0.42 0.35 1  1}
+    MR4P {pfet_01v8_lvt 0.42 0.35 1  1}
+    MR5P {nfet_01v8     1    0.15 1  1}
+    MR6P {pfet_01v8_lvt 0.42 0.35 1  1}
+    MR1N {pfet_01v8_lvt 0.42 0.35 1  1}
+    MR2N {nfet_01v8     1    0.15 1  1}
+    MR3N {pfet_01v8_lvt 0.42 0.35 1  1}
+    MR4N {pfet_01v8_lvt 0.42 0.35 1  1}
+    MR5N {nfet_01v8     1    0.15 1  1}
+    MR6N {pfet_01v8_lvt 0.42 0.35 1  1}
+    MI1  {nfet_01v8     1    0.15 1  1}
+    MI2  {pfet_01v8     2    0.15 1  1}
+    MI3  {nfet_01v8     1    0.15 1  1}
+    MI4  {pfet_01v8     2    0.15 1  1}
+    DP1  {nfet_01v8_lvt 4    0.3  1  1}
+    DC1  {nfet_01v8     5    0.15 1  1}
+    DL1  {pfet_01v8_lvt 8    1    2  1}
+}
+
+# Drain, gate and source nets, as in the schematic
+array set pins {
+    MSP  {VINP PH1 CSP}      MSN  {VINN PH1 CSN}
+    MAZP {OUTP PH1EB XP}     MAZN {OUTN PH1EB XN}
+    M1   {DP XP TAIL}        M2   {DN XN TAIL}
+    M3   {OUTP VBC DP}       M4   {OUTN VBC DN}
+    M5   {TAIL VBN VSS}
+    M6   {OUTP VBP VDD}      M7   {OUTN VBP VDD}
+    M8   {OUTP CTRL VDD}     M9   {OUTN CTRL VDD}
+    MR1P {OUTP PH1EB CRTP}   MR1N {OUTN PH1EB CRTN}
+    MR2P {CTRL PH1E CRBP}    MR2N {CTRL PH1E CRBN}
+    MR3P {CTRL PH1EB CRBP}   MR3N {CTRL PH1EB CRBN}
+    MR4P {VCMH PH1 CRTP}     MR4N {VCMH PH1 CRTN}
+    MR5P {VBP PH1B CRBP}     MR5N {VBP PH1B CRBN}
+    MR6P {VBP PH1 CRBP}      MR6N {VBP PH1 CRBN}
+    MI1  {PH1B PH1 VSS}      MI2  {PH1B PH1 VDD}
+    MI3  {PH1EB PH1E VSS}    MI4  {PH1EB PH1E VDD}
+    DP1  {VSS VSS VSS}       DC1  {VSS VSS VSS}
+    DL1  {VDD VDD VDD}
+}
+
+# Transistor rows, bottom to top; a unit is DEVICE.INDEX
+set rows {
+    {n {M5.0}}
+    {n {DP1.0 M1.0 M2.0 M2.1 M1.1 M1.2 M2.2 M2.3 M1.3 DP1.1}}
+    {n {DC1.0 M3.0 M4.0 M4.1 M3.1 DC1.1}}
+    {n {MSP.0 MSP.1 MSN.0 MSN.1 MR2P.0 MR5P.0 MR2N.0 MR5N.0 MI1.0 MI3.0}}
+    {p {DL1.0 M6.0 M7.0 M7.1 M6.1 M8.0 M9.0 M9.1 M8.1 DL1.1}}
+    {p {MAZP.0 MAZN.0 MR1P.0 MR3P.0 MR4P.0 MR6P.0 MR1N.0 MR3N.0 MR4N.0 MR6N.0 MI2.0 MI4.0}}
+}
+
+# Capacitor array, top row first; unit names give {top plate, bottom plate}
+array set plates {
+    SP {XP CSP}  SN {XN CSN}  FP {XP OUTP}  FN {XN OUTN}
+    CP {CTRL OUTP}  CN {CTRL OUTN}  RP {CRBP CRTP}  RN {CRBN CRTN}
+}
+set capgrid {
+    {D  D  D  D  D  D}
+    {D  CP SP SN CN D}
+    {D  FP SP SN FN D}
+    {D  RN SN SP RP D}
+    {D  CN SN SP CP D}
+    {D  D  D  D  D  D}
+}
+set capw 3.7
+
+set ports {VINP VINN CSP CSN OUTP OUTN VCMH VBN VBC VBP PH1 PH1E VDD VSS}
+set probes {XP XN DP DN CTRL TAIL PH1B PH1EB CRTP CRBP CRTN CRBN}
+
+# Pitches in um
+set gap      1.0
+set track    0.9
+set capx     9.0
+set capy     9.0
+set trunkw   0.5
+set trunkp   1.0
+
+# Convert um to internal units (5 nm)
+proc u {um} { return [expr {int(round($um * 200.0))}] }
+
+# Paint one rectangle in internal units
+proc rect {layer x1 y1 x2 y2} {
+    box values [expr {min($x1,$x2)}] [expr {min($y1,$y2)}] [expr {max($x1,$x2)}] [expr {max($y1,$y2)}]
+    paint $layer
+}
+
+# Place a via centred on x y
+proc via {layer x y} {
+    switch $layer {
+        via1 { set h 26 }
+        via2 { set h 30 }
+        via3 { set h 34 }
+    }
+    rect $layer [expr {$x - $h}] [expr {$y - $h}] [expr {$x + $h}] [expr {$y + $h}]
+}
+
+# Build a device cell once and measure its diffusion and gate contacts
+proc device_cell {model w l nf} {
+    global devinfo
+    set cell [string map {. p} "dev_${model}_${w}_${l}_${nf}"]
+    if {[info exists devinfo($cell)]} { return $cell }
+    load $cell -silent
+    set params [dict merge [sky130::sky130_fd_pr__${model}_defaults] \
+        [dict create w $w l $l nf $nf guard 0 topc 1 botc 0 full_metal 1]]
+    if {[info procs sky130::sky130_fd_pr__${model}_check] ne ""} {
+        set params [sky130::sky130_fd_pr__${model}_check $params]
+    }
+    sky130::sky130_fd_pr__${model}_draw $params
+
+    # locate diffusion
+    box values -100000 -100000 100000 100000
+    select clear
+    select area [expr {[string index $model 0] eq "n" ? "ndiff" : "pdiff"}]
+    set diff [select bbox]
+
+    # locate gate contacts above the diffusion
+    box values -100000 [lindex $diff 3] 100000 100000
+    select clear
+    select area metal1
+    set gate [select bbox]
+
+    # refuse fingers whose gate contacts alternate to the bottom
+    box values -100000 -100000 100000 [expr {[lindex $diff 1] - 1}]
+    select clear
+    select area metal1
+    if {[llength [select list]] > 0} {
+        puts "resamp: $cell has gate contacts below its diffusion; use fewer fingers"
+        exit 1
+    }
+    select clear
+    set devinfo($cell) [list $diff $gate [u [expr {$l + 0.29}]]]
+    return $cell
+}
+
+# Trunk bookkeeping
+proc touch {net y} {
+    global reach
+    lappend reach($net) $y
+}
+
+# Draw one transistor row with its guard ring from ybot up, return its top edge
+proc draw_row {well units ybot} {
+    global size pins devinfo gap track xrow trunkx
+    set supply [expr {$well eq "n" ? "VSS" : "VDD"}]
+    load resamp
+
+    # assign tracks: drains and sources below, gates above
+    set sdnets {}
+    set gnets {}
+    foreach unit $units {
+        lassign $pins([lindex [split $unit .] 0]) d g s
+        foreach net [list $d $s] {
+            if {$net ne $supply && [lsearch $sdnets $net] < 0} { lappend sdnets $net }
+        }
+        if {$g ne $supply && [lsearch $gnets $g] < 0} { lappend gnets $g }
+    }
+    set y0 [expr {$ybot + [u 1.6] + [llength $sdnets] * [u $track]}]
+
+    # place units left to right, diffusion bottoms on y0
+    set x $xrow
+    set placed {}
+    set gtop $y0
+    foreach unit $units {
+        lassign [split $unit .] name index
+        lassign $size($name) model wtotal l nf count
+        set w [expr {$wtotal / double($count) / $nf}]
+        set cell [device_cell $model $w $l $nf]
+        load resamp
+        lassign $devinfo($cell) diff gate pitch
+        lassign $diff dx1 dy1 dx2 dy2
+        set ox [expr {$x - $dx1}]
+        set oy [expr {$y0 - $dy1}]
+        box values 0 0 0 0
+        getcell $cell child 0 0 parent $ox $oy
+        lappend placed [list $name $nf $pitch [expr {$ox + $dx1}] [expr {$oy + $dy2}] \
+            [expr {$ox + [lindex $gate 0]}] [expr {$oy + [lindex $gate 1]}] \
+            [expr {$ox + [lindex $gate 2]}] [expr {$oy + [lindex $gate 3]}]]
+        set gtop [expr {max($gtop, $oy + [lindex $gate 3])}]
+        set x [expr {$ox + $dx2 + [u $gap]}]
+    }
+    set xend [expr {$x - [u $gap]}]
+
+    set ytop [expr {$gtop + [u 1.0] + [llength $gnets] * [u $track] + [u 0.6]}]
+    set ringx [expr {$xrow - [u 1.5]}]
+    set ringx2 [expr {$xend + [u 1.5]}]
+
+    # wire every unit to its tracks
+    foreach unit $units dev $placed {
+        lassign $dev name nf pitch xd1 ydt gx1 gy1 gx2 gy2
+        lassign $pins($name) d g s
+        for {set k 0} {$k <= $nf} {incr k} {
+            set net [expr {$k % 2 ? $d : $s}]
+            set cx [expr {$xd1 + 29 + $k * $pitch}]
+            if {$net eq $supply} {
+                rect metal1 [expr {$cx - 26}] $y0 [expr {$cx + 26}] [expr {$ybot - 18}]
+                continue
+            }
+            set ty [expr {$y0 - [u 1.0] - [lsearch $sdnets $net] * [u $track]}]
+            rect metal1 [expr {$cx - 26}] $y0 [expr {$cx + 26}] [expr {$ty - 36}]
+            via via1 $cx $ty
+            lappend xs($net) $cx
+        }
+
+        # join gate contacts and run up to the gate track
+        rect metal1 $gx1 $gy1 $gx2 $gy2
+        set cx [expr {($gx1 + $gx2) / 2}]
+        if {$g eq $supply} {
+            rect metal1 [expr {$cx - 26}] $gy1 [expr {$cx + 26}] [expr {$ytop + 18}]
+            continue
+        }
+        set ty [expr {$gtop + [u 1.0] + [lsearch $gnets $g] * [u $track]}]
+        rect metal1 [expr {$cx - 26}] $gy1 [expr {$cx + 26}] [expr {$ty + 36}]
+        via via1 $cx $ty
+        lappend xs($g) $cx
+    }
+
+    # draw tracks out to the trunks
+    foreach net $sdnets {
+        set ty [expr {$y0 - [u 1.0] - [lsearch $sdnets $net] * [u $track]}]
+        track $net $ty [lindex [lsort -integer $xs($net)] end]
+    }
+    foreach net $gnets {
+        set ty [expr {$gtop + [u 1.0] + [lsearch $gnets $net] * [u $track]}]
+        track $net $ty [lindex [lsort -integer $xs($net)] end]
+    }
+
+    # guard ring with metal on its top and bottom sides
+    box values $ringx $ybot $ringx2 $ytop
+    if {$well eq "n"} { sky130::subconn_guard_draw } else { sky130::nwell_draw }
+    foreach ry [list $ybot $ytop] {
+        box values [expr {$ringx + [u 0.4]}] [expr {$ry - 17}] [expr {$ringx2 - [u 0.4]}] [expr {$ry + 17}]
+        paint mcon
+        rect metal1 [expr {$ringx + [u 0.3]}] [expr {$ry - 36}] [expr {$ringx2 - [u 0.3]}] [expr {$ry + 36}]
+    }
+
+    # supply rail on the bottom side
+    box values [expr {$ringx + [u 0.4]}] [expr {$ybot - 26}] [expr {$ringx2 - [u 0.4]}] [expr {$ybot + 26}]
+    paint via1
+    track $supply $ybot [expr {$ringx2 - [u 0.3]}]
+    return [expr {$ytop + 36}]
+}
+
+# Metal2 track from a trunk to x, with the trunk via
+proc track {net y xmax} {
+    global trunkx
+    set tx $trunkx($net)
+    rect metal2 [expr {$tx - 40}] [expr {$y - 40}] [expr {$xmax + 40}] [expr {$y + 40}]
+    via via2 $tx $y
+    touch $net $y
+}
+
+# Start the top cell
+drc off
+snap internal
+load resamp
+cellname rename resamp resamp
+
+# Trunk positions, supplies first
+set nets [list VSS VDD VINP VINN CSP CSN OUTP OUTN VCMH VBN VBC VBP PH1 PH1E \
+    XP XN DP DN TAIL CTRL CRTP CRBP CRTN CRBN PH1B PH1EB]
+set x 0
+foreach net $nets {
+    set trunkx($net) $x
+    incr x [u $trunkp]
+}
+set xrow [expr {$x + [u 3.0]}]
+
+# Draw the transistor rows
+set y 0
+foreach row $rows {
+    lassign $row well units
+    set y [expr {[draw_row $well $units $y] + [u 3.0]}]
+}
+set ytransistors $y
+
+# Header tracks for the bottom plates
+set bottomnets {CSP CSN OUTP OUTN CRTP CRTN}
+set k 0
+foreach net $bottomnets {
+    set headery($net) [expr {$ytransistors + [u 1.5] + $k * [u $track]}]
+    incr k
+}
+
+# Capacitor unit cell and the array origin
+set capcell [device_cell cap_mim_m3_1 $capw $capw 1]
+load resamp
+set capx0 [expr {$xrow + [u 4.0]}]
+set capy0 [expr {$headery(CRTN) + [u 6.0]}]
+set nrows [llength $capgrid]
+set ncols [llength [lindex $capgrid 0]]
+
+# Unit geometry relative to its centre: bottom plate metal3, top plate metal4
+set plate3x [u 2.78]
+set plate3y [u 2.05]
+set top4x1 [u -2.385]
+set top4x2 [u 0.925]
+set top4y [u 1.655]
+
+# Place the units, bottom row at capy0
+for {set r 0} {$r < $nrows} {incr r} {
+    for {set c 0} {$c < $ncols} {incr c} {
+        set cx [expr {$capx0 + $c * [u $capx]}]
+        set cy [expr {$capy0 + ($nrows - 1 - $r) * [u $capy]}]
+        box values 0 0 0 0
+        getcell $capcell child 0 0 parent $cx $cy
+        set kind [lindex $capgrid $r $c]
+
+        # short each dummy's plates
+        if {$kind eq "D"} {
+            rect metal4 [expr {$cx + $top4x2 - 20}] [expr {$cy - 40}] [expr {$cx + [u 2.5]}] [expr {$cy + 40}]
+            continue
+        }
+        lassign $plates($kind) topnet botnet
+        lappend topunits($r) [list $cx $cy $topnet]
+        lappend botunits($c) [list $cx $cy $botnet]
+    }
+}
+
+# Wire the top plates to metal3 tracks in the channel above each row
+set xjoin [expr {$xrow - [u 1.5]}]
+foreach r [lsort -integer [array names topunits]] {
+    set netlist {}
+    foreach unit $topunits($r) {
+        set net [lindex $unit 2]
+        if {[lsearch $netlist $net] < 0} { lappend netlist $net }
+    }
+    set cy [lindex $topunits($r) 0 1]
+    set xmax 0
+    foreach unit $topunits($r) {
+        lassign $unit cx cy net
+        set ty [expr {$cy + $plate3y + [u 0.85] + [lsearch $netlist $net] * [u 1.0]}]
+        set sx [expr {$cx + ($top4x1 + $top4x2) / 2}]
+        rect metal4 [expr {$sx - 50}] $cy [expr {$sx + 50}] [expr {$ty + 70}]
+        via via3 $sx $ty
+        set xmax [expr {max($xmax, $sx)}]
+    }
+    foreach net $netlist {
+        set ty [expr {$cy + $plate3y + [u 0.85] + [lsearch $netlist $net] * [u 1.0]}]
+        rect metal3 [expr {$xjoin - 50}] [expr {$ty - 50}] [expr {$xmax + 70}] [expr {$ty + 50}]
+        via via2 $xjoin $ty
+        track $net $ty $xjoin
+    }
+}
+
+# Wire the bottom plates to metal2 tracks in the channel right of each column
+set ybelow [expr {$capy0 - $plate3y - [u 0.8]}]
+foreach c [lsort -integer [array names botunits]] {
+    set netlist {}
+    foreach unit $botunits($c) {
+        set net [lindex $unit 2]
+        if {[lsearch $netlist $net] < 0} { lappend netlist $net }
+    }
+    set cx [lindex $botunits($c) 0 0]
+    foreach net $netlist {
+        set tx [expr {$cx + $plate3x + [u 0.5] + [lsearch $netlist $net] * [u $track]}]
+        set ytop $ybelow
+        foreach unit $botunits($c) {
+            lassign $unit ux uy unet
+            if {$unet ne $net} continue
+            rect metal3 [expr {$ux + $plate3x - 50}] [expr {$uy - 50}] [expr {$tx + 50}] [expr {$uy + 50}]
+            via via2 $tx $uy
+            set ytop [expr {max($ytop, $uy)}]
+        }
+
+        # bring the column down to its header track
+        rect metal2 [expr {$tx - 40}] [expr {$ybelow - 40}] [expr {$tx + 40}] [expr {$ytop + 40}]
+        via via2 $tx $ybelow
+        rect metal3 [expr {$tx - 50}] [expr {$headery($net) - 50}] [expr {$tx + 50}] [expr {$ybelow + 50}]
+        via via2 $tx $headery($net)
+        lappend headerx($net) $tx
+    }
+}
+foreach net $bottomnets {
+    track $net $headery($net) [lindex [lsort -integer $headerx($net)] end]
+}
+
+# Draw the trunks and label them
+foreach net [array names reach] {
+    set ys [lsort -integer $reach($net)]
+    set tx $trunkx($net)
+    set y1 [expr {[lindex $ys 0] - [u 0.3]}]
+    set y2 [expr {[lindex $ys end] + [u 0.3]}]
+    rect metal3 [expr {$tx - [u $trunkw] / 2}] $y1 [expr {$tx + [u $trunkw] / 2}] $y2
+    box values [expr {$tx - 40}] [expr {$y2 - 80}] [expr {$tx + 40}] $y2
+    label $net c metal3
+    if {[lsearch $ports $net] >= 0} {
+        port make [expr {[lsearch $ports $net] + 1}]
+    }
+}
+foreach net [concat $ports $probes] {
+    if {![info exists reach($net)]} { puts "resamp: net $net has no trunk"; exit 1 }
+}
+
+# Write the GDS
+select top cell
+puts "resamp: [expr {[box width] / 200.0}] x [expr {[box height] / 200.0}] um"
+file mkdir build/gds
+gds write build/gds/resamp.gds
+puts "resamp: wrote build/gds/resamp.gds"
+quit -noprompt
