@@ -4,11 +4,13 @@ NETDIR  := build/netlist
 XSCHEM  := xschem -n -s -q -x --rcfile xschem/xschemrc --tcl 'set undo_type memory; set top_is_subckt 1'
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 VENV    := build/venv
+MAGIC   := magic -dnull -noconsole -rcfile $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
+KLAYOUT_PYTHON ?= $(or $(PYTHON_EXE),python3)
 export PATH := $(CURDIR)/$(VENV)/bin:$(PATH)
 
-.PHONY: all netlists stair test unit signoff pending clean
+.PHONY: all netlists layout layout-plot stair test unit signoff pending clean
 
-all: netlists cosim $(VENV)/ready
+all: netlists cosim layout $(VENV)/ready
 
 # Python packages the benches and tests import
 $(VENV)/ready: requirements.txt
@@ -25,6 +27,16 @@ $(NETDIR)/%.spice: xschem/%.sch xschem/%.sym
 	@mkdir -p $(NETDIR) $(HOME)/.xschem
 	$(XSCHEM) -o $(NETDIR) --netlist_filename $*.spice $<
 	@grep -q '^\.subckt $* ' $@ || { echo "netlist of $* has no .subckt line"; rm -f $@; exit 1; }
+
+# residue amplifier layout, GDS only in build/
+layout: build/gds/resamp.gds
+
+build/gds/resamp.gds: layout/resamp.tcl
+	$(MAGIC) layout/resamp.tcl
+
+# layout picture for the datasheet, not run by CI
+layout-plot: build/gds/resamp.gds
+	$(KLAYOUT_PYTHON) layout/plot.py build/gds/resamp.gds doc/plots/resamp_layout.png
 
 # staircase at typical, one line a step
 stair: all

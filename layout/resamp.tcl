@@ -88,8 +88,8 @@ set probes {XP XN DP DN CTRL TAIL PH1B PH1EB CRTP CRBP CRTN CRBN}
 # Pitches in um
 set gap      1.0
 set track    0.9
-set capx     9.0
-set capy     9.0
+set capx     9.8
+set capy     10.4
 set trunkw   0.5
 set trunkp   1.0
 
@@ -346,14 +346,14 @@ foreach r [lsort -integer [array names topunits]] {
     set xmax 0
     foreach unit $topunits($r) {
         lassign $unit cx cy net
-        set ty [expr {$cy + $plate3y + [u 0.85] + [lsearch $netlist $net] * [u 1.0]}]
+        set ty [expr {$cy + $plate3y + [u 1.5] + [lsearch $netlist $net] * [u 1.0]}]
         set sx [expr {$cx + ($top4x1 + $top4x2) / 2}]
         rect metal4 [expr {$sx - 50}] $cy [expr {$sx + 50}] [expr {$ty + 70}]
         via via3 $sx $ty
         set xmax [expr {max($xmax, $sx)}]
     }
     foreach net $netlist {
-        set ty [expr {$cy + $plate3y + [u 0.85] + [lsearch $netlist $net] * [u 1.0]}]
+        set ty [expr {$cy + $plate3y + [u 1.5] + [lsearch $netlist $net] * [u 1.0]}]
         rect metal3 [expr {$xjoin - 50}] [expr {$ty - 50}] [expr {$xmax + 70}] [expr {$ty + 50}]
         via via2 $xjoin $ty
         track $net $ty $xjoin
@@ -361,7 +361,7 @@ foreach r [lsort -integer [array names topunits]] {
 }
 
 # Wire the bottom plates to metal2 tracks in the channel right of each column
-set ybelow [expr {$capy0 - $plate3y - [u 0.8]}]
+set ybelow [expr {$capy0 - $plate3y - [u 1.7]}]
 foreach c [lsort -integer [array names botunits]] {
     set netlist {}
     foreach unit $botunits($c) {
