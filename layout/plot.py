@@ -3,7 +3,6 @@
 import os
 import sys
 
-import klayout.db as db
 import klayout.lay as lay
 
 
@@ -23,15 +22,11 @@ def main():
     for layer in view.each_layer():
         if layer.source_layer in (93, 94, 81, 235, 236):
             layer.visible = False
-    if len(sys.argv) > 7:
-        x1, y1, x2, y2 = (float(value) for value in sys.argv[4:8])
-        view.zoom_box(db.DBox(x1, y1, x2, y2))
-    else:
-        view.zoom_fit()
-
     # size the picture to the cell's aspect ratio
-    box = view.box()
+    box = view.active_cellview().layout().top_cell().dbbox()
     height = int(width * box.height() / box.width())
+    view.resize(width, height)
+    view.zoom_fit()
     view.save_image(png, width, height)
     print(f"wrote {png} ({width} x {height})")
 

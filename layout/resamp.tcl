@@ -57,14 +57,14 @@ array set pins {
     DL1  {VDD VDD VDD}
 }
 
-# Transistor rows, bottom to top; a unit is DEVICE.INDEX
+# Transistor rows, bottom to top; the input pair sits next to the capacitor array
 set rows {
-    {n {M5.0}}
-    {n {DP1.0 M1.0 M2.0 M2.1 M1.1 M1.2 M2.2 M2.3 M1.3 DP1.1}}
-    {n {DC1.0 M3.0 M4.0 M4.1 M3.1 DC1.1}}
     {n {MSP.0 MSP.1 MSN.0 MSN.1 MR2P.0 MR5P.0 MR2N.0 MR5N.0 MI1.0 MI3.0}}
     {p {DL1.0 M6.0 M7.0 M7.1 M6.1 M8.0 M9.0 M9.1 M8.1 DL1.1}}
+    {n {M5.0}}
     {p {MAZP.0 MAZN.0 MR1P.0 MR3P.0 MR4P.0 MR6P.0 MR1N.0 MR3N.0 MR4N.0 MR6N.0 MI2.0 MI4.0}}
+    {n {DC1.0 M3.0 M4.0 M4.1 M3.1 DC1.1}}
+    {n {DP1.0 M1.0 M2.0 M2.1 M1.1 M1.2 M2.2 M2.3 M1.3 DP1.1}}
 }
 
 # Capacitor array, top row first; unit names give {top plate, bottom plate}
@@ -274,8 +274,9 @@ load resamp
 cellname rename resamp resamp
 
 # Trunk positions, supplies first
-set nets [list VSS VDD VINP VINN CSP CSN OUTP OUTN VCMH VBN VBC VBP PH1 PH1E \
-    XP XN DP DN TAIL CTRL CRTP CRBP CRTN CRBN PH1B PH1EB]
+# Trunk order, the summing nodes between quiet bias trunks and far from the clocks
+set nets [list VSS VDD VINP CSP OUTP VBC XP VBP DP TAIL DN VBN XN VCMH OUTN CSN VINN \
+    CTRL CRTP CRBP CRTN CRBN PH1 PH1B PH1E PH1EB]
 set x 0
 foreach net $nets {
     set trunkx($net) $x
@@ -292,7 +293,7 @@ foreach row $rows {
 set ytransistors $y
 
 # Header tracks for the bottom plates
-set bottomnets {CSP CSN OUTP OUTN CRTP CRTN}
+set bottomnets {CSP CRTP OUTP OUTN CRTN CSN}
 set k 0
 foreach net $bottomnets {
     set headery($net) [expr {$ytransistors + [u 1.5] + $k * [u $track]}]
@@ -334,6 +335,33 @@ for {set r 0} {$r < $nrows} {incr r} {
     }
 }
 
+# Tie the dummy ring to VSS with a metal4 strap through every dummy's top plate
+set mid [expr {($top4x1 + $top4x2) / 2}]
+set left [expr {$capx0 + $mid}]
+set right [expr {$capx0 + ($ncols - 1) * [u $capx] + $mid}]
+set bottom $capy0
+set top [expr {$capy0 + ($nrows - 1) * [u $capy]}]
+foreach y [list $bottom $top] {
+    rect metal4 [expr {$left - 50}] [expr {$y - 50}] [expr {$right + 50}] [expr {$y + 50}]
+}
+foreach x [list $left $right] {
+    rect metal4 [expr {$x - 50}] [expr {$bottom - 50}] [expr {$x + 50}] [expr {$top + 50}]
+}
+rect metal4 [expr {$trunkx(VSS) - 50}] [expr {$bottom - 50}] $left [expr {$bottom + 50}]
+via via3 $trunkx(VSS) $bottom
+touch VSS $bottom
+
+# Spread a channel's tracks over four slots with XP and XN at the ends
+proc by_priority {a b} {
+    set order {XP CRBP CTRL CRBN XN}
+    return [expr {[lsearch $order $a] - [lsearch $order $b]}]
+}
+proc slot {netlist net} {
+    set count [llength $netlist]
+    if {$count == 1} { return 0 }
+    return [expr {[lsearch $netlist $net] * 3 / ($count - 1)}]
+}
+
 # Wire the top plates to metal3 tracks in the channel above each row
 set xjoin [expr {$xrow - [u 1.5]}]
 foreach r [lsort -integer [array names topunits]] {
@@ -342,18 +370,20 @@ foreach r [lsort -integer [array names topunits]] {
         set net [lindex $unit 2]
         if {[lsearch $netlist $net] < 0} { lappend netlist $net }
     }
+    set netlist [lsort -command by_priority $netlist]
     set cy [lindex $topunits($r) 0 1]
-    set xmax 0
     foreach unit $topunits($r) {
         lassign $unit cx cy net
-        set ty [expr {$cy + $plate3y + [u 1.5] + [lsearch $netlist $net] * [u 1.0]}]
+        set ty [expr {$cy + $plate3y + [u 1.5] + [slot $netlist $net] * [u 1.0]}]
         set sx [expr {$cx + ($top4x1 + $top4x2) / 2}]
         rect metal4 [expr {$sx - 50}] $cy [expr {$sx + 50}] [expr {$ty + 70}]
         via via3 $sx $ty
-        set xmax [expr {max($xmax, $sx)}]
+        lappend stubx($net) $sx
     }
     foreach net $netlist {
-        set ty [expr {$cy + $plate3y + [u 1.5] + [lsearch $netlist $net] * [u 1.0]}]
+        set ty [expr {$cy + $plate3y + [u 1.5] + [slot $netlist $net] * [u 1.0]}]
+        set xmax [lindex [lsort -integer $stubx($net)] end]
+        unset stubx($net)
         rect metal3 [expr {$xjoin - 50}] [expr {$ty - 50}] [expr {$xmax + 70}] [expr {$ty + 50}]
         via via2 $xjoin $ty
         track $net $ty $xjoin
