@@ -141,12 +141,32 @@ proc device_cell {model w l nf} {
     box values -100000 -100000 100000 [expr {[lindex $diff 1] - 1}]
     select clear
     select area metal1
-    if {[llength [select list]] > 0} {
+    if {[lindex [select bbox] 3] < [lindex $diff 1]} {
         puts "resamp: $cell has gate contacts below its diffusion; use fewer fingers"
         exit 1
     }
     select clear
     set devinfo($cell) [list $diff $gate [u [expr {$l + 0.29}]]]
+    return $cell
+}
+
+# Build the capacitor unit and measure its plates
+proc cap_cell {w} {
+    global plate3x plate3y top4x1 top4x2
+    set cell [string map {. p} "dev_cap_mim_m3_1_$w"]
+    load $cell -silent
+    set params [dict merge [sky130::sky130_fd_pr__cap_mim_m3_1_defaults] [dict create w $w l $w]]
+    sky130::sky130_fd_pr__cap_mim_m3_1_draw $params
+    box values -100000 -100000 100000 100000
+    select clear
+    select area metal3
+    lassign [select bbox] x1 y1 x2 y2
+    set plate3x [expr {max(-$x1, $x2)}]
+    set plate3y [expr {max(-$y1, $y2)}]
+    select clear
+    select area mimcapcontact
+    lassign [select bbox] top4x1 y1 top4x2 y2
+    select clear
     return $cell
 }
 
@@ -301,19 +321,12 @@ foreach net $bottomnets {
 }
 
 # Capacitor unit cell and the array origin
-set capcell [device_cell cap_mim_m3_1 $capw $capw 1]
+set capcell [cap_cell $capw]
 load resamp
 set capx0 [expr {$xrow + [u 4.0]}]
 set capy0 [expr {$headery(CRTN) + [u 6.0]}]
 set nrows [llength $capgrid]
 set ncols [llength [lindex $capgrid 0]]
-
-# Unit geometry relative to its centre: bottom plate metal3, top plate metal4
-set plate3x [u 2.78]
-set plate3y [u 2.05]
-set top4x1 [u -2.385]
-set top4x2 [u 0.925]
-set top4y [u 1.655]
 
 # Place the units, bottom row at capy0
 for {set r 0} {$r < $nrows} {incr r} {
