@@ -31,6 +31,13 @@ corner is named, and are not repeated in CI; the README gives the signed-off fig
 
 - **Fine offset 5.4 mV at ff_hot (open).** With the bench's top plates at 1.15 V the fine comparator met 4.0 mV at every corner, but VCMH is 13/19 of VDD (1.35 V at 1.98 V), and there the input pair runs at a larger overdrive and its gain over the latch falls. Latch PMOS of 8/0.3 um gave 5.47 mV and a 3 um tail with 6 um latch NMOS gave 5.93 mV at ff_hot, so neither was kept. A VCMH that rises less with the supply, or a longer input pair behind larger interpolation units, is the next step.
 
+## Layout
+
+- **Source and drain shorted by a gate contact.** The kit's generator alternates the gate contacts of a short-channel device with two fingers between top and bottom, and the bottom contact crossed the metal1 leads of both diffusions, so LVS found VINP shorted to CSP. Every unit under L = 0.5 um is now a single finger, and the script stops if a device has gate contacts below its diffusion.
+- **Rows overlapping.** A row with thirteen drain and source tracks grew below the guard ring of the row under it, which shorted VBP to VDD. Each row now starts from the top of the one below and sizes its own track channel.
+- **MIM spacing to other metal3.** In the first DRC run of the layout, Magic and KLayout found 125 and 29 violations of the 1.34 um spacing from a MIM to unrelated metal3 and the 1.2 um spacing from a bottom plate to other metal3. The array pitch became 9.8 um by 10.4 um, with the top-plate tracks at least 1.5 um beyond the bottom plates.
+- **Floating dummy capacitors.** Dummy units with their plates shorted but otherwise floating made the operating point of the loop bench singular in a scratch run of the extracted amplifier at tt, so its amplify-phase margins were not printed. A metal4 strap through the dummy ring now ties it to VSS.
+
 ## Clock generator and encoder
 
 - **Undefined phase state at time zero.** With both clocks low at the start, the NOR pair had no defined state. The benches start with CK2 high.
