@@ -192,6 +192,8 @@ proc draw_row {well units ybot} {
         }
         if {$g ne $supply && [lsearch $gnets $g] < 0} { lappend gnets $g }
     }
+    set sdnets [lsort -command by_trunk $sdnets]
+    set gnets [lsort -command by_trunk $gnets]
     set y0 [expr {$ybot + [u 1.6] + [llength $sdnets] * [u $track]}]
 
     # place units left to right, diffusion bottoms on y0
@@ -278,6 +280,12 @@ proc draw_row {well units ybot} {
     return [expr {$ytop + 36}]
 }
 
+# Compare two nets by trunk position
+proc by_trunk {a b} {
+    global trunkx
+    return [expr {$trunkx($a) - $trunkx($b)}]
+}
+
 # Metal2 track from a trunk to x, with the trunk via
 proc track {net y xmax} {
     global trunkx
@@ -294,9 +302,9 @@ load resamp
 cellname rename resamp resamp
 
 # Trunk positions, supplies first
-# Trunk order, the summing nodes between quiet bias trunks and far from the clocks
-set nets [list VSS VDD VINP CSP OUTP VBC XP VBP DP TAIL DN VBN XN VCMH OUTN CSN VINN \
-    CTRL CRTP CRBP CRTN CRBN PH1 PH1B PH1E PH1EB]
+# Trunk and track order: clocks between the supplies, each P net mirrored by its N net
+set nets [list VSS PH1 PH1B PH1E PH1EB VDD VINP CSP OUTP VBC XP VBP DP TAIL DN VBN XN \
+    VCMH OUTN CSN VINN CRTP CRBP CTRL CRBN CRTN]
 set x 0
 foreach net $nets {
     set trunkx($net) $x
@@ -364,7 +372,7 @@ rect metal4 [expr {$trunkx(VSS) - 50}] [expr {$bottom - 50}] $left [expr {$botto
 via via3 $trunkx(VSS) $bottom
 touch VSS $bottom
 
-# Spread a channel's tracks over four slots with XP and XN at the ends
+# Spread a channel's tracks over 3 um with XP and XN at the ends
 proc by_priority {a b} {
     set order {XP CRBP CTRL CRBN XN}
     return [expr {[lsearch $order $a] - [lsearch $order $b]}]
@@ -372,7 +380,7 @@ proc by_priority {a b} {
 proc slot {netlist net} {
     set count [llength $netlist]
     if {$count == 1} { return 0 }
-    return [expr {[lsearch $netlist $net] * 3 / ($count - 1)}]
+    return [expr {[lsearch $netlist $net] * 3.0 / ($count - 1)}]
 }
 
 # Wire the top plates to metal3 tracks in the channel above each row
@@ -387,14 +395,14 @@ foreach r [lsort -integer [array names topunits]] {
     set cy [lindex $topunits($r) 0 1]
     foreach unit $topunits($r) {
         lassign $unit cx cy net
-        set ty [expr {$cy + $plate3y + [u 1.5] + [slot $netlist $net] * [u 1.0]}]
+        set ty [expr {$cy + $plate3y + [u 1.5] + [u [expr {[slot $netlist $net] * 1.0}]]}]
         set sx [expr {$cx + ($top4x1 + $top4x2) / 2}]
         rect metal4 [expr {$sx - 50}] $cy [expr {$sx + 50}] [expr {$ty + 70}]
         via via3 $sx $ty
         lappend stubx($net) $sx
     }
     foreach net $netlist {
-        set ty [expr {$cy + $plate3y + [u 1.5] + [slot $netlist $net] * [u 1.0]}]
+        set ty [expr {$cy + $plate3y + [u 1.5] + [u [expr {[slot $netlist $net] * 1.0}]]}]
         set xmax [lindex [lsort -integer $stubx($net)] end]
         unset stubx($net)
         rect metal3 [expr {$xjoin - 50}] [expr {$ty - 50}] [expr {$xmax + 70}] [expr {$ty + 50}]
