@@ -57,14 +57,15 @@ array set pins {
     DL1  {VDD VDD VDD}
 }
 
-# Transistor rows, bottom to top; the input pair sits next to the capacitor array
+# Transistor rows, bottom to top; the CMFB switches and the input pair sit next to the array
 set rows {
-    {n {MSP.0 MSP.1 MSN.0 MSN.1 MR2P.0 MR5P.0 MR2N.0 MR5N.0 MI1.0 MI3.0}}
-    {p {DL1.0 M6.0 M7.0 M7.1 M6.1 M8.0 M9.0 M9.1 M8.1 DL1.1}}
+    {n {MSP.0 MSP.1 MSN.0 MSN.1}}
     {n {M5.0}}
-    {p {MAZP.0 MAZN.0 MR1P.0 MR3P.0 MR4P.0 MR6P.0 MR1N.0 MR3N.0 MR4N.0 MR6N.0 MI2.0 MI4.0}}
+    {p {DL1.0 M6.0 M7.0 M7.1 M6.1 M8.0 M9.0 M9.1 M8.1 DL1.1}}
     {n {DC1.0 M3.0 M4.0 M4.1 M3.1 DC1.1}}
     {n {DP1.0 M1.0 M2.0 M2.1 M1.1 M1.2 M2.2 M2.3 M1.3 DP1.1}}
+    {n {MR2P.0 MR5P.0 MR5N.0 MR2N.0 MI1.0 MI3.0}}
+    {p {MAZP.0 MAZN.0 MR1P.0 MR3P.0 MR4P.0 MR6P.0 MR6N.0 MR4N.0 MR3N.0 MR1N.0 MI2.0 MI4.0}}
 }
 
 # Capacitor array, top row first; unit names give {top plate, bottom plate}
@@ -192,9 +193,9 @@ proc draw_row {well units ybot} {
         }
         if {$g ne $supply && [lsearch $gnets $g] < 0} { lappend gnets $g }
     }
-    set sdnets [lsort -command by_trunk $sdnets]
-    set gnets [lsort -command by_trunk $gnets]
-    set y0 [expr {$ybot + [u 1.6] + [llength $sdnets] * [u $track]}]
+    set sdpos [positions [lsort -command by_trunk $sdnets]]
+    set gpos [positions [lsort -command by_trunk $gnets]]
+    set y0 [expr {$ybot + [u 1.6] + [dict size $sdpos] * [u $track] + [u $track]}]
 
     # place units left to right, diffusion bottoms on y0
     set x $xrow
@@ -220,7 +221,7 @@ proc draw_row {well units ybot} {
     }
     set xend [expr {$x - [u $gap]}]
 
-    set ytop [expr {$gtop + [u 1.0] + [llength $gnets] * [u $track] + [u 0.6]}]
+    set ytop [expr {$gtop + [u 1.0] + [dict size $gpos] * [u $track] + [u $track] + [u 0.6]}]
     set ringx [expr {$xrow - [u 1.5]}]
     set ringx2 [expr {$xend + [u 1.5]}]
 
@@ -235,7 +236,7 @@ proc draw_row {well units ybot} {
                 rect metal1 [expr {$cx - 26}] $y0 [expr {$cx + 26}] [expr {$ybot - 18}]
                 continue
             }
-            set ty [expr {$y0 - [u 1.0] - [lsearch $sdnets $net] * [u $track]}]
+            set ty [expr {$y0 - [u 1.0] - [dict get $sdpos $net] * [u $track]}]
             rect metal1 [expr {$cx - 26}] $y0 [expr {$cx + 26}] [expr {$ty - 36}]
             via via1 $cx $ty
             lappend xs($net) $cx
@@ -248,19 +249,19 @@ proc draw_row {well units ybot} {
             rect metal1 [expr {$cx - 26}] $gy1 [expr {$cx + 26}] [expr {$ytop + 18}]
             continue
         }
-        set ty [expr {$gtop + [u 1.0] + [lsearch $gnets $g] * [u $track]}]
+        set ty [expr {$gtop + [u 1.0] + [dict get $gpos $g] * [u $track]}]
         rect metal1 [expr {$cx - 26}] $gy1 [expr {$cx + 26}] [expr {$ty + 36}]
         via via1 $cx $ty
         lappend xs($g) $cx
     }
 
     # draw tracks out to the trunks
-    foreach net $sdnets {
-        set ty [expr {$y0 - [u 1.0] - [lsearch $sdnets $net] * [u $track]}]
+    foreach net [dict keys $sdpos] {
+        set ty [expr {$y0 - [u 1.0] - [dict get $sdpos $net] * [u $track]}]
         track $net $ty [lindex [lsort -integer $xs($net)] end]
     }
-    foreach net $gnets {
-        set ty [expr {$gtop + [u 1.0] + [lsearch $gnets $net] * [u $track]}]
+    foreach net [dict keys $gpos] {
+        set ty [expr {$gtop + [u 1.0] + [dict get $gpos $net] * [u $track]}]
         track $net $ty [lindex [lsort -integer $xs($net)] end]
     }
 
@@ -278,6 +279,21 @@ proc draw_row {well units ybot} {
     paint via1
     track $supply $ybot [expr {$ringx2 - [u 0.3]}]
     return [expr {$ytop + 36}]
+}
+
+# Number the tracks of a row, leaving a free track between clocks and other nets
+proc positions {netlist} {
+    set index 0
+    set previous ""
+    set result [dict create]
+    foreach net $netlist {
+        set clock [string match PH1* $net]
+        if {$previous ne "" && $clock != $previous} { incr index }
+        dict set result $net $index
+        set previous $clock
+        incr index
+    }
+    return $result
 }
 
 # Compare two nets by trunk position
@@ -302,9 +318,10 @@ load resamp
 cellname rename resamp resamp
 
 # Trunk positions, supplies first
-# Trunk and track order: clocks between the supplies, each P net mirrored by its N net
-set nets [list VSS PH1 PH1B PH1E PH1EB VDD VINP CSP OUTP VBC XP VBP DP TAIL DN VBN XN \
-    VCMH OUTN CSN VINN CRTP CRBP CTRL CRBN CRTN]
+# Trunk and track order: clocks at one end, CTRL between the supplies, each P net
+# mirrored by its N net, and the refresh nets away from CTRL
+set nets [list PH1 PH1B PH1E PH1EB VSS CTRL VDD VINP CSP OUTP VBC XP VBP DP TAIL DN VBN XN \
+    VCMH OUTN CSN VINN CRTP CRBP CRBN CRTN]
 set x 0
 foreach net $nets {
     set trunkx($net) $x
