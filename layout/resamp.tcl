@@ -57,15 +57,17 @@ array set pins {
     DL1  {VDD VDD VDD}
 }
 
-# Transistor rows, bottom to top; the CMFB switches and the input pair sit next to the array
+# Transistor rows, bottom to top; the clock inverters sit far from CTRL, the CMFB switches
+# and the input pair next to the array
 set rows {
-    {n {MSP.0 MSP.1 MSN.0 MSN.1}}
+    {p {MI2.0 MI4.0}}
+    {n {MI1.0 MI3.0 MSP.0 MSP.1 MSN.0 MSN.1}}
     {n {M5.0}}
     {p {DL1.0 M6.0 M7.0 M7.1 M6.1 M8.0 M9.0 M9.1 M8.1 DL1.1}}
     {n {DC1.0 M3.0 M4.0 M4.1 M3.1 DC1.1}}
     {n {DP1.0 M1.0 M2.0 M2.1 M1.1 M1.2 M2.2 M2.3 M1.3 DP1.1}}
-    {n {MR2P.0 MR5P.0 MR5N.0 MR2N.0 MI1.0 MI3.0}}
-    {p {MAZP.0 MAZN.0 MR1P.0 MR3P.0 MR4P.0 MR6P.0 MR6N.0 MR4N.0 MR3N.0 MR1N.0 MI2.0 MI4.0}}
+    {n {MR2P.0 MR5P.0 MR5N.0 MR2N.0}}
+    {p {MAZP.0 MAZN.0 MR1P.0 MR3P.0 MR4P.0 MR6P.0 MR6N.0 MR4N.0 MR3N.0 MR1N.0}}
 }
 
 # Capacitor array, top row first; unit names give {top plate, bottom plate}

@@ -1,0 +1,70 @@
+# Residue amplifier layout
+
+The residue amplifier (`resamp`) is drawn by `layout/resamp.tcl`, a Magic script that places
+the kit's device generators and joins them with plain metal. `make layout` runs it in batch
+and writes `build/gds/resamp.gds`. The GDS and every extraction stay in `build/` and are never
+committed.
+
+![resamp layout](../doc/plots/resamp_layout.png)
+
+## Floorplan
+
+The capacitor array sits at the top, the transistor rows below it, and one metal3 trunk per
+net runs down the left side. Each row has its own guard ring, a substrate tap ring around the
+NMOS rows and an n-well with an n-tap ring around the PMOS rows, whose bottom side carries the
+row's supply rail.
+
+| row, top down | units | well |
+| --- | --- | --- |
+| PMOS switches | MAZP, MAZN, MR1, MR3, MR4 and MR6 of both sides, MI2, MI4 | n-well |
+| NMOS CMFB switches | MR2P, MR5P, MR5N, MR2N, MI1, MI3 | substrate |
+| input pair | dummy, M1 M2 M2 M1 M1 M2 M2 M1, dummy (units of W = 4 um) | substrate |
+| cascodes | dummy, M3 M4 M4 M3, dummy (units of W = 5 um) | substrate |
+| loads | dummy, M6 M7 M7 M6 M8 M9 M9 M8, dummy (three and two fingers of 4 um) | n-well |
+| tail | M5, ten fingers of 4 um | substrate |
+| input switches | MSP MSP MSN MSN (units of W = 5 um) | substrate |
+
+The CMFB switches and the input pair sit next to the array to keep the summing nodes and the
+refresh nets short. Dummies have every terminal on the row's supply.
+
+The array holds the sixteen MIM units of both sides (3.7 um by 3.7 um) in a 4 by 4 core with a
+ring of twenty dummies. Every group of two or four units is placed about the centre of the
+core, and each N unit mirrors a P unit about the vertical axis, so the sampling and sense
+units are common-centroid and the single feedback and refresh units of the two sides are
+mirror images. The dummies are tied to VSS.
+
+| | column 1 | column 2 | column 3 | column 4 |
+| --- | --- | --- | --- | --- |
+| row 1 | sense P | sampling P | sampling N | sense N |
+| row 2 | feedback P | sampling P | sampling N | feedback N |
+| row 3 | refresh N | sampling N | sampling P | refresh P |
+| row 4 | sense N | sampling N | sampling P | sense P |
+
+## Wiring
+
+Every diffusion and gate is brought out on metal1 to metal2 tracks, drains and sources below
+the row and gates above it, and every track runs left to its net's trunk. In the array each
+bottom plate reaches a metal2 track in the channel to its right with a metal3 stub, and each
+top plate reaches a metal3 track in the channel above it with a metal4 stub. The trunks and
+the tracks of a row follow one order, in which every P net is mirrored by its N net, CTRL
+runs between VSS and VDD, the clocks are kept a track away from other nets, and the refresh
+nets are kept away from CTRL.
+
+Ports are labelled on their trunks in metal3, and so are the inner nets that the benches probe
+(XP, XN, DP, DN, CTRL and the others).
+
+## Changing a size
+
+Device sizes are in the `size` table at the top of the script: model, total W, L, fingers
+per unit and units. A device split into units is listed by unit in `rows`. Keep one finger
+per unit below L = 0.5 um, because the kit's generator then alternates the gate contacts
+between top and bottom, and the script stops on such a device. After a change, run:
+
+```
+make layout
+signoff extract signoff/resamp.toml resamp
+signoff run signoff/resamp.toml
+```
+
+The first check takes seconds and writes `build/extracted/resamp.spice`. Every bench in
+`signoff/urbis.toml` that lists `resamp` simulates that netlist, with capacitance only.
