@@ -280,6 +280,7 @@ proc draw_row {well units ybot} {
     box values [expr {$ringx + [u 0.4]}] [expr {$ybot - 26}] [expr {$ringx2 - [u 0.4]}] [expr {$ybot + 26}]
     paint via1
     track $supply $ybot [expr {$ringx2 - [u 0.3]}]
+    puts "resamp: row of [llength $units] units, [dict size $sdpos] + [dict size $gpos] tracks"
     return [expr {$ytop + 36}]
 }
 
@@ -315,9 +316,9 @@ proc track {net y xmax} {
 
 # Start the top cell
 drc off
+units internal
 snap internal
 load resamp
-cellname rename resamp resamp
 
 # Trunk positions, supplies first
 # Trunk and track order: clocks at one end, CTRL between the supplies, each P net
@@ -351,7 +352,7 @@ foreach net $bottomnets {
 set capcell [cap_cell $capw]
 load resamp
 set capx0 [expr {$xrow + [u 4.0]}]
-set capy0 [expr {$headery(CRTN) + [u 6.0]}]
+set capy0 [expr {$headery([lindex $bottomnets end]) + [u 6.0]}]
 set nrows [llength $capgrid]
 set ncols [llength [lindex $capgrid 0]]
 
