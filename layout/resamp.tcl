@@ -1,20 +1,22 @@
 # Residue amplifier layout
 
 # Device sizes: model, total W, L, fingers per unit, units
+# Keep every finger in the model bin of the schematic's W (bins break at 3, 5 and 7 um),
+# or the extracted device is a different transistor; W = 10 cannot be split for that reason.
 array set size {
-    MSP  {nfet_01v8_lvt 10   0.15 1  2}
-    MSN  {nfet_01v8_lvt 10   0.15 1  2}
+    MSP  {nfet_01v8_lvt 10   0.15 1  1}
+    MSN  {nfet_01v8_lvt 10   0.15 1  1}
     MAZP {pfet_01v8_lvt 4    0.35 1  1}
     MAZN {pfet_01v8_lvt 4    0.35 1  1}
-    M1   {nfet_01v8_lvt 16   0.3  1  4}
-    M2   {nfet_01v8_lvt 16   0.3  1  4}
-    M3   {nfet_01v8     10   0.15 1  2}
-    M4   {nfet_01v8     10   0.15 1  2}
+    M1   {nfet_01v8_lvt 16   0.3  1  2}
+    M2   {nfet_01v8_lvt 16   0.3  1  2}
+    M3   {nfet_01v8     10   0.15 1  1}
+    M4   {nfet_01v8     10   0.15 1  1}
     M5   {nfet_01v8     40   1    10 1}
-    M6   {pfet_01v8_lvt 24   1    3  2}
-    M7   {pfet_01v8_lvt 24   1    3  2}
-    M8   {pfet_01v8_lvt 16   1    2  2}
-    M9   {pfet_01v8_lvt 16   1    2  2}
+    M6   {pfet_01v8_lvt 24   1    1  2}
+    M7   {pfet_01v8_lvt 24   1    1  2}
+    M8   {pfet_01v8_lvt 16   1    1  2}
+    M9   {pfet_01v8_lvt 16   1    1  2}
     MR1P {pfet_01v8_lvt 0.42 0.35 1  1}
     MR2P {nfet_01v8     1    0.15 1  1}
     MR3P {pfet_01v8_lvt 0.42 0.35 1  1}
@@ -31,9 +33,9 @@ array set size {
     MI2  {pfet_01v8     2    0.15 1  1}
     MI3  {nfet_01v8     1    0.15 1  1}
     MI4  {pfet_01v8     2    0.15 1  1}
-    DP1  {nfet_01v8_lvt 4    0.3  1  1}
-    DC1  {nfet_01v8     5    0.15 1  1}
-    DL1  {pfet_01v8_lvt 8    1    2  1}
+    DP1  {nfet_01v8_lvt 8    0.3  1  1}
+    DC1  {nfet_01v8     10   0.15 1  1}
+    DL1  {pfet_01v8_lvt 8    1    1  1}
 }
 
 # Drain, gate and source nets, as in the schematic
@@ -61,11 +63,11 @@ array set pins {
 # and the input pair next to the array
 set rows {
     {p {MI2.0 MI4.0}}
-    {n {MI1.0 MI3.0 MSP.0 MSP.1 MSN.0 MSN.1}}
+    {n {MI1.0 MI3.0 MSP.0 MSN.0}}
     {n {M5.0}}
     {p {DL1.0 M6.0 M7.0 M7.1 M6.1 M8.0 M9.0 M9.1 M8.1 DL1.1}}
-    {n {DC1.0 M3.0 M4.0 M4.1 M3.1 DC1.1}}
-    {n {DP1.0 M1.0 M2.0 M2.1 M1.1 M1.2 M2.2 M2.3 M1.3 DP1.1}}
+    {n {DC1.0 M3.0 M4.0 DC1.1}}
+    {n {DP1.0 M1.0 M2.0 M2.1 M1.1 DP1.1}}
     {n {MR2P.0 MR5P.0 MR5N.0 MR2N.0}}
     {p {MAZP.0 MAZN.0 MR1P.0 MR3P.0 MR4P.0 MR6P.0 MR6N.0 MR4N.0 MR3N.0 MR1N.0}}
 }
