@@ -19,13 +19,13 @@ array set size {
     M9   {pfet_01v8_lvt 16   1    1  2}
     MR1P {pfet_01v8_lvt 0.42 0.35 1  1}
     MR2P {nfet_01v8     1    0.15 1  1}
-    MR3P {pfet_01v8_lvt 0.42 0.35 1  1}
+    MR3P {pfet_01v8     0.42 0.15 1  1}
     MR4P {pfet_01v8_lvt 0.42 0.35 1  1}
     MR5P {nfet_01v8     1    0.15 1  1}
     MR6P {pfet_01v8_lvt 0.42 0.35 1  1}
     MR1N {pfet_01v8_lvt 0.42 0.35 1  1}
     MR2N {nfet_01v8     1    0.15 1  1}
-    MR3N {pfet_01v8_lvt 0.42 0.35 1  1}
+    MR3N {pfet_01v8     0.42 0.15 1  1}
     MR4N {pfet_01v8_lvt 0.42 0.35 1  1}
     MR5N {nfet_01v8     1    0.15 1  1}
     MR6N {pfet_01v8_lvt 0.42 0.35 1  1}
