@@ -59,15 +59,16 @@ array set pins {
     DL1  {VDD VDD VDD}
 }
 
-# Transistor rows, bottom to top; the clock inverters sit far from CTRL, the CMFB switches
-# and the input pair next to the array
+# Transistor rows, bottom to top; the input pair, the clock inverters and the CMFB switches
+# sit next to the array
 set rows {
-    {p {MI2.0 MI4.0}}
-    {n {MI1.0 MI3.0 MSP.0 MSN.0}}
+    {n {MSP.0 MSN.0}}
     {n {M5.0}}
     {p {DL1.0 M6.0 M7.0 M7.1 M6.1 M8.0 M9.0 M9.1 M8.1 DL1.1}}
     {n {DC1.0 M3.0 M4.0 DC1.1}}
     {n {DP1.0 M1.0 M2.0 M2.1 M1.1 DP1.1}}
+    {p {MI2.0 MI4.0}}
+    {n {MI1.0 MI3.0}}
     {n {MR2P.0 MR5P.0 MR5N.0 MR2N.0}}
     {p {MAZP.0 MAZN.0 MR1P.0 MR3P.0 MR4P.0 MR6P.0 MR6N.0 MR4N.0 MR3N.0 MR1N.0}}
 }
@@ -199,7 +200,7 @@ proc draw_row {well units ybot} {
     }
     set sdpos [positions [lsort -command by_trunk $sdnets]]
     set gpos [positions [lsort -command by_trunk $gnets]]
-    set y0 [expr {$ybot + [u 1.6] + [dict size $sdpos] * [u $track] + [u $track]}]
+    set y0 [expr {$ybot + [u 1.6] + [span $sdpos] * [u $track]}]
 
     # place units left to right, diffusion bottoms on y0
     set x $xrow
@@ -225,7 +226,7 @@ proc draw_row {well units ybot} {
     }
     set xend [expr {$x - [u $gap]}]
 
-    set ytop [expr {$gtop + [u 1.0] + [dict size $gpos] * [u $track] + [u $track] + [u 0.6]}]
+    set ytop [expr {$gtop + [u 1.0] + [span $gpos] * [u $track] + [u 0.6]}]
     set ringx [expr {$xrow - [u 1.5]}]
     set ringx2 [expr {$xend + [u 1.5]}]
 
@@ -286,19 +287,26 @@ proc draw_row {well units ybot} {
     return [expr {$ytop + 36}]
 }
 
-# Number the tracks of a row, leaving a free track between clocks and other nets
+# Number the tracks of a row, leaving a free track on each side of a clock
 proc positions {netlist} {
     set index 0
-    set previous ""
+    set previous 0
     set result [dict create]
     foreach net $netlist {
         set clock [string match PH1* $net]
-        if {$previous ne "" && $clock != $previous} { incr index }
+        if {$index > 0 && ($clock || $previous)} { incr index }
         dict set result $net $index
         set previous $clock
         incr index
     }
     return $result
+}
+
+# Count the track positions of a row, plus one spare
+proc span {positions} {
+    set last -1
+    foreach index [dict values $positions] { set last [expr {max($last, $index)}] }
+    return [expr {$last + 2}]
 }
 
 # Compare two nets by trunk position
@@ -323,13 +331,13 @@ snap internal
 load resamp
 
 # Trunk positions, supplies first
-# Trunk and track order: clocks at one end, CTRL between the supplies, each P net
-# mirrored by its N net, and the refresh nets away from CTRL
-set nets [list PH1 PH1B PH1E PH1EB VSS CTRL VDD VINP CSP OUTP VBC XP VBP DP TAIL DN VBN XN \
-    VCMH OUTN CSN VINN CRTP CRBP CRBN CRTN]
+# Trunk and track order: clocks one trunk apart at one end, CTRL between the supplies,
+# each P net mirrored by its N net, and the refresh nets away from CTRL
+set nets [list PH1 - PH1E - PH1B - PH1EB - VSS CTRL VDD VINP CSP OUTP VBC XP VBP DP TAIL DN VBN \
+    XN VCMH OUTN CSN VINN CRTP CRBP CRBN CRTN]
 set x 0
 foreach net $nets {
-    set trunkx($net) $x
+    if {$net ne "-"} { set trunkx($net) $x }
     incr x [u $trunkp]
 }
 set xrow [expr {$x + [u 3.0]}]

@@ -16,16 +16,18 @@ row's supply rail.
 
 | row, top down | units | well |
 | --- | --- | --- |
-| PMOS switches | MAZP, MAZN, MR1, MR3, MR4 and MR6 of both sides, MI2, MI4 | n-well |
-| NMOS CMFB switches | MR2P, MR5P, MR5N, MR2N, MI1, MI3 | substrate |
-| input pair | dummy, M1 M2 M2 M1 M1 M2 M2 M1, dummy (units of W = 4 um) | substrate |
-| cascodes | dummy, M3 M4 M4 M3, dummy (units of W = 5 um) | substrate |
-| loads | dummy, M6 M7 M7 M6 M8 M9 M9 M8, dummy (three and two fingers of 4 um) | n-well |
+| PMOS switches | MAZP, MAZN, MR1, MR3, MR4 and MR6 of both sides | n-well |
+| NMOS CMFB switches | MR2P, MR5P, MR5N, MR2N | substrate |
+| input pair | dummy, M1 M2 M2 M1, dummy (units of W = 8 um) | substrate |
+| cascodes | dummy, M3 M4, dummy | substrate |
+| loads | dummy, M6 M7 M7 M6 M8 M9 M9 M8, dummy (units of 12 and 8 um) | n-well |
 | tail | M5, ten fingers of 4 um | substrate |
-| input switches | MSP MSP MSN MSN (units of W = 5 um) | substrate |
+| input switches | MI1, MI3, MSP, MSN | substrate |
+| clock inverters | MI2, MI4 | n-well |
 
 The CMFB switches and the input pair sit next to the array to keep the summing nodes and the
-refresh nets short. Dummies have every terminal on the row's supply.
+refresh nets short, and the clock inverters sit at the bottom, far from CTRL. Dummies have
+every terminal on the row's supply.
 
 The array holds the sixteen MIM units of both sides (3.7 um by 3.7 um) in a 4 by 4 core with a
 ring of twenty dummies. Every group of two or four units is placed about the centre of the
@@ -56,9 +58,12 @@ Ports are labelled on their trunks in metal3, and so are the inner nets that the
 ## Changing a size
 
 Device sizes are in the `size` table at the top of the script: model, total W, L, fingers
-per unit and units. A device split into units is listed by unit in `rows`. Keep one finger
-per unit below L = 0.5 um, because the kit's generator then alternates the gate contacts
-between top and bottom, and the script stops on such a device. After a change, run:
+per unit and units. A device split into units is listed by unit in `rows`. Every finger must
+stay in the model bin of the schematic's W, because the kit's models are binned by width
+(the bins break at 3, 5 and 7 um) and a narrower finger simulates as a different transistor.
+That is why the cascodes and the input switches are single devices of W = 10 um. Keep one
+finger per unit below L = 0.5 um, because the kit's generator then alternates the gate
+contacts between top and bottom, and the script stops on such a device. After a change, run:
 
 ```
 make layout
