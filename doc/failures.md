@@ -36,6 +36,7 @@ corner is named, and are not repeated in CI; the README gives the signed-off fig
 - **Source and drain shorted by a gate contact.** The kit's generator alternates the gate contacts of a short-channel device with two fingers between top and bottom, and the bottom contact crossed the metal1 leads of both diffusions, so LVS found VINP shorted to CSP. Every unit under L = 0.5 um is now a single finger, and the script stops if a device has gate contacts below its diffusion.
 - **Rows overlapping.** A row with thirteen drain and source tracks grew below the guard ring of the row under it, which shorted VBP to VDD. Each row now starts from the top of the one below and sizes its own track channel.
 - **MIM spacing to other metal3.** In the first DRC run of the layout, Magic and KLayout found 125 and 29 violations of the 1.34 um spacing from a MIM to unrelated metal3 and the 1.2 um spacing from a bottom plate to other metal3. The array pitch became 9.8 um by 10.4 um, with the top-plate tracks at least 1.5 um beyond the bottom plates.
+- **Extracted amplifier off its common mode.** The first extracted `resamp_start` runs at tt never brought the output common mode within 10 mV of VCMH (15 to 67 mV at the end of auto-zero, against 1.6 mV for the schematic at tt). Scratch runs of the same deck with parts of the parasitics removed found two causes. The input pair, loads and cascodes had been split into fingers of 4 to 5 um, which the kit's models put in other width bins than the schematic's W = 10 to 24 um devices (22 mV with no parasitics at all). Every finger now stays in its schematic device's bin, which gave 0.5 mV with no parasitics. The rest came from the clock trunks and tracks running side by side (10 to 12 fF between PH1E and PH1EB, PH1 and PH1B, PH1B and PH1E), which moved the edges of the local inverters that drive the CMFB switches (33 mV at tt, -11 mV with the clock couplings removed). The clocks are now one free trunk or track apart and the inverters sit next to the CMFB rows.
 - **Floating dummy capacitors.** Dummy units with their plates shorted but otherwise floating made the operating point of the loop bench singular in a scratch run of the extracted amplifier at tt, so its amplify-phase margins were not printed. A metal4 strap through the dummy ring now ties it to VSS.
 
 ## Clock generator and encoder
