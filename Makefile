@@ -36,7 +36,7 @@ build/gds/resamp.gds: layout/resamp.tcl
 
 # layout picture for the datasheet, not run by CI
 layout-plot: build/gds/resamp.gds
-	$(KLAYOUT_PYTHON) layout/plot.py build/gds/resamp.gds doc/plots/resamp_layout.png
+	$(KLAYOUT_PYTHON) layout/plot.py build/gds/resamp.gds doc/plots/resamp_layout.png 400
 
 # staircase at typical, one line a step
 stair: all
