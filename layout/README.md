@@ -73,3 +73,30 @@ signoff run signoff/resamp.toml
 
 The first check takes seconds and writes `build/extracted/resamp.spice`. Every bench in
 `signoff/urbis.toml` that lists `resamp` simulates that netlist, with capacitance only.
+
+## Results
+
+The figures below come from scratch runs of this layout: `signoff run signoff/resamp.toml`
+for the checks, and `signoff sim signoff/urbis.toml BENCH --corner C` for the benches, which
+simulate the extracted amplifier (capacitance only) with the bias block and the fine
+comparators still as schematics.
+
+| check | result |
+| --- | --- |
+| DRC, KLayout deck on one thread and Magic's full rules | no errors |
+| LVS | match |
+| area | 89.0 um by 244.2 um, 21,742 um2 |
+| extracted wiring capacitance | 697 fF in all, 161 fF of it between VDD and VSS |
+
+The nets that set the amplifier's behaviour carry the following extracted capacitance, each
+total counting every coupling once.
+
+| net | total (fF) | to VSS (fF) |
+| --- | --- | --- |
+| XP, XN | 58.3, 53.4 | 18.1, 19.4 |
+| DP, DN | 17.8, 16.4 | 4.2, 3.5 |
+| OUTP, OUTN | 75.8, 73.5 | 15.1, 14.5 |
+| CTRL | 75.5 | 28.5 |
+| CRBP, CRBN | 30.2, 27.5 | 4.4, 4.6 |
+
+XP and XN couple by 4.7 fF. The schematic had carried 2 fF on each inner net.
