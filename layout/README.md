@@ -100,3 +100,28 @@ total counting every coupling once.
 | CRBP, CRBN | 30.2, 27.5 | 4.4, 4.6 |
 
 XP and XN couple by 4.7 fF. The schematic had carried 2 fF on each inner net.
+
+The amplifier rows of the specification, on the extracted amplifier, are all met. The
+schematic column gives the worst figure of the README, from the schematic with its former
+2 fF wire loads.
+
+| row | limit | tt | ss_cold | ss_hot | ff_cold | ff_hot | schematic, worst |
+| --- | --- | --- | --- | --- | --- | --- | --- |
+| settle_rise (%) | at most 1 | 0.0172 | 0.0012 | 0.0037 | 0.0128 | 0.0513 | 0.0066 (ss_hot) |
+| settle_fall (%) | at most 1 | 0.0158 | 0.0084 | 0.0341 | 0.0161 | 0.0412 | 0.0104 (ss_hot) |
+| pm_diff (deg) | at least 55 | 99.1 | 100.4 | 101.5 | 98.0 | 98.7 | 98.2 (ff_cold) |
+| pm_cm (deg) | at least 55 | 96.9 | 94.7 | 99.3 | 98.0 | 101.2 | 84.8 (ss_cold) |
+| pm_diff_autozero (deg) | at least 55 | 88.1 | 84.5 | 87.9 | 90.0 | 90.9 | 89.5 (ss_cold) |
+| pm_cm_autozero (deg) | at least 55 | 112.5 | 111.5 | 117.1 | 113.8 | 117.0 | 106.0 (tt) |
+| startup (cycles) | at most 100 | 12 | 12 | 20 | 10 | 0 | 14 (ss_hot) |
+
+At the end of auto-zero the extracted amplifier's output common mode sits -7.8, -9.9, -7.6,
+-8.2 and +4.8 mV from VCMH at tt, ss_cold, ss_hot, ff_cold and ff_hot. The settled CTRL
+differs by at most 2.3 mV from the values that the converter benches preset on it.
+
+## Planted fault
+
+`tests/faults/resamp_unit_swap.patch` wires the first sampling unit of the second core row
+to the N side, so the P side holds three sampling units and the N side five. The `[[fault]]`
+entry of `signoff/resamp.toml` remakes the layout from the patched script, and LVS refuses it
+because the sampling capacitance on XP and XN no longer matches the schematic.
