@@ -330,7 +330,6 @@ units internal
 snap internal
 load resamp
 
-# Trunk positions, supplies first
 # Trunk and track order: clocks one trunk apart at one end, CTRL between the supplies,
 # each P net mirrored by its N net, and the refresh nets away from CTRL
 set nets [list PH1 - PH1E - PH1B - PH1EB - VSS CTRL VDD VINP CSP OUTP VBC XP VBP DP TAIL DN VBN \
