@@ -6,7 +6,7 @@ CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 VENV    := build/venv
 export PATH := $(CURDIR)/$(VENV)/bin:$(PATH)
 
-.PHONY: all netlists stair test unit signoff pending clean
+.PHONY: all netlists stair crossed test unit signoff pending clean
 
 all: netlists cosim $(VENV)/ready
 
@@ -30,6 +30,10 @@ $(NETDIR)/%.spice: xschem/%.sch xschem/%.sym
 stair: all
 	signoff sim signoff/urbis.toml adc_stair --corner tt
 	@cat build/signoff/urbis.sim.adc_stair/spec/adc_stair/tt/command.log
+
+# blocks at the crossed corners, outside CI
+crossed: all
+	signoff run signoff/crossed/crossed.toml -j 2
 
 # unit tests, every sign-off configuration, then what is still open
 test: all unit signoff pending

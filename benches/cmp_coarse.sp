@@ -58,9 +58,10 @@ cw33 tap33 0 20f
 cw34 tap34 0 20f
 cw35 tap35 0 20f
 
-* differential input, one level per 50 ns conversion, moved between PH2 and PH1
+* differential input, one level per 50 ns conversion, moved between STC and PH1
 * Conversions 1 to 7 sit on thresholds 1 to 7 and conversions 8 to 21 at 1 LSB above and below each.
 * Conversions 22 to 33 jump between 60.5 and 12.5 LSB, then land 0.5 LSB from a threshold right after a far sample.
+* Conversions 34 to 47 step by 1 LSB across each threshold, 0.5 LSB either side, as on the staircase.
 .param d1={-24*step}
 .param d2={-16*step}
 .param d3={-8*step}
@@ -94,6 +95,20 @@ cw35 tap35 0 20f
 .param d31={24*step+lsb/2}
 .param d32={28.5*lsb}
 .param d33={-24*step-lsb/2}
+.param d34={-24*step-lsb/2}
+.param d35={-24*step+lsb/2}
+.param d36={-16*step-lsb/2}
+.param d37={-16*step+lsb/2}
+.param d38={-8*step-lsb/2}
+.param d39={-8*step+lsb/2}
+.param d40={0*step-lsb/2}
+.param d41={0*step+lsb/2}
+.param d42={8*step-lsb/2}
+.param d43={8*step+lsb/2}
+.param d44={16*step-lsb/2}
+.param d45={16*step+lsb/2}
+.param d46={24*step-lsb/2}
+.param d47={24*step+lsb/2}
 vinp inp_src 0 pwl(
 + 0 {vcml+d1/2}
 + 50.4n {vcml+d1/2} 50.9n {vcml+d2/2}
@@ -128,6 +143,20 @@ vinp inp_src 0 pwl(
 + 1500.4n {vcml+d30/2} 1500.9n {vcml+d31/2}
 + 1550.4n {vcml+d31/2} 1550.9n {vcml+d32/2}
 + 1600.4n {vcml+d32/2} 1600.9n {vcml+d33/2}
++ 1650.4n {vcml+d33/2} 1650.9n {vcml+d34/2}
++ 1700.4n {vcml+d34/2} 1700.9n {vcml+d35/2}
++ 1750.4n {vcml+d35/2} 1750.9n {vcml+d36/2}
++ 1800.4n {vcml+d36/2} 1800.9n {vcml+d37/2}
++ 1850.4n {vcml+d37/2} 1850.9n {vcml+d38/2}
++ 1900.4n {vcml+d38/2} 1900.9n {vcml+d39/2}
++ 1950.4n {vcml+d39/2} 1950.9n {vcml+d40/2}
++ 2000.4n {vcml+d40/2} 2000.9n {vcml+d41/2}
++ 2050.4n {vcml+d41/2} 2050.9n {vcml+d42/2}
++ 2100.4n {vcml+d42/2} 2100.9n {vcml+d43/2}
++ 2150.4n {vcml+d43/2} 2150.9n {vcml+d44/2}
++ 2200.4n {vcml+d44/2} 2200.9n {vcml+d45/2}
++ 2250.4n {vcml+d45/2} 2250.9n {vcml+d46/2}
++ 2300.4n {vcml+d46/2} 2300.9n {vcml+d47/2}
 + )
 rinp inp_src inp 50
 vinn inn_src 0 pwl(
@@ -164,18 +193,35 @@ vinn inn_src 0 pwl(
 + 1500.4n {vcml-d30/2} 1500.9n {vcml-d31/2}
 + 1550.4n {vcml-d31/2} 1550.9n {vcml-d32/2}
 + 1600.4n {vcml-d32/2} 1600.9n {vcml-d33/2}
++ 1650.4n {vcml-d33/2} 1650.9n {vcml-d34/2}
++ 1700.4n {vcml-d34/2} 1700.9n {vcml-d35/2}
++ 1750.4n {vcml-d35/2} 1750.9n {vcml-d36/2}
++ 1800.4n {vcml-d36/2} 1800.9n {vcml-d37/2}
++ 1850.4n {vcml-d37/2} 1850.9n {vcml-d38/2}
++ 1900.4n {vcml-d38/2} 1900.9n {vcml-d39/2}
++ 1950.4n {vcml-d39/2} 1950.9n {vcml-d40/2}
++ 2000.4n {vcml-d40/2} 2000.9n {vcml-d41/2}
++ 2050.4n {vcml-d41/2} 2050.9n {vcml-d42/2}
++ 2100.4n {vcml-d42/2} 2100.9n {vcml-d43/2}
++ 2150.4n {vcml-d43/2} 2150.9n {vcml-d44/2}
++ 2200.4n {vcml-d44/2} 2200.9n {vcml-d45/2}
++ 2250.4n {vcml-d45/2} 2250.9n {vcml-d46/2}
++ 2300.4n {vcml-d46/2} 2300.9n {vcml-d47/2}
 + )
 rinn inn_src inn 50
 
-* clocks through 50 Ohm, 100 ps edges
-vph1 ph1_src 0 pulse(0 {vdd} 1.0n 0.1n 0.1n 23.9n 50n)
-vph1e ph1e_src 0 pulse(0 {vdd} 1.0n 0.1n 0.1n 23.6n 50n)
-vph2 ph2_src 0 pulse(0 {vdd} 25.7n 0.1n 0.1n 24.5n 50n)
-vstc stc_src 0 pulse(0 {vdd} 26.7n 0.1n 0.1n 23.5n 50n)
-rph1 ph1_src ph1 50
-rph1e ph1e_src ph1e 50
-rph2 ph2_src ph2 50
-rstc stc_src stc 50
+* phase generator from CK1 and CK2 through 50 Ohm, 100 ps edges, 100 fF on every phase line
+vck1 ck1_src 0 pulse(0 {vdd} 0 100p 100p 24.9n 50n)
+vck2 ck2_src 0 pulse({vdd} 0 0 100p 100p 24.9n 50n)
+rck1 ck1_src ck1 50
+rck2 ck2_src ck2 50
+xclk ck1 ck2 ph1 ph1e ph2 stc stf encclk vdd 0 clkgen
+cwph1 ph1 0 100f
+cwph1e ph1e 0 100f
+cwph2 ph2 0 100f
+cwstc stc 0 100f
+cwstf stf 0 100f
+cwencclk encclk 0 100f
 
 * seven comparators on threshold taps 4c+2 and 34-4c
 xc1 inp inn tap6 tap30 vcmh ph1 ph1e ph2 stc p1 n1 th1 vdd 0 coarse_cmp
@@ -186,34 +232,53 @@ xc5 inp inn tap22 tap14 vcmh ph1 ph1e ph2 stc p5 n5 th5 vdd 0 coarse_cmp
 xc6 inp inn tap26 tap10 vcmh ph1 ph1e ph2 stc p6 n6 th6 vdd 0 coarse_cmp
 xc7 inp inn tap30 tap6 vcmh ph1 ph1e ph2 stc p7 n7 th7 vdd 0 coarse_cmp
 
-* reference gate logic on P and N, encoder on T
-cp1 p1 0 15f
-cn1 n1 0 15f
+* encoder on T
 ct1 th1 0 5f
-cp2 p2 0 15f
-cn2 n2 0 15f
 ct2 th2 0 5f
-cp3 p3 0 15f
-cn3 n3 0 15f
 ct3 th3 0 5f
-cp4 p4 0 15f
-cn4 n4 0 15f
 ct4 th4 0 5f
-cp5 p5 0 15f
-cn5 n5 0 15f
 ct5 th5 0 5f
-cp6 p6 0 15f
-cn6 n6 0 15f
 ct6 th6 0 5f
-cp7 p7 0 15f
-cn7 n7 0 15f
 ct7 th7 0 5f
+
+* reference gates on the odd taps, their windows driven by P and N
+xref tap1 tap3 tap5 tap7 tap9 tap11 tap13 tap15 tap17 tap19 tap21 tap23 tap25 tap27 tap29 tap31 tap33 tap35
++ p1 p2 p3 p4 p5 p6 p7 n1 n2 n3 n4 n5 n6 n7
++ cs0p cs0n cs1p cs1n cs2p cs2n cs3p cs3n vdd 0 refsw
+
+* residue amplifier bottom plates, four units a side, tracking the input in phase 1
+* The loops hold the amplifier inputs near VCMH, so the units end on a fixed node.
+vamp amp 0 {vcmh}
+xsw0p inp ph1 cs0p 0 sky130_fd_pr__nfet_01v8_lvt L=0.15 W=10 nf=1 ad=2.9 as=2.9 pd=20.58 ps=20.58 nrd=0.029 nrs=0.029 sa=0 sb=0 sd=0 mult=1 m=1
+xcs0p amp cs0p sky130_fd_pr__cap_mim_m3_1 W=3.7 L=3.7 MF=1 m=4
+cw0p cs0p 0 20f
+xsw0n inn ph1 cs0n 0 sky130_fd_pr__nfet_01v8_lvt L=0.15 W=10 nf=1 ad=2.9 as=2.9 pd=20.58 ps=20.58 nrd=0.029 nrs=0.029 sa=0 sb=0 sd=0 mult=1 m=1
+xcs0n amp cs0n sky130_fd_pr__cap_mim_m3_1 W=3.7 L=3.7 MF=1 m=4
+cw0n cs0n 0 20f
+xsw1p inp ph1 cs1p 0 sky130_fd_pr__nfet_01v8_lvt L=0.15 W=10 nf=1 ad=2.9 as=2.9 pd=20.58 ps=20.58 nrd=0.029 nrs=0.029 sa=0 sb=0 sd=0 mult=1 m=1
+xcs1p amp cs1p sky130_fd_pr__cap_mim_m3_1 W=3.7 L=3.7 MF=1 m=4
+cw1p cs1p 0 20f
+xsw1n inn ph1 cs1n 0 sky130_fd_pr__nfet_01v8_lvt L=0.15 W=10 nf=1 ad=2.9 as=2.9 pd=20.58 ps=20.58 nrd=0.029 nrs=0.029 sa=0 sb=0 sd=0 mult=1 m=1
+xcs1n amp cs1n sky130_fd_pr__cap_mim_m3_1 W=3.7 L=3.7 MF=1 m=4
+cw1n cs1n 0 20f
+xsw2p inp ph1 cs2p 0 sky130_fd_pr__nfet_01v8_lvt L=0.15 W=10 nf=1 ad=2.9 as=2.9 pd=20.58 ps=20.58 nrd=0.029 nrs=0.029 sa=0 sb=0 sd=0 mult=1 m=1
+xcs2p amp cs2p sky130_fd_pr__cap_mim_m3_1 W=3.7 L=3.7 MF=1 m=4
+cw2p cs2p 0 20f
+xsw2n inn ph1 cs2n 0 sky130_fd_pr__nfet_01v8_lvt L=0.15 W=10 nf=1 ad=2.9 as=2.9 pd=20.58 ps=20.58 nrd=0.029 nrs=0.029 sa=0 sb=0 sd=0 mult=1 m=1
+xcs2n amp cs2n sky130_fd_pr__cap_mim_m3_1 W=3.7 L=3.7 MF=1 m=4
+cw2n cs2n 0 20f
+xsw3p inp ph1 cs3p 0 sky130_fd_pr__nfet_01v8_lvt L=0.15 W=10 nf=1 ad=2.9 as=2.9 pd=20.58 ps=20.58 nrd=0.029 nrs=0.029 sa=0 sb=0 sd=0 mult=1 m=1
+xcs3p amp cs3p sky130_fd_pr__cap_mim_m3_1 W=3.7 L=3.7 MF=1 m=4
+cw3p cs3p 0 20f
+xsw3n inn ph1 cs3n 0 sky130_fd_pr__nfet_01v8_lvt L=0.15 W=10 nf=1 ad=2.9 as=2.9 pd=20.58 ps=20.58 nrd=0.029 nrs=0.029 sa=0 sb=0 sd=0 mult=1 m=1
+xcs3n amp cs3n sky130_fd_pr__cap_mim_m3_1 W=3.7 L=3.7 MF=1 m=4
+cw3n cs3n 0 20f
 
 .save v(stc) v(p1) v(n1) v(th1) v(xc1.bp) v(xc1.bn) v(xc1.ap) v(xc1.an) v(p2) v(n2) v(th2) v(xc2.bp) v(xc2.bn) v(xc2.ap) v(xc2.an) v(p3) v(n3) v(th3) v(xc3.bp) v(xc3.bn) v(xc3.ap) v(xc3.an) v(p4) v(n4) v(th4) v(xc4.bp) v(xc4.bn) v(xc4.ap) v(xc4.an) v(p5) v(n5) v(th5) v(xc5.bp) v(xc5.bn) v(xc5.ap) v(xc5.an) v(p6) v(n6) v(th6) v(xc6.bp) v(xc6.bn) v(xc6.ap) v(xc6.an) v(p7) v(n7) v(th7) v(xc7.bp) v(xc7.bn) v(xc7.ap) v(xc7.an)
 
 .control
 set num_threads=1
-tran 0.1n 1650n
+tran 0.1n 2350n
 
 * sentinels for every measure
 let kick = -1
@@ -230,6 +295,7 @@ let pre_strobe = -10
 let shift_max = -1
 let decision_max = -1
 let far_jump_errors = 0
+let half_lsb_errors = 0
 
 * preamplifier gain of each comparator, from its settled outputs at 1 LSB either side
 let gain = vector(8)
@@ -259,13 +325,13 @@ let k = 0
 foreach c 1 2 3 4 5 6 7
   let t0 = 50n*k
   let ts = t0 + 49.5n
-  let tl = t0 + 26.9n
   let diff = v(xc{$c}.bp) - v(xc{$c}.bn)
   let apan = v(xc{$c}.ap) - v(xc{$c}.an)
   let tstc = -1
   let settled = -1
   let pre_settled = -10
   meas tran tstc when v(stc)=vddc/2 rise=1 td=$&t0
+  let tl = tstc + 0.2n
   meas tran settled find diff at=$&ts
   meas tran pre_settled find apan at=$&ts
   let error = abs(diff - settled)
@@ -355,6 +421,30 @@ foreach x 445.3125 -304.6875 445.3125 -304.6875 445.3125 -365.5208 -492.1875 365
   let k = k + 1
 end
 
+* thermometer 0.5 LSB either side of each threshold
+foreach c 1 2 3 4 5 6 7
+  foreach s -1 1
+    let t0 = 50n*k
+    let tt = t0 + 49n
+    let x = (8*$c - 32)*stepc + $s*lsbc/2
+    foreach j 1 2 3 4 5 6 7
+      let level = -1
+      meas tran level find v(th$j) at=$&tt
+      if level = -1
+        echo "cmp_coarse: T of comparator $j not measured"
+        quit 1
+      end
+      let expect = x gt (8*$j - 32)*stepc
+      let got = level gt vddc/2
+      if expect ne got
+        let half_lsb_errors = half_lsb_errors + 1
+        echo "comparator $j wrong at $s/2 LSB from threshold $c"
+      end
+    end
+    let k = k + 1
+  end
+end
+
 if shift_max < 0 or decision_max < 0
   echo "cmp_coarse: no figure measured"
   quit 1
@@ -364,5 +454,6 @@ let decision_ns = decision_max
 echo "threshold_shift_lsb = $&threshold_shift_lsb"
 echo "decision_ns = $&decision_ns"
 echo "far_jump_errors = $&far_jump_errors"
+echo "half_lsb_errors = $&half_lsb_errors"
 .endc
 .end

@@ -75,30 +75,30 @@ C {lab_pin.sym} 1100 210 0 0 {name=l_M23_D sig_type=std_logic lab=PH1EB}
 C {lab_pin.sym} 1060 240 0 1 {name=l_M23_G sig_type=std_logic lab=PH1E}
 C {lab_pin.sym} 1100 270 0 0 {name=l_M23_S sig_type=std_logic lab=VSS}
 C {lab_pin.sym} 1100 240 0 1 {name=l_M23_B sig_type=std_logic lab=VSS}
-C {sky130_fd_pr/nfet_01v8.sym} 1440 240 0 0 {name=M50 W=12 L=0.5 nf=1 mult=1 ad=3.48 as=3.48 pd=24.58 ps=24.58 nrd=0.0242 nrs=0.0242 sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
-T {static preamplifier pair, so no channel charge is switched onto the top plates at the strobe} 1480 280 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} 1440 240 0 0 {name=M50 W=16 L=0.35 nf=1 mult=1 ad=4.64 as=4.64 pd=32.58 ps=32.58 nrd=0.0242 nrs=0.0242 sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+T {static pair, 16/0.35 for gain at about 40 uA a side, and no channel charge switched onto the top plates} 1480 280 0 0 0.2 0.2 {}
 C {lab_pin.sym} 1460 210 0 0 {name=l_M50_D sig_type=std_logic lab=AP}
 C {lab_pin.sym} 1420 240 0 1 {name=l_M50_G sig_type=std_logic lab=TP}
 C {lab_pin.sym} 1460 270 0 0 {name=l_M50_S sig_type=std_logic lab=PT}
 C {lab_pin.sym} 1460 240 0 1 {name=l_M50_B sig_type=std_logic lab=VSS}
-C {sky130_fd_pr/nfet_01v8.sym} 1800 240 0 0 {name=M51 W=12 L=0.5 nf=1 mult=1 ad=3.48 as=3.48 pd=24.58 ps=24.58 nrd=0.0242 nrs=0.0242 sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
-T {static preamplifier pair, so no channel charge is switched onto the top plates at the strobe} 1840 280 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} 1800 240 0 0 {name=M51 W=16 L=0.35 nf=1 mult=1 ad=4.64 as=4.64 pd=32.58 ps=32.58 nrd=0.0242 nrs=0.0242 sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+T {static pair, 16/0.35 for gain at about 40 uA a side, and no channel charge switched onto the top plates} 1840 280 0 0 0.2 0.2 {}
 C {lab_pin.sym} 1820 210 0 0 {name=l_M51_D sig_type=std_logic lab=AN}
 C {lab_pin.sym} 1780 240 0 1 {name=l_M51_G sig_type=std_logic lab=TN}
 C {lab_pin.sym} 1820 270 0 0 {name=l_M51_S sig_type=std_logic lab=PT}
 C {lab_pin.sym} 1820 240 0 1 {name=l_M51_B sig_type=std_logic lab=VSS}
-C {sky130_fd_pr/res_high_po.sym} 0 480 0 0 {name=R1 W=0.35 L=12.1 model=res_high_po spiceprefix=X mult=1}
-T {about 12 kOhm, 0.3 V drop and a gain of about 3} 40 520 0 0 0.2 0.2 {}
+C {sky130_fd_pr/res_high_po.sym} 0 480 0 0 {name=R1 W=1.4 L=20.1 model=res_high_po spiceprefix=X mult=1}
+T {about 6 kOhm and wide for matching; sets the output pole near 1.1 GHz at ss_hot, so the tap kick settles before STC} 40 520 0 0 0.2 0.2 {}
 C {lab_pin.sym} 0 450 0 1 {name=l_R1_P sig_type=std_logic lab=VDD}
 C {lab_pin.sym} 0 510 0 1 {name=l_R1_M sig_type=std_logic lab=AP}
 C {lab_pin.sym} -20 480 0 1 {name=l_R1_B sig_type=std_logic lab=VSS}
-C {sky130_fd_pr/res_high_po.sym} 360 480 0 0 {name=R2 W=0.35 L=12.1 model=res_high_po spiceprefix=X mult=1}
-T {about 12 kOhm, 0.3 V drop and a gain of about 3} 400 520 0 0 0.2 0.2 {}
+C {sky130_fd_pr/res_high_po.sym} 360 480 0 0 {name=R2 W=1.4 L=20.1 model=res_high_po spiceprefix=X mult=1}
+T {about 6 kOhm and wide for matching; sets the output pole near 1.1 GHz at ss_hot, so the tap kick settles before STC} 400 520 0 0 0.2 0.2 {}
 C {lab_pin.sym} 360 450 0 1 {name=l_R2_P sig_type=std_logic lab=VDD}
 C {lab_pin.sym} 360 510 0 1 {name=l_R2_M sig_type=std_logic lab=AN}
 C {lab_pin.sym} 340 480 0 1 {name=l_R2_B sig_type=std_logic lab=VSS}
-C {sky130_fd_pr/res_high_po.sym} 720 480 0 0 {name=R3 W=0.35 L=13.2 model=res_high_po spiceprefix=X mult=1}
-T {about 13 kOhm for roughly 35 uA. Loads and tail are the same resistor, so the drop holds at every corner} 760 520 0 0 0.2 0.2 {}
+C {sky130_fd_pr/res_high_po.sym} 720 480 0 0 {name=R3 W=1.4 L=17.6 model=res_high_po spiceprefix=X mult=1}
+T {same resistor as the loads, so the drop holds at every corner; about 75 uA} 760 520 0 0 0.2 0.2 {}
 C {lab_pin.sym} 720 450 0 1 {name=l_R3_P sig_type=std_logic lab=PT}
 C {lab_pin.sym} 720 510 0 1 {name=l_R3_M sig_type=std_logic lab=VSS}
 C {lab_pin.sym} 700 480 0 1 {name=l_R3_B sig_type=std_logic lab=VSS}
