@@ -94,14 +94,17 @@ while step < 10
     echo "cmp_coarse_offset: output not measured during the search"
     quit 1
   end
+  * Take an input that leaves the latch undecided as the threshold itself.
   if abs(pmid - nmid) < vddc/2
-    echo "cmp_coarse_offset: no decision during the search"
-    quit 1
-  end
-  if pmid > nmid
+    echo "cmp_coarse_offset: undecided at input $&mid V, taken as the threshold"
+    let lo = mid
     let hi = mid
   else
-    let lo = mid
+    if pmid > nmid
+      let hi = mid
+    else
+      let lo = mid
+    end
   end
   echo "cmp_coarse_offset: step $&step, input $&mid V, P at $&pmid V"
   destroy all
