@@ -30,6 +30,7 @@ corner is named, and are not repeated in CI; the README gives the signed-off fig
 - **Kick figure blind to the preamplifier.** The tap-only figure read 0.19 LSB while landings 0.5 LSB from a threshold failed. The figure now includes the preamplifier error at STC.
 - **Coarse preamplifier slower than the tap kick.** At ss_hot the coarse thresholds sat up to 0.86 LSB off at the strobe and two landings 0.5 LSB from a threshold after a far sample went wrong. The plates had settled to 0.15 LSB by STC, but the preamplifier output, with its pole near 600 MHz, was still recovering from a swing of about 130 mV after the PH2 landing (scratch cmp_coarse runs at ss_hot). Three times the current through loads of 1.4/20.1 um and a 16/0.35 um pair moved the pole to about 1.1 GHz at a gain near 3, and the shift fell to 0.15 LSB at ss_hot and 0.26 LSB at tt. Loads of 0.35/4.03 um, with the same speed, gave 4.4 mV of offset sigma at tt, so they were widened.
 - **Coarse bench blind to the reference gates.** On the staircase at tt, comparators 2 and 6 put 16.5 and 47.5 LSB on the wrong side. A short converter run at tt showed comparator 2's preamplifier still on the wrong side at STC (0.53 LSB at the input) and the reference gates of the comparators that had already decided kicking taps 10 and 26 about 0.4 ns later, while comparator 2 was still regenerating. The coarse bench had neither the reference gates, whose junctions also slow the taps, nor the phase generator's edges, and read 0.38 LSB at tt. With both, and with steps 0.5 LSB either side of every threshold, it read 0.58 LSB and put 16.5 LSB on the wrong side of comparator 2, as the converter did. The faster preamplifier above fixes both.
+- **Coarse kick 0.44 LSB at ff_cold (open).** The coarse bench now takes its phases from the phase generator, which puts STC 0.69 ns after PH2 at ff_cold against 1.01 ns at tt (clk_phases at both corners). The taps are then less settled at the strobe, and the threshold shift reads 0.44 LSB there while every decision of the bench is still right. A faster preamplifier (24/0.35 um pair, loads of 1.4/12.1 um, output pole near 2.7 GHz at ff_cold) followed the tap transient more closely and read 0.55 LSB, with one wrong decision 0.5 LSB from threshold 2 (scratch cmp_coarse run at ff_cold), so it was not kept.
 - **Undecided coarse latch in the offset search.** At ss_cold one sample's bisection landed within 60 uV of its threshold and both outputs still sat at 0.4 V 3.3 ns after STC. The search now takes such an input as the threshold.
 
 - **Fine offset 5.4 mV at ff_hot (open).** With the bench's top plates at 1.15 V the fine comparator met 4.0 mV at every corner, but VCMH is 13/19 of VDD (1.35 V at 1.98 V), and there the input pair runs at a larger overdrive and its gain over the latch falls. Latch PMOS of 8/0.3 um gave 5.47 mV and a 3 um tail with 6 um latch NMOS gave 5.93 mV at ff_hot, so neither was kept. A VCMH that rises less with the supply, or a longer input pair behind larger interpolation units, is the next step.
