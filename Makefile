@@ -8,7 +8,7 @@ MAGIC   := magic -dnull -noconsole -rcfile $(PDK_ROOT)/sky130A/libs.tech/magic/s
 KLAYOUT_PYTHON ?= $(or $(PYTHON_EXE),python3)
 export PATH := $(CURDIR)/$(VENV)/bin:$(PATH)
 
-.PHONY: all netlists layout layout-plot stair test unit signoff pending clean
+.PHONY: all netlists layout layout-plot stair crossed test unit signoff pending clean
 
 all: netlists cosim layout $(VENV)/ready
 
@@ -42,6 +42,10 @@ layout-plot: build/gds/resamp.gds
 stair: all
 	signoff sim signoff/urbis.toml adc_stair --corner tt
 	@cat build/signoff/urbis.sim.adc_stair/spec/adc_stair/tt/command.log
+
+# blocks at the crossed corners, outside CI
+crossed: all
+	signoff run signoff/crossed/crossed.toml -j 2
 
 # unit tests, every sign-off configuration, then what is still open
 test: all unit signoff pending
