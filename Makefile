@@ -29,7 +29,12 @@ $(NETDIR)/%.spice: xschem/%.sch xschem/%.sym
 	@grep -q '^\.subckt $* ' $@ || { echo "netlist of $* has no .subckt line"; rm -f $@; exit 1; }
 
 # residue amplifier layout, GDS only in build/
-layout: build/gds/resamp.gds
+layout: build/gds/resamp.gds build/lvs/resamp.spice
+
+# LVS netlist: the schematic without its estimated wire loads, which the extraction replaces
+build/lvs/resamp.spice: build/netlist/resamp.spice
+	@mkdir -p build/lvs
+	grep -v '^Cw' $< > $@
 
 build/gds/resamp.gds: layout/resamp.tcl
 	$(MAGIC) layout/resamp.tcl

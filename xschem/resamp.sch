@@ -226,3 +226,39 @@ C {lab_pin.sym} 1370 -120 0 0 {name=l159 lab=PH1EB}
 C {lab_pin.sym} 1370 -180 0 0 {name=l160 lab=VDD}
 C {lab_pin.sym} 1330 -150 0 0 {name=l161 lab=PH1E}
 C {lab_pin.sym} 1370 -150 0 0 {name=l162 lab=VDD}
+C {capa.sym} 1600 600 0 0 {name=Cw1 m=1 value=2f}
+C {lab_pin.sym} 1600 570 0 0 {name=l163 lab=XP}
+C {lab_pin.sym} 1600 630 0 0 {name=l164 lab=VSS}
+C {capa.sym} 1700 600 0 0 {name=Cw2 m=1 value=2f}
+C {lab_pin.sym} 1700 570 0 0 {name=l165 lab=XN}
+C {lab_pin.sym} 1700 630 0 0 {name=l166 lab=VSS}
+C {capa.sym} 1800 600 0 0 {name=Cw3 m=1 value=2f}
+C {lab_pin.sym} 1800 570 0 0 {name=l167 lab=DP}
+C {lab_pin.sym} 1800 630 0 0 {name=l168 lab=VSS}
+C {capa.sym} 1900 600 0 0 {name=Cw4 m=1 value=2f}
+C {lab_pin.sym} 1900 570 0 0 {name=l169 lab=DN}
+C {lab_pin.sym} 1900 630 0 0 {name=l170 lab=VSS}
+C {capa.sym} 2000 600 0 0 {name=Cw5 m=1 value=2f}
+C {lab_pin.sym} 2000 570 0 0 {name=l171 lab=TAIL}
+C {lab_pin.sym} 2000 630 0 0 {name=l172 lab=VSS}
+C {capa.sym} 2100 600 0 0 {name=Cw6 m=1 value=2f}
+C {lab_pin.sym} 2100 570 0 0 {name=l173 lab=CTRL}
+C {lab_pin.sym} 2100 630 0 0 {name=l174 lab=VSS}
+C {capa.sym} 2200 600 0 0 {name=Cw7 m=1 value=2f}
+C {lab_pin.sym} 2200 570 0 0 {name=l175 lab=CRTP}
+C {lab_pin.sym} 2200 630 0 0 {name=l176 lab=VSS}
+C {capa.sym} 2300 600 0 0 {name=Cw8 m=1 value=2f}
+C {lab_pin.sym} 2300 570 0 0 {name=l177 lab=CRBP}
+C {lab_pin.sym} 2300 630 0 0 {name=l178 lab=VSS}
+C {capa.sym} 2400 600 0 0 {name=Cw9 m=1 value=2f}
+C {lab_pin.sym} 2400 570 0 0 {name=l179 lab=CRTN}
+C {lab_pin.sym} 2400 630 0 0 {name=l180 lab=VSS}
+C {capa.sym} 2500 600 0 0 {name=Cw10 m=1 value=2f}
+C {lab_pin.sym} 2500 570 0 0 {name=l181 lab=CRBN}
+C {lab_pin.sym} 2500 630 0 0 {name=l182 lab=VSS}
+C {capa.sym} 2600 600 0 0 {name=Cw11 m=1 value=2f}
+C {lab_pin.sym} 2600 570 0 0 {name=l183 lab=PH1B}
+C {lab_pin.sym} 2600 630 0 0 {name=l184 lab=VSS}
+C {capa.sym} 2700 600 0 0 {name=Cw12 m=1 value=2f}
+C {lab_pin.sym} 2700 570 0 0 {name=l185 lab=PH1EB}
+C {lab_pin.sym} 2700 630 0 0 {name=l186 lab=VSS}
