@@ -1,17 +1,19 @@
 """Amplifier start values for whole-converter runs"""
 
 # Settled CMFB control node (CTRL of each residue amplifier) and VCMH at 48 ns of the
-# last of 300 cycles of the resamp_start bench, schematic, one run per corner. The
-# converter benches start every amplifier there, outputs and inputs at VCMH, because a
-# switched-capacitor CMFB has no DC path and needs tens of cycles to recover. They still
-# judge nothing unless every amplifier's common mode is within 10 mV of VCMH at the first
-# judged step, so a stale value fails the run.
+# eleventh period of a converter run at mid-scale, schematic, reltol 1e-3, one run per
+# corner. The single amplifier of resamp_start, loaded by plates without latches, settled
+# CTRL 13 to 17 mV higher at tt and ff_hot, and from there the converter needed more than
+# its warm-up conversions. The converter benches start every amplifier here,
+# outputs and inputs at VCMH, because a switched-capacitor CMFB has no DC path and needs
+# tens of cycles to recover. They still judge nothing unless every amplifier's common
+# mode is within 10 mV of VCMH at the first judged step, so a stale value fails the run.
 SETTLED = {
-    "tt": {"ctrl": 1.0395, "vcmh": 1.2278},
-    "ss_cold": {"ctrl": 0.6980, "vcmh": 1.0998},
-    "ss_hot": {"ctrl": 0.9051, "vcmh": 1.1042},
-    "ff_cold": {"ctrl": 1.2143, "vcmh": 1.3518},
-    "ff_hot": {"ctrl": 1.4218, "vcmh": 1.3568},
+    "tt": {"ctrl": 1.0274, "vcmh": 1.2272},
+    "ss_cold": {"ctrl": 0.6933, "vcmh": 1.0994},
+    "ss_hot": {"ctrl": 0.8930, "vcmh": 1.1030},
+    "ff_cold": {"ctrl": 1.2017, "vcmh": 1.3517},
+    "ff_hot": {"ctrl": 1.4048, "vcmh": 1.3563},
 }
 
 AMPLIFIERS = 4

@@ -15,6 +15,11 @@ corner is named, and are not repeated in CI; the README gives the signed-off fig
 - **Slow CMFB recovery.** With every load gate on CTRL (about 460 fF), the CMFB recovered from a railed output by about 2% per cycle. The loads were split 24/16 between VBP and CTRL, and the refresh capacitor became one unit.
 - **Amplify-phase common mode 33 mV low.** Switch charge on CTRL and on the amplifier inputs caused it. Matched transmission-gate areas, two sense units, minimum-width refresh switches and a W = 4 um auto-zero switch brought it to 1 to 4 mV.
 - **VCMH 8 mV low in the converter.** The top-plate resets draw their charge from VCMH at every PH1 rise, and a buffer with a 20 uA tail could not restore it, so the amplifiers' common mode read 10.5 mV above VCMH at the end of auto-zero. The buffer tail became 100 uA, and the error fell to about 0.1 mV.
+- **Amplifier common mode 23 mV above VCMH at ff_hot in the converter.** A scratch converter run at ff_hot settled 22.5 mV above VCMH at the end of auto-zero, from three causes. The 46 top-plate resets pulled VCMH down 65 mV at PH1 rise, and 23 ns later it was still 6 mV low, because the kick through the buffer's input gate had moved its reference tap (about 0.7 MOhm) by 25 mV. VBP, with 1 pF, was still 2 to 4 mV from its settled value when the CMFB sampled it at PH1 rise. The remaining 13 mV came from the lvt PMOS on the CTRL side of the refresh gates, which left part of its channel charge on CTRL every cycle. The single amplifier of resamp_start shows it as well (13.1 mV in auto-zero at ff_hot). A 200 uA buffer, 0.8 pF on its reference and 4 pF on VBP brought the converter to +15 mV, and a minimum standard-Vt PMOS on CTRL brought it to +4.3 mV (scratch runs at ff_hot). With the replica below and the 0.8 um fine comparator tail, the common mode at the end of auto-zero settles at -7.3, +6.5, -6.6, -6.8 and +3.5 mV at tt, ss_cold, ss_hot, ff_cold and ff_hot (scratch runs of 11 periods at mid-scale).
+- **Plain diode VBP replica.** With VBP from a diode-connected copy of the loads, the CTRL needed sat 10 mV below VBP at ss_cold, because the copy saw 0.39 V more source-drain voltage than the loads. A PMOS level shift from RT now lifts the copy's drain toward that of the loads (by 0.09 V at tt) and runs in triode at ff, where no shift is needed.
+- **Minimum-width NMOS in the refresh gates.** These NMOS barely conduct at VBP and CTRL and only add clock feedthrough. At 0.42 um the ff_hot common mode fell by 4 to 5 mV, but ss_cold moved to -9.4 mV before the replica was fixed, so the widths were kept at 1 um.
+- **Converter start values from the single amplifier.** resamp_start settles CTRL 13 to 17 mV above what the converter settles to at tt and ff_hot. From there the first judged step read -11.2 mV at tt, so the start values now come from the converter runs above.
+- **Replica scaled by width.** A VBP replica of twice the width (8 um tail unit, 16 um load) moved the converter common mode by +24 mV at both ff_hot and ss_cold, because the model bins by width. Replica devices must keep the widths of the devices that they copy and scale by multiplier.
 
 ## Comparators
 
@@ -29,7 +34,8 @@ corner is named, and are not repeated in CI; the README gives the signed-off fig
 - **Tap gate too resistive.** A 3/0.15 um lvt gate measured 1.06 to 1.27 kOhm at 0.67 V at ss. The gates became W = 9 um.
 - **Kick figure blind to the preamplifier.** The tap-only figure read 0.19 LSB while landings 0.5 LSB from a threshold failed. The figure now includes the preamplifier error at STC.
 
-- **Fine offset 5.4 mV at ff_hot (open).** With the bench's top plates at 1.15 V the fine comparator met 4.0 mV at every corner, but VCMH is 13/19 of VDD (1.35 V at 1.98 V), and there the input pair runs at a larger overdrive and its gain over the latch falls. Latch PMOS of 8/0.3 um gave 5.47 mV and a 3 um tail with 6 um latch NMOS gave 5.93 mV at ff_hot, so neither was kept. A VCMH that rises less with the supply, or a longer input pair behind larger interpolation units, is the next step.
+- **Fine offset 5.4 mV at ff_hot, latch resized.** With the bench's top plates at 1.15 V the fine comparator met 4.0 mV at every corner, but VCMH is 13/19 of VDD (1.35 V at 1.98 V), and there the input pair runs at a larger overdrive and its gain over the latch falls. Latch PMOS of 8/0.3 um gave 5.47 mV and a 3 um tail with 6 um latch NMOS gave 5.93 mV at ff_hot, so neither was kept.
+- **Fine offset 5.4 mV at ff_hot, tail lengthened.** The 1.5/0.15 um tail let the input pair's source fall fast, so at a VCMH of 1.35 V the pair integrated at a large overdrive. Tails of 0.3, 0.5 and 0.8 um length gave 4.73, 4.34 and 4.09 mV at ff_hot, and the 0.8 um tail gave 3.89 mV at ff_cold and 3.22 mV at ss_cold (scratch runs of the fine_offset bench, 40 samples each). For comparison, the 0.15 um tail with VCMH held at 1.25 V gave 4.46 mV at ff_hot. The tail is now 1.5/0.8 um.
 
 ## Clock generator and encoder
 
