@@ -228,6 +228,7 @@ C {lab_pin.sym} 2400 780 0 0 {name=l155 lab=VSS}
 C {capa.sym} 2500 750 0 0 {name=Cw20 m=1 value=2f}
 C {lab_pin.sym} 2500 720 0 0 {name=l156 lab=D17}
 C {lab_pin.sym} 2500 780 0 0 {name=l157 lab=VSS}
+T {three more 1 pF units of VBP decoupling, beside CBP} 2820 -50 0 0 0.2 0.2 {}
 C {sky130_fd_pr/cap_mim_m3_1.sym} 2800 0 0 0 {name=CBP2 model=cap_mim_m3_1 W=20 L=25 MF=1 spiceprefix=X}
 C {lab_pin.sym} 2800 -30 0 0 {name=l900 lab=VBP}
 C {lab_pin.sym} 2800 30 0 0 {name=l901 lab=VSS}
