@@ -16,9 +16,9 @@ corner is named, and are not repeated in CI; the README gives the signed-off fig
 - **Amplify-phase common mode 33 mV low.** Switch charge on CTRL and on the amplifier inputs caused it. Matched transmission-gate areas, two sense units, minimum-width refresh switches and a W = 4 um auto-zero switch brought it to 1 to 4 mV.
 - **VCMH 8 mV low in the converter.** The top-plate resets draw their charge from VCMH at every PH1 rise, and a buffer with a 20 uA tail could not restore it, so the amplifiers' common mode read 10.5 mV above VCMH at the end of auto-zero. The buffer tail became 100 uA, and the error fell to about 0.1 mV.
 - **Amplifier common mode 23 mV above VCMH at ff_hot in the converter.** A scratch converter run at ff_hot settled 22.5 mV above VCMH at the end of auto-zero, from three causes. The 46 top-plate resets pulled VCMH down 65 mV at PH1 rise, and 23 ns later it was still 6 mV low, because the kick through the buffer's input gate had moved its reference tap (about 0.7 MOhm) by 25 mV. VBP, with 1 pF, was still 2 to 4 mV from its settled value when the CMFB sampled it at PH1 rise. The remaining 13 mV came from the lvt PMOS on the CTRL side of the refresh gates, which left part of its channel charge on CTRL every cycle. The single amplifier of resamp_start shows it as well (13.1 mV in auto-zero at ff_hot). A 200 uA buffer, 0.8 pF on its reference and 4 pF on VBP brought the converter to +15 mV, and a minimum standard-Vt PMOS on CTRL brought it to +4.3 mV (scratch runs at ff_hot). With the replica below and the 0.8 um fine comparator tail, the common mode at the end of auto-zero settles at -7.3, +6.5, -6.6, -6.8 and +3.5 mV at tt, ss_cold, ss_hot, ff_cold and ff_hot (scratch runs of 11 periods at mid-scale).
-- **Plain diode VBP replica.** With VBP from a diode-connected copy of the loads, the CTRL needed sat 10 mV below VBP at ss_cold, because the copy saw 0.39 V more source-drain voltage than the loads. A PMOS level shift from RT now lifts the copy's drain toward that of the loads (by 0.09 V at tt) and runs in triode at ff, where no shift is needed.
+- **Plain diode VBP replica.** With VBP from a diode-connected copy of the loads, the CTRL needed sat 10 mV below VBP at ss_cold, because the copy saw 0.39 V more source-drain voltage than the loads. A PMOS level shift from RT now lifts the copy's drain toward that of the loads, by 0.30 V at ss_cold and 0.05 V at tt, and runs in triode at ff, where no shift is needed (scratch converter runs).
 - **Minimum-width NMOS in the refresh gates.** These NMOS barely conduct at VBP and CTRL and only add clock feedthrough. At 0.42 um the ff_hot common mode fell by 4 to 5 mV, but ss_cold moved to -9.4 mV before the replica was fixed, so the widths were kept at 1 um.
-- **Converter start values from the single amplifier.** resamp_start settles CTRL 13 to 17 mV above what the converter settles to at tt and ff_hot. From there the first judged step read -11.2 mV at tt, so the start values now come from the converter runs above.
+- **Converter start values from the single amplifier.** resamp_start settles CTRL 13 to 17 mV above what the converter settles to at tt and ff_hot. From there the first judged step read -11.2 mV in a scratch converter run at tt, so the start values now come from the converter runs above.
 - **Replica scaled by width.** A VBP replica of twice the width (8 um tail unit, 16 um load) moved the converter common mode by +24 mV at both ff_hot and ss_cold, because the model bins by width. Replica devices must keep the widths of the devices that they copy and scale by multiplier.
 
 ## Comparators
