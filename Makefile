@@ -4,11 +4,13 @@ NETDIR  := build/netlist
 XSCHEM  := xschem -n -s -q -x --rcfile xschem/xschemrc --tcl 'set undo_type memory; set top_is_subckt 1'
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 VENV    := build/venv
+MAGIC   := magic -dnull -noconsole -rcfile $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
+KLAYOUT_PYTHON ?= $(or $(PYTHON_EXE),python3)
 export PATH := $(CURDIR)/$(VENV)/bin:$(PATH)
 
-.PHONY: all netlists stair test unit signoff pending clean
+.PHONY: all netlists layout layout-plot stair crossed test unit signoff pending clean
 
-all: netlists cosim $(VENV)/ready
+all: netlists cosim layout $(VENV)/ready
 
 # Python packages the benches and tests import
 $(VENV)/ready: requirements.txt
@@ -26,10 +28,29 @@ $(NETDIR)/%.spice: xschem/%.sch xschem/%.sym
 	$(XSCHEM) -o $(NETDIR) --netlist_filename $*.spice $<
 	@grep -q '^\.subckt $* ' $@ || { echo "netlist of $* has no .subckt line"; rm -f $@; exit 1; }
 
+# residue amplifier layout, GDS only in build/
+layout: build/gds/resamp.gds build/lvs/resamp.spice
+
+# LVS netlist: the schematic without its estimated wire loads, which the extraction replaces
+build/lvs/resamp.spice: build/netlist/resamp.spice
+	@mkdir -p build/lvs
+	grep -v '^Cw' $< > $@
+
+build/gds/resamp.gds: layout/resamp.tcl
+	$(MAGIC) layout/resamp.tcl
+
+# layout picture for the datasheet, not run by CI
+layout-plot: build/gds/resamp.gds
+	$(KLAYOUT_PYTHON) layout/plot.py build/gds/resamp.gds doc/plots/resamp_layout.png 400
+
 # staircase at typical, one line a step
 stair: all
 	signoff sim signoff/urbis.toml adc_stair --corner tt
 	@cat build/signoff/urbis.sim.adc_stair/spec/adc_stair/tt/command.log
+
+# blocks at the crossed corners, outside CI
+crossed: all
+	signoff run signoff/crossed/crossed.toml -j 2
 
 # unit tests, every sign-off configuration, then what is still open
 test: all unit signoff pending

@@ -15,6 +15,11 @@ corner is named, and are not repeated in CI; the README gives the signed-off fig
 - **Slow CMFB recovery.** With every load gate on CTRL (about 460 fF), the CMFB recovered from a railed output by about 2% per cycle. The loads were split 24/16 between VBP and CTRL, and the refresh capacitor became one unit.
 - **Amplify-phase common mode 33 mV low.** Switch charge on CTRL and on the amplifier inputs caused it. Matched transmission-gate areas, two sense units, minimum-width refresh switches and a W = 4 um auto-zero switch brought it to 1 to 4 mV.
 - **VCMH 8 mV low in the converter.** The top-plate resets draw their charge from VCMH at every PH1 rise, and a buffer with a 20 uA tail could not restore it, so the amplifiers' common mode read 10.5 mV above VCMH at the end of auto-zero. The buffer tail became 100 uA, and the error fell to about 0.1 mV.
+- **Amplifier common mode 23 mV above VCMH at ff_hot in the converter.** A scratch converter run at ff_hot settled 22.5 mV above VCMH at the end of auto-zero, from three causes. The 46 top-plate resets pulled VCMH down 65 mV at PH1 rise, and 23 ns later it was still 6 mV low, because the kick through the buffer's input gate had moved its reference tap (about 0.7 MOhm) by 25 mV. VBP, with 1 pF, was still 2 to 4 mV from its settled value when the CMFB sampled it at PH1 rise. The remaining 13 mV came from the lvt PMOS on the CTRL side of the refresh gates, which left part of its channel charge on CTRL every cycle. The single amplifier of resamp_start shows it as well (13.1 mV in auto-zero at ff_hot). A 200 uA buffer, 0.8 pF on its reference and 4 pF on VBP brought the converter to +15 mV, and a minimum standard-Vt PMOS on CTRL brought it to +4.3 mV (scratch runs at ff_hot). With the replica below and the 0.8 um fine comparator tail, the common mode at the end of auto-zero settles at -7.3, +6.5, -6.6, -6.8 and +3.5 mV at tt, ss_cold, ss_hot, ff_cold and ff_hot (scratch runs of 11 periods at mid-scale).
+- **Plain diode VBP replica.** With VBP from a diode-connected copy of the loads, the CTRL needed sat 10 mV below VBP at ss_cold, because the copy saw 0.39 V more source-drain voltage than the loads. A PMOS level shift from RT now lifts the copy's drain toward that of the loads, by 0.30 V at ss_cold and 0.05 V at tt, and runs in triode at ff, where no shift is needed (scratch converter runs).
+- **Minimum-width NMOS in the refresh gates.** These NMOS barely conduct at VBP and CTRL and only add clock feedthrough. At 0.42 um the ff_hot common mode fell by 4 to 5 mV, but ss_cold moved to -9.4 mV before the replica was fixed, so the widths were kept at 1 um.
+- **Converter start values from the single amplifier.** resamp_start settles CTRL 13 to 17 mV above what the converter settles to at tt and ff_hot. From there the first judged step read -11.2 mV in a scratch converter run at tt, so the start values now come from the converter runs above.
+- **Replica scaled by width.** A VBP replica of twice the width (8 um tail unit, 16 um load) moved the converter common mode by +24 mV at both ff_hot and ss_cold, because the model bins by width. Replica devices must keep the widths of the devices that they copy and scale by multiplier.
 
 ## Comparators
 
@@ -28,8 +33,21 @@ corner is named, and are not repeated in CI; the README gives the signed-off fig
 - **Coarse offset 5.8 mV.** The preamplifier gain was about 1.9. More preamplifier current and larger latch devices gave 3.3 mV.
 - **Tap gate too resistive.** A 3/0.15 um lvt gate measured 1.06 to 1.27 kOhm at 0.67 V at ss. The gates became W = 9 um.
 - **Kick figure blind to the preamplifier.** The tap-only figure read 0.19 LSB while landings 0.5 LSB from a threshold failed. The figure now includes the preamplifier error at STC.
+- **Coarse preamplifier slower than the tap kick.** At ss_hot the coarse thresholds sat up to 0.86 LSB off at the strobe and two landings 0.5 LSB from a threshold after a far sample went wrong. The plates had settled to 0.15 LSB by STC, but the preamplifier output, with its pole near 600 MHz, was still recovering from a swing of about 130 mV after the PH2 landing (scratch cmp_coarse runs at ss_hot). Three times the current through loads of 1.4/20.1 um and a 16/0.35 um pair moved the pole to about 1.1 GHz at a gain near 3, and the shift fell to 0.15 LSB at ss_hot and 0.26 LSB at tt. Loads of 0.35/4.03 um, with the same speed, gave 4.4 mV of offset sigma at tt, so they were widened.
+- **Coarse bench blind to the reference gates.** On the staircase at tt, comparators 2 and 6 put 16.5 and 47.5 LSB on the wrong side. A short converter run at tt showed comparator 2's preamplifier still on the wrong side at STC (0.53 LSB at the input) and the reference gates of the comparators that had already decided kicking taps 10 and 26 about 0.4 ns later, while comparator 2 was still regenerating. The coarse bench had neither the reference gates, whose junctions also slow the taps, nor the phase generator's edges, and read 0.38 LSB at tt. With both, and with steps 0.5 LSB either side of every threshold, it read 0.58 LSB and put 16.5 LSB on the wrong side of comparator 2, as the converter did. The faster preamplifier above fixes both.
+- **Coarse kick 0.44 LSB at ff_cold (open).** The coarse bench now takes its phases from the phase generator, which puts STC 0.69 ns after PH2 at ff_cold against 1.01 ns at tt (clk_phases at both corners). The taps are then less settled at the strobe, and the threshold shift reads 0.44 LSB there while every decision of the bench is still right. A faster preamplifier (24/0.35 um pair, loads of 1.4/12.1 um, output pole near 2.7 GHz at ff_cold) followed the tap transient more closely and read 0.55 LSB, with one wrong decision 0.5 LSB from threshold 2 (scratch cmp_coarse run at ff_cold), so it was not kept.
+- **Undecided coarse latch in the offset search.** At ss_cold one sample's bisection landed within 60 uV of its threshold and both outputs still sat at 0.4 V 3.3 ns after STC. The search now takes such an input as the threshold.
 
-- **Fine offset 5.4 mV at ff_hot (open).** With the bench's top plates at 1.15 V the fine comparator met 4.0 mV at every corner, but VCMH is 13/19 of VDD (1.35 V at 1.98 V), and there the input pair runs at a larger overdrive and its gain over the latch falls. Latch PMOS of 8/0.3 um gave 5.47 mV and a 3 um tail with 6 um latch NMOS gave 5.93 mV at ff_hot, so neither was kept. A VCMH that rises less with the supply, or a longer input pair behind larger interpolation units, is the next step.
+- **Fine offset 5.4 mV at ff_hot, latch resized.** With the bench's top plates at 1.15 V the fine comparator met 4.0 mV at every corner, but VCMH is 13/19 of VDD (1.35 V at 1.98 V), and there the input pair runs at a larger overdrive and its gain over the latch falls. Latch PMOS of 8/0.3 um gave 5.47 mV and a 3 um tail with 6 um latch NMOS gave 5.93 mV at ff_hot, so neither was kept.
+- **Fine offset 5.4 mV at ff_hot, tail lengthened.** The 1.5/0.15 um tail let the input pair's source fall fast, so at a VCMH of 1.35 V the pair integrated at a large overdrive. Tails of 0.3, 0.5 and 0.8 um length gave 4.73, 4.34 and 4.09 mV at ff_hot, and the 0.8 um tail gave 3.89 mV at ff_cold and 3.22 mV at ss_cold (scratch runs of the fine_offset bench, 40 samples each). For comparison, the 0.15 um tail with VCMH held at 1.25 V gave 4.46 mV at ff_hot. The tail is now 1.5/0.8 um.
+
+## Layout
+
+- **Source and drain shorted by a gate contact.** The kit's generator alternates the gate contacts of a short-channel device with two fingers between top and bottom, and the bottom contact crossed the metal1 leads of both diffusions, so LVS found VINP shorted to CSP. Every unit under L = 0.5 um is now a single finger, and the script stops if a device has gate contacts below its diffusion.
+- **Rows overlapping.** A row with thirteen drain and source tracks grew below the guard ring of the row under it, which shorted VBP to VDD. Each row now starts from the top of the one below and sizes its own track channel.
+- **MIM spacing to other metal3.** In the first DRC run of the layout, Magic and KLayout found 125 and 29 violations of the 1.34 um spacing from a MIM to unrelated metal3 and the 1.2 um spacing from a bottom plate to other metal3. The array pitch became 9.8 um by 10.4 um, with the top-plate tracks at least 1.5 um beyond the bottom plates.
+- **Extracted amplifier off its common mode.** The first extracted `resamp_start` runs at tt never brought the output common mode within 10 mV of VCMH (15 to 67 mV at the end of auto-zero, against 1.6 mV for the schematic at tt). Scratch runs of the same deck with parts of the parasitics removed found two causes. The input pair, loads and cascodes had been split into fingers of 4 to 5 um, which the kit's models put in other width bins than the schematic's W = 10 to 24 um devices (22 mV with no parasitics at all). Every finger now stays in its schematic device's bin, which gave 0.5 mV with no parasitics. The rest came from the clock trunks and tracks running side by side (10 to 12 fF between PH1E and PH1EB, PH1 and PH1B, PH1B and PH1E), which moved the edges of the local inverters that drive the CMFB switches (33 mV at tt, -11 mV with the clock couplings removed). The clocks are now one free trunk or track apart and the inverters sit next to the CMFB rows.
+- **Floating dummy capacitors.** Dummy units with their plates shorted but otherwise floating made the operating point of the loop bench singular in a scratch run of the extracted amplifier at tt, so its amplify-phase margins were not printed. A metal4 strap through the dummy ring now ties it to VSS.
 
 ## Clock generator and encoder
 
