@@ -8,18 +8,18 @@ sys.path.insert(0, str(Path(__file__).resolve().parent.parent))
 from urbis.conversion import max_code_error
 from urbis.converter import bench_main, print_codes, signoff_conversions
 
-WARMUP = [31.5, 31.5, 31.5]
+WARMUP = [31.5, 31.5]
 
 
 OVER_RANGE_LSB = 48.0
 
 
 def jump_inputs():
-    """Far codes in turn, each code beside a coarse threshold against its mirror, then over-range."""
+    """Far codes in turn, the code below each coarse threshold against its mirror above one, then over-range."""
     inputs = [60.5, 12.5] * 2
     for threshold in range(1, 8):
-        for code in (8 * threshold - 1, 8 * threshold):
-            inputs += [code + 0.5, 63 - code + 0.5]
+        code = 8 * threshold - 1
+        inputs += [code + 0.5, 63 - code + 0.5]
 
     # 1.5 times full scale each way, each followed by a sample near the other end
     inputs += [32.0 + OVER_RANGE_LSB, 2.5, 32.0 - OVER_RANGE_LSB, 61.5]

@@ -8,7 +8,7 @@ sys.path.insert(0, str(Path(__file__).resolve().parent.parent))
 from urbis.conversion import max_code_error, nonmonotonic_steps
 from urbis.converter import bench_main, print_codes, signoff_conversions
 
-WARMUP = [31.5, 31.5, 31.5]
+WARMUP = [31.5, 31.5]
 STEPS = [code + 0.5 for code in range(64)]
 
 

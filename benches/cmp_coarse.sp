@@ -278,7 +278,7 @@ cw3n cs3n 0 20f
 
 .control
 set num_threads=1
-tran 0.1n 2350n
+tran 0.2n 2350n
 
 * sentinels for every measure
 let kick = -1

@@ -92,3 +92,13 @@ there or in the design. The last column names the bench or run that covers it in
      - serious
      - STF is a pulse that ends 3.5 to 7.7 ns after CK1, while PH1E still holds the plates.
      - ``adc_stair`` at tt; ``clk_phases`` (rows ``fine_strobe_width`` and ``fine_reset_lead``)
+   * - S3
+     - The sixteen fine comparators share the residue lines. When the coarse decision falls on
+       the wrong side, thirteen of them decide strongly one way, and their input pairs'
+       gate-drain charge moves two shared residues by about 0.5 LSB during the strobe. A
+       comparator with 20 mV at its input then decides wrong, so the staircase at tt missed by
+       one LSB at 16.5 and 47.5 LSB.
+     - serious
+     - Cross-coupled 1.5 um MIM units from each drain of the input pair to the opposite gate
+       cancel most of the differential kick.
+     - ``adc_stair`` at tt; ``fine_offset`` at every corner for the cost in offset

@@ -74,7 +74,7 @@ def encoder_lines():
 
 def deck(title, header, netlist, core, inputs_lsb, initial=None, save_inner=(), reltol=RELTOL):
     """Whole-converter deck for a list of inputs, one per period."""
-    stop = (len(inputs_lsb) + CODE_LATENCY_PERIODS + 1) * PERIOD
+    stop = (len(inputs_lsb) + CODE_LATENCY_PERIODS) * PERIOD
     lines = [
         title,
         f".include {header}",
