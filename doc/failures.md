@@ -23,6 +23,8 @@ corner is named, and are not repeated in CI; the README gives the signed-off fig
 
 - **Extracted amplifier in the converter.** With the drawn amplifier in the whole converter, scratch runs put every amplifier's common mode 25 mV below VCMH at the end of auto-zero at tt and 9.5 mV below at ss_cold, against the 10 mV that the converter benches require, although every code was right. The extracted amplifier alone reads -11.4 mV at tt in resamp_start, against -2.9 mV for the schematic, and the fine strobe's reset kick adds to it in the converter. The switched-capacitor CMFB turns any stray charge q on CTRL into an offset of about q over one refresh unit (30 fF), so a few tenths of a femtofarad of clock coupling already give millivolts. The converter and the amplifier rows of signoff/urbis.toml therefore still use the schematic with its estimated wire loads, and the extracted rows are judged in signoff/resamp.toml. A larger refresh capacitor and a CMFB reference that settles inside the phase are the next steps (open).
 
+- **Converter common mode at ss_hot (open).** With the fine strobe ending early in phase 1, the comparators' reset kick lands on VCMH through the held top plates and lifts it by about 30 mV at ss_hot. The buffer brings it back only to about 6 mV above its settled value by the end of auto-zero, so every amplifier's common mode reads 11.5 mV below VCMH there, beyond the converter benches' 10 mV bound (CI run, converter benches at ss_hot). At the other corners it reads -8.8 to +3.6 mV. A faster sinking path in the VCMH buffer, or a strobe that ends while the plates still float, is the next step.
+
 ## Comparators
 
 - **Fine offset 4.9 mV.** The latch NMOS added 0.4 mV per mV of its own mismatch. Latch NMOS of 4/0.5 um and a narrower tail gave 3.7 mV.
@@ -64,6 +66,7 @@ corner is named, and are not repeated in CI; the README gives the signed-off fig
 ## Converter benches
 
 - **Converter start far from settled.** Setting only the CMFB control node by `.ic` left the output common mode 235 mV low, because the amplifier's common-mode gain turns a millivolt on CTRL into tens of millivolts at the output. The converter benches now also start the outputs and inputs at VCMH, with the clocks in the amplify phase.
+- **CI over its time budget.** The first CI run with every block in place took 44 minutes of wall time and 285 CPU minutes. The amplifier step bench ran with a 20 ps step limit and took about 7 minutes a run, twice over, and the coarse bench about 8.7 minutes a corner. A 0.1 ns limit in the step bench changed its figures by less than 2% (0.00787 against 0.00776% at tt) in 90 s, and a 0.2 ns limit in the coarse bench moved the threshold shift from 0.263 to 0.261 LSB at tt in 320 s. The converter benches dropped a warm-up conversion and one of the two threshold pairs per coarse threshold, and the two configurations now run at once.
 - **Slow whole-converter runs.** A 200 ps step limit gave about 20 minutes for the staircase with ideal stand-ins. The KLU solver and a 1 ns limit cut the device-load time by a third.
 
 ## Bench scripting

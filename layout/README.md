@@ -71,8 +71,12 @@ signoff extract signoff/resamp.toml resamp
 signoff run signoff/resamp.toml
 ```
 
-The first check takes seconds and writes `build/extracted/resamp.spice`. Every bench in
-`signoff/urbis.toml` that lists `resamp` simulates that netlist, with capacitance only.
+The first check takes seconds and writes `build/extracted/resamp.spice`. The benches of
+`signoff/resamp.toml` simulate that netlist, with capacitance only. LVS compares the layout
+with `build/lvs/resamp.spice`, the schematic netlist without its estimated wire loads, which
+the Makefile writes. `signoff/urbis.toml` still simulates the schematic amplifier, because in
+the whole converter the extracted amplifier's common mode sits beyond the converter benches'
+10 mV bound (doc/failures.md).
 
 ## Results
 
