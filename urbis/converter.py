@@ -72,6 +72,24 @@ def encoder_lines():
     return lines
 
 
+def transient_lines(stop, saved, table, uic=False):
+    """Transient with a 1 ns step limit that writes the saved vectors to a table."""
+    return [
+        "",
+        f".tran 1n {stop:.4e} 0 1n" + (" uic" if uic else ""),
+        ".save " + " ".join(saved),
+        ".control",
+        "set num_threads=1",
+        "run",
+        "set wr_singlescale",
+        "set wr_vecnames",
+        "option numdgt=8",
+        f"wrdata {table} " + " ".join(saved),
+        ".endc",
+        ".end",
+    ]
+
+
 def deck(title, header, netlist, core, inputs_lsb, initial=None, save_inner=(), reltol=RELTOL):
     """Whole-converter deck for a list of inputs, one per period."""
     stop = (len(inputs_lsb) + CODE_LATENCY_PERIODS) * PERIOD
@@ -119,20 +137,7 @@ def deck(title, header, netlist, core, inputs_lsb, initial=None, save_inner=(), 
     saved = [f"v(code{b})" for b in range(CODE_BITS)] + ["v(encclk)", "v(xcore.vcmh)", "v(ibias)"]
     saved += [f"v(xcore.r{a}{s})" for a in range(4) for s in "pn"]
     saved += [f"v({node})" for node in save_inner]
-    lines += [
-        "",
-        f".tran 1n {stop:.4e} 0 1n",
-        ".save " + " ".join(saved) + " i(vdd) i(vreft) i(vrefb)",
-        ".control",
-        "set num_threads=1",
-        "run",
-        "set wr_singlescale",
-        "set wr_vecnames",
-        "option numdgt=8",
-        "wrdata wave.txt " + " ".join(saved) + " i(vdd) i(vreft) i(vrefb)",
-        ".endc",
-        ".end",
-    ]
+    lines += transient_lines(stop, saved + ["i(vdd)", "i(vreft)", "i(vrefb)"], "wave.txt")
     return "\n".join(lines) + "\n"
 
 
@@ -265,20 +270,7 @@ def settle_deck(title, header, netlist, cycles=SETTLE_CYCLES, reltol=RELTOL):
     saved = ["v(vcmh)"] + [f"v(xamp{a}.ctrl)" for a in range(4)]
     saved += [f"v({node}{a}{side})" for node in ("r",) for a in range(4) for side in "pn"]
     saved += [f"v(xamp{a}.x{side})" for a in range(4) for side in "pn"]
-    lines += [
-        "",
-        f".tran 1n {stop:.4e} 0 1n uic",
-        ".save " + " ".join(saved),
-        ".control",
-        "set num_threads=1",
-        "run",
-        "set wr_singlescale",
-        "set wr_vecnames",
-        "option numdgt=8",
-        "wrdata settle.txt " + " ".join(saved),
-        ".endc",
-        ".end",
-    ]
+    lines += transient_lines(stop, saved, "settle.txt", uic=True)
     return "\n".join(lines) + "\n"
 
 
