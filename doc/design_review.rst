@@ -90,7 +90,7 @@ there or in the design. The last column names the bench or run that covers it in
        about 0.6 V, and the comparators decided 0.25 V above VCMH. The staircase at tt missed by
        one LSB at 7.5 and 56.5 LSB.
      - serious
-     - STF is a pulse that ends 3.5 to 7.7 ns after CK1, while PH1E still holds the plates.
+     - STF is a pulse that ends 3.7 to 7.7 ns after it starts, while PH1E still holds the plates.
      - ``adc_stair`` at tt; ``clk_phases`` (rows ``fine_strobe_width`` and ``fine_reset_lead``)
    * - S3
      - The sixteen fine comparators share the residue lines. When the coarse decision falls on

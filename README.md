@@ -38,48 +38,87 @@ MIT, 1995, sections 3.4, 4.4, 4.5 and 6.2.
 
 ## Results
 
-Every figure below is from the schematic (leaf cells netlisted from xschem, with estimated
-wire loads and junction areas) with the transistors simulated in ngspice; none is from the
-model or an extracted layout yet. All come from one run: `.ci/run` on a clean clone of
-commit bcb834d, which ran `signoff run signoff/urbis.toml` whole at the five corners and
-ended `SIGNOFF OPEN`.
+Every figure below comes from one run: `.ci/run` on a clean clone of commit 3487310, which
+ran `signoff run` whole on `signoff/urbis.toml` and `signoff/resamp.toml` at the five corners.
+The first ended `SIGNOFF OPEN` and the second `SIGNOFF PASS`. The view column says what was
+simulated. "Schematic" means the leaf cells netlisted from xschem, with estimated wire loads
+and junction areas. "Extracted" means the drawn residue amplifier, extracted by Magic with
+capacitance only, in the benches of `signoff/resamp.toml`. No figure comes from the model yet.
 
-| row | limit | result | worst corner | status |
-| --- | --- | --- | --- | --- |
-| staircase error at typical | at most 1 LSB | 1 LSB | tt | met |
-| staircase falling steps at typical | 0 | 0 | tt | met |
-| staircase error, every corner | at most 1 LSB | 1 LSB at tt and ff_cold, 0 at ss_cold and ss_hot | ff_hot not judged | open |
-| staircase falling steps, every corner | 0 | 0 at four corners | ff_hot not judged | open |
-| far-code alternation error | at most 1 LSB | 1 LSB at tt and ff_cold, 0 at ss_cold and ss_hot | ff_hot not judged | open |
-| analog power | at most 7.5 mW | 2.57 mW | tt | met |
-| amplifier settling, rising step | at most 1% | 0.0066% | ss_hot | met on the schematic |
-| amplifier settling, falling step | at most 1% | 0.0104% | ss_hot | met on the schematic |
-| phase margin, differential, amplify | at least 55 deg | 98.2 deg | ff_cold | met on the schematic |
-| phase margin, common mode, amplify | at least 55 deg | 84.8 deg | ss_cold | met on the schematic |
-| phase margin, differential, auto-zero | at least 55 deg | 89.5 deg | ss_cold | met on the schematic |
-| phase margin, common mode, auto-zero | at least 55 deg | 106.0 deg | tt | met on the schematic |
-| amplifier start-up | at most 100 cycles | 14 cycles | ss_hot | met |
-| fine comparator offset sigma (40 samples) | at most 5 mV | 5.38 mV (3.40 to 4.46 elsewhere) | ff_hot | open |
-| coarse threshold shift at the strobe | at most 0.4 LSB | 0.86 LSB (0.23 to 0.38 at tt and ff) | ss_hot | open |
-| coarse errors after a far sample | 0 | 2 | ss_hot | open |
-| coarse decision time | at most 1 ns | 0.67 ns | ss_hot | met |
-| input and reference gate resistance | at most 500 Ohm | 423 Ohm | ss_hot | met |
-| PH1 to PH2 non-overlap | 0.3 to 1.0 ns | 0.42 to 0.85 ns | ff_cold, ss_cold | met |
-| DNL, SNDR, model agreement, encoder bench, reset test and flow | | not built | | open |
+| row | limit | tt | ss_cold | ss_hot | ff_cold | ff_hot | view |
+| --- | --- | --- | --- | --- | --- | --- | --- |
+| staircase error (LSB) | at most 1 | 0 | 0 | not judged (CM -11.62 mV) | 0 | 0 | schematic |
+| staircase falling steps | 0 | 0 | 0 | not judged (CM -11.62 mV) | 0 | 0 | schematic |
+| far-code and over-range error (LSB) | at most 1 | 0 | 0 | not judged (CM -11.62 mV) | 0 | 0 | schematic |
+| analog power (mW) | at most 7.5 | 3.71 |  |  |  |  | schematic |
+| amplifier settling, rising step (%) | at most 1 | 0.0035 | 0.0041 | 0.0285 | 0.0041 | 0.0252 | extracted |
+| amplifier settling, rising step (%) | at most 1 | 0.0079 | 0.0064 | 0.0165 | 0.0024 | 0.0188 | schematic |
+| amplifier settling, falling step (%) | at most 1 | 0.0045 | 0.0001 | 0.0233 | 0.0007 | 0.0094 | extracted |
+| amplifier settling, falling step (%) | at most 1 | 0.0075 | 0.0057 | 0.0179 | 0.0023 | 0.0182 | schematic |
+| phase margin, differential, amplify (deg) | at least 55 | 98.9 | 100.0 | 101.2 | 97.8 | 98.5 | extracted |
+| phase margin, differential, amplify (deg) | at least 55 | 99.1 | 100.5 | 101.4 | 97.9 | 98.4 | schematic |
+| phase margin, common mode, amplify (deg) | at least 55 | 95.1 | 93.2 | 97.6 | 95.9 | 99.0 | extracted |
+| phase margin, common mode, amplify (deg) | at least 55 | 88.2 | 86.3 | 90.5 | 89.0 | 91.8 | schematic |
+| phase margin, differential, auto-zero (deg) | at least 55 | 87.5 | 83.2 | 87.1 | 89.7 | 90.8 | extracted |
+| phase margin, differential, auto-zero (deg) | at least 55 | 92.4 | 87.6 | 91.8 | 94.3 | 95.6 | schematic |
+| phase margin, common mode, auto-zero (deg) | at least 55 | 111.7 | 112.2 | 117.0 | 112.2 | 115.5 | extracted |
+| phase margin, common mode, auto-zero (deg) | at least 55 | 108.6 | 109.7 | 114.0 | 108.8 | 111.9 | schematic |
+| amplifier start-up (cycles) | at most 100 | 14 | 11 | 20 | 13 | 11 | extracted |
+| amplifier start-up (cycles) | at most 100 | 14 | 12 | 18 | 12 | 11 | schematic |
+| VCMH buffer phase margin (deg) | at least 55 | 88.0 | 89.2 | 89.2 | 87.0 | 87.0 | schematic |
+| fine comparator offset sigma, 40 samples (mV) | at most 5 | 3.50 | 3.28 | 3.29 | 3.81 | 4.79 | schematic |
+| amplifier residual offset sigma, 20 samples (mV) | at most 0.5 | 0.57 | 0.46 | 0.42 | 0.75 | 0.69 | schematic |
+| coarse comparator offset sigma, 40 samples (mV) | at most 4 | 3.39 | 3.18 | 3.39 | 3.55 | 3.78 | schematic |
+| coarse threshold shift at the strobe (LSB) | at most 0.4 | 0.26 | 0.10 | 0.13 | 0.44 | 0.31 | schematic |
+| coarse errors after a far sample | 0 | 0 | 0 | 0 | 0 | 0 | schematic |
+| coarse errors 0.5 LSB from a threshold | 0 | 0 | 0 | 0 | 0 | 0 | schematic |
+| coarse decision time (ns) | at most 1 | 0.37 | 0.50 | 0.55 | 0.25 | 0.33 | schematic |
+| input and reference gate resistance (Ohm) | at most 500 | 175 | 301 | 423 | 99 | 165 | schematic |
+| PH1 to PH2 non-overlap, shortest (ns) | at least 0.3 | 0.58 | 0.85 | 0.81 | 0.42 | 0.47 | schematic |
+| PH1 to PH2 non-overlap, longest (ns) | at most 1.0 | 0.59 | 0.85 | 0.81 | 0.42 | 0.47 | schematic |
+| fine strobe width (ns) | at least 3 | 5.32 | 7.51 | 7.66 | 3.68 | 4.37 | schematic |
+| fine strobe end to plate release (ns) | at least 10 | 19.7 | 17.4 | 17.3 | 21.3 | 20.6 | schematic |
 
-At ff_hot the converter benches refuse to judge, because the amplifiers' common mode sits
-14.2 mV above VCMH at the end of auto-zero against the 10 mV bound that proves the CMFB has
-settled. The staircase at typical misses the ideal code by one LSB at four steps (7.5, 16.5,
-47.5 and 56.5 LSB), each within half an LSB of a coarse threshold, in mirror pairs about
-mid-scale. Everything still open is listed with its figure in `signoff/pending`, and
-`signoff run` therefore ends `SIGNOFF OPEN`.
+At tt, ss_cold, ff_cold and ff_hot every staircase step and every far-code and over-range
+sample converts to its ideal code. At ss_hot the converter benches judge nothing, because
+every amplifier's common mode sits 11.6 mV below VCMH at the end of auto-zero, beyond the 10 mV bound that shows the CMFB has settled. About half of it is VCMH
+still recovering from the fine comparators' reset kick, and the rest is the CMFB's own offset.
+
+The drawn amplifier meets its rows on its extraction, but in the whole converter its common
+mode sits 25 mV below VCMH at tt in scratch runs, so the converter benches and the amplifier
+rows of `signoff/urbis.toml` still simulate the schematic amplifier. The residual amplifier
+offset, the coarse threshold shift at ff_cold, the model, the encoder's bench, reset test and
+flow, and two planted faults are open. Everything open is listed with its figure and reason in
+`signoff/pending`, which `make test` prints.
+
+## Converter benches
+
+`adc_stair` and `adc_jump` run the whole converter, every analog block as transistors and the
+encoder through d_cosim, in one ngspice transient. Before each run the bench settles four
+residue amplifiers with their comparator top plates in a 30-cycle run of its own, at the same
+corner and on the same netlists, and starts the converter's CMFB nodes, outputs and summing
+nodes there. Two warm-up conversions follow, and the bench judges nothing unless every
+amplifier's output common mode is within 10 mV of VCMH at the first judged step.
+
+The converter decks run at `reltol=1e-3`, while every other bench keeps the kit-wide `1e-4`.
+The staircase at tt was run both ways on the circuits of commit 0d164c2 (scratch copies of
+the bench deck, 71 periods): the 64 codes were identical, and the largest difference between the residues at
+the end of amplify was 0.054 mV over all amplifiers and periods, against a residue LSB of
+62.5 mV. The run took 12.7 minutes of CPU at `1e-3` and 25.7 at `1e-4`. The start-up bench
+runs with a 0.5 ns step for the same reason: at tt it counted 11 cycles with both 0.1 ns and
+0.5 ns, its common mode at the end differed by 0.05 mV, and it took 82 s of CPU instead of 244 s.
+The amplifier step bench runs with a 0.1 ns step limit and the coarse comparator bench with
+0.2 ns: at tt the settling errors moved from 0.0078 and 0.0075% to 0.0079 and 0.0075%, and the
+coarse threshold shift from 0.263 to 0.261 LSB (the CI run of commit ed50e0c against
+`signoff sim` runs of the changed decks).
 
 ## Getting started
 
-You need ngspice 45, xschem and Verilator on `PATH`, the SKY130 PDK under `$PDK_ROOT` (with
-`PDK=sky130A`), Python 3.11, and `signoff`, the project's sign-off command. `signoff` judges every bench against the locked limits of the
-specification. Only a last line of `SIGNOFF PASS` is signed off; `SIGNOFF OPEN` means that
-everything that failed is listed in `signoff/pending`.
+You need ngspice 45, xschem, Verilator, Magic, Netgen and KLayout on `PATH`, the SKY130 PDK
+under `$PDK_ROOT` (with `PDK=sky130A`), Python 3.11, and `signoff`, the project's sign-off
+command. `signoff` judges every bench against the locked limits of the specification. Only a
+last line of `SIGNOFF PASS` is signed off. `SIGNOFF OPEN` means that everything that failed is
+listed in `signoff/pending`.
 
 Two commands do all the set-up on a fresh machine. The first runs the main job, the 64-step
 staircase at the typical corner, and prints input, code and error for each step:
@@ -88,15 +127,18 @@ staircase at the typical corner, and prints input, code and error for each step:
 make stair
 ```
 
-The second builds everything from source, runs the unit tests, runs `signoff run` whole on
-every configuration in `signoff/`, and prints the open items:
+The second builds everything from source (netlists, the encoder library and the amplifier
+layout), runs the unit tests, runs `signoff run` whole on every configuration in `signoff/`,
+and prints the open items:
 
 ```
 make test
 ```
 
 Both create a Python environment in `build/venv` from `requirements.txt`. `.ci/run` installs
-the system packages it needs and then calls `make test`.
+the system packages it needs and then calls `make test`. `make crossed` runs the blocks at the
+crossed corners (doc/crossed_corners.md), and `make layout-plot` redraws the layout picture;
+neither is part of CI.
 
 ## Layout of the repository
 
@@ -104,32 +146,51 @@ the system packages it needs and then calls `make test`.
 | --- | --- |
 | `xschem/` | leaf cells as xschem schematics and symbols |
 | `spice/` | the converter core above the leaf cells |
+| `layout/` | the residue amplifier's Magic script, its guide and its picture script |
 | `rtl/` | the encoder and its co-simulation wrapper |
 | `benches/` | ngspice testbenches and the converter bench scripts |
 | `urbis/` | Python support for the converter benches (deck writer, figures) |
-| `tests/` | unit tests of the figures and the encoder co-simulation |
-| `signoff/` | sign-off configuration, the locked limits and the open items |
-| `doc/` | datasheet, design review and design failures |
+| `tests/` | unit tests of the figures and the encoder co-simulation; `tests/faults/` holds the planted faults |
+| `signoff/` | sign-off configurations, the locked limits and the open items; `signoff/crossed/` is outside CI |
+| `doc/` | datasheet, design review, design failures and the crossed corners |
 | `tools/` | the datasheet plot script |
 
 The leaf schematics, the core netlist, the coarse comparator bench and the clock lists of the
 amplifier step bench were first drafted with small scripts that are not kept; they are edited
-directly since. Netlists are made from the schematics by the Makefile and are never committed.
+directly since. Netlists, the GDS and its extraction are made by the Makefile and signoff in
+`build/` and are never committed.
+
+## Residue amplifier layout
+
+One residue amplifier is drawn by `layout/resamp.tcl`, a Magic script built from the kit's
+device generators, with its sixteen capacitor units in a common-centroid array inside a ring of
+dummies. `layout/README.md` describes the floorplan and how to change a size.
+`signoff/resamp.toml` holds its DRC (KLayout and Magic), its LVS against the schematic
+without the estimated wire loads, and the amplifier rows on its extraction.
+
+![residue amplifier layout](doc/plots/resamp_layout.png)
+
+## Planted faults
+
+| fault | slip | caught by |
+| --- | --- | --- |
+| `tests/faults/resamp_cmfb_swap.patch` | VBP and VCMH swapped on the CMFB precharge switches, in schematic and layout | `startup`, which reads 300 cycles |
+| `tests/faults/resamp_unit_swap.patch` | one sampling unit of the array wired to the other side | LVS of `signoff/resamp.toml` |
+
+The faults are `[[fault]]` entries, so `signoff run` applies each patch to a copy and checks that
+the row or check fails there.
 
 ## Run time
 
-The whole-converter benches are the long runs. Their times below are ngspice's time in that
-CI run, with eight simulations at once on 8 cores and one ngspice thread each. The staircase
-bench's `minutes` is 40, from its slowest corner.
+The CI run above took 1587 s (26.5 minutes) of wall time on 8 cores and 197.7 minutes of CPU in all
+(user and system time of `.ci/run` and everything it started), against the 30 minutes and
+200 CPU minutes that keep it inside two hours on a machine with 2 cores. Its longest runs, as
+ngspice CPU time printed by the converter benches:
 
-| corner | staircase (71 periods) | far-code alternation (41 periods) |
-| --- | --- | --- |
-| tt | 27.9 min | 17.8 min |
-| ss_cold | 32.1 min | 19.4 min |
-| ss_hot | 26.8 min | 16.2 min |
-| ff_cold | 32.0 min | 17.1 min |
-| ff_hot | 26.8 min (not judged) | 14.9 min (not judged) |
-
-The whole of `.ci/run` took 2675 s (44.6 minutes) of wall time on 8 cores in that run, against
-the 30 minutes the plan aims at, because each corner of the staircase alone takes about half
-an hour of one core.
+| corner | staircase settling run (s) | staircase (s) | far-code settling run (s) | far-code run (s) |
+| --- | --- | --- | --- | --- |
+| tt | 35 | 732 | 27 | 300 |
+| ss_cold | 38 | 808 | 26 | 332 |
+| ss_hot | 34 | 699 | 24 | 287 |
+| ff_cold | 77 | 770 | 53 | 358 |
+| ff_hot | 38 | 701 | 28 | 327 |

@@ -59,7 +59,7 @@ corner is named, and are not repeated in CI; the README gives the signed-off fig
 - **Short non-overlap.** Feedback taken straight from the phase lines gave 0.25 ns at tt. Two long-channel inverters in each feedback path raised it to 0.58 ns.
 - **Phase offsets off target.** PH1E lead, PH2 fall and STC lag were 0.09, 0.20 and 1.24 ns at tt. The PH1 and PH2 delay chains became six inverters and the STC delay was trimmed to L = 0.4 um.
 - **ENCCLK behind STF.** It came 14 ps after STF, so the encoder could miss the fine result. Its two output inverters were enlarged.
-- **Fine strobe ended at the sampling edge.** STF followed CK1 and fell 30 ps before PH1E, so every fine comparator went back to reset just as its top plates were released. The rising DP, DN and tail nodes kicked the floating plates up by about 0.6 V through the input pair, the plates pushed every residue output up by 0.48 V in common mode, and the comparators then decided with their inputs 0.25 V above VCMH. On the staircase at tt this gave one-LSB misses at 7.5, 16.5, 47.5 and 56.5 LSB (scratch converter runs at tt, with T1 to T7, Q0 to Q15, the residues and the top plates saved). STF is now a pulse that ends 3.5 to 7.7 ns after CK1 (an RC of res_high_po and a MIM unit into a NAND), while PH1E still holds the plates, and the plates sit within 20 mV of VCMH at the decision. The misses at 7.5 and 56.5 LSB went away with it.
+- **Fine strobe ended at the sampling edge.** STF followed CK1 and fell 30 ps before PH1E, so every fine comparator went back to reset just as its top plates were released. The rising DP, DN and tail nodes kicked the floating plates up by about 0.6 V through the input pair, the plates pushed every residue output up by 0.48 V in common mode, and the comparators then decided with their inputs 0.25 V above VCMH. On the staircase at tt this gave one-LSB misses at 7.5, 16.5, 47.5 and 56.5 LSB (scratch converter runs at tt, with T1 to T7, Q0 to Q15, the residues and the top plates saved). STF is now a pulse that ends 3.7 to 7.7 ns after it starts (an RC of res_high_po and a MIM unit into a NAND), while PH1E still holds the plates, and the plates sit within 20 mV of VCMH at the decision. The misses at 7.5 and 56.5 LSB went away with it.
 - **Fine comparators kicking each other.** With the strobe fixed, the staircase at tt still missed by one LSB at 16.5 and 47.5 LSB, where the coarse comparator had decided on the wrong side and thirteen fine comparators decided strongly one way. Their input pairs' gate-drain charge moved the two residue lines shared with the deciding comparator by about 0.5 LSB during the strobe, and its +20 mV input became -7 mV (scratch converter runs at tt). Cross-coupled kick-cancel capacitors from each drain to the opposite gate fixed both steps. MOS dummies of 6 um and MIM units of 2 um raised the offset at ff_hot to more than 7 mV, because they feed the latch imbalance back to the gates, so 1.5 um MIM units were kept (fine_offset 4.11 mV at ff_cold and 5.65 mV at ff_hot, against 4.46 and 5.38 without).
 - **Co-simulation library misnamed.** vlnggen names the library after a `.v` source and exits 0 on a failed build. The make rule builds in its own folder, checks for the library and renames it.
 

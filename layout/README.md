@@ -80,48 +80,46 @@ the whole converter the extracted amplifier's common mode sits beyond the conver
 
 ## Results
 
-The figures below come from scratch runs of this layout: `signoff run signoff/resamp.toml`
-for the checks, and `signoff sim signoff/urbis.toml BENCH --corner C` for the benches, which
-simulate the extracted amplifier (capacitance only) with the bias block and the fine
-comparators still as schematics.
+The checks and figures below come from the CI run of commit 3487310, which ran
+`signoff run signoff/resamp.toml` whole: DRC, LVS, extraction, every amplifier row at the five
+corners on the extracted amplifier (capacitance only, with the bias block and the fine
+comparators still as schematics), and the planted fault. It ended `SIGNOFF PASS`.
 
 | check | result |
 | --- | --- |
 | DRC, KLayout deck on one thread and Magic's full rules | no errors |
 | LVS | match |
 | area | 89.0 um by 244.2 um, 21,742 um2 |
-| extracted wiring capacitance | 697 fF in all, 161 fF of it between VDD and VSS |
+| extracted wiring capacitance | 695 fF in all, 160 fF of it between VDD and VSS |
 
 The nets that set the amplifier's behaviour carry the following extracted capacitance, each
-total counting every coupling once.
+total counting every coupling once, read from `build/extracted/resamp.spice` that
+`signoff extract` wrote for the same commit.
 
 | net | total (fF) | to VSS (fF) |
 | --- | --- | --- |
 | XP, XN | 58.3, 53.4 | 18.1, 19.4 |
 | DP, DN | 17.8, 16.4 | 4.2, 3.5 |
-| OUTP, OUTN | 75.8, 73.5 | 15.1, 14.5 |
-| CTRL | 75.5 | 28.5 |
+| OUTP, OUTN | 75.8, 73.4 | 15.1, 14.5 |
+| CTRL | 75.6 | 28.5 |
 | CRBP, CRBN | 30.2, 27.5 | 4.4, 4.6 |
 
-XP and XN couple by 4.7 fF. The schematic had carried 2 fF on each inner net.
+XP and XN couple by 4.7 fF. The schematic carries 2 fF on each inner net.
 
-The amplifier rows of the specification, on the extracted amplifier, are all met. The
-schematic column gives the worst figure of the README, from the schematic with its former
-2 fF wire loads.
+| row | limit | tt | ss_cold | ss_hot | ff_cold | ff_hot |
+| --- | --- | --- | --- | --- | --- | --- |
+| settle_rise (%) | at most 1 | 0.0035 | 0.0041 | 0.0285 | 0.0041 | 0.0252 |
+| settle_fall (%) | at most 1 | 0.0045 | 0.0001 | 0.0233 | 0.0007 | 0.0094 |
+| pm_diff (deg) | at least 55 | 98.9 | 100.0 | 101.2 | 97.8 | 98.5 |
+| pm_cm (deg) | at least 55 | 95.1 | 93.2 | 97.6 | 95.9 | 99.0 |
+| pm_diff_autozero (deg) | at least 55 | 87.5 | 83.2 | 87.1 | 89.7 | 90.8 |
+| pm_cm_autozero (deg) | at least 55 | 111.7 | 112.2 | 117.0 | 112.2 | 115.5 |
+| startup (cycles) | at most 100 | 14 | 11 | 20 | 13 | 11 |
 
-| row | limit | tt | ss_cold | ss_hot | ff_cold | ff_hot | schematic, worst |
-| --- | --- | --- | --- | --- | --- | --- | --- |
-| settle_rise (%) | at most 1 | 0.0172 | 0.0012 | 0.0037 | 0.0128 | 0.0513 | 0.0066 (ss_hot) |
-| settle_fall (%) | at most 1 | 0.0158 | 0.0084 | 0.0341 | 0.0161 | 0.0412 | 0.0104 (ss_hot) |
-| pm_diff (deg) | at least 55 | 99.1 | 100.4 | 101.5 | 98.0 | 98.7 | 98.2 (ff_cold) |
-| pm_cm (deg) | at least 55 | 96.9 | 94.7 | 99.3 | 98.0 | 101.2 | 84.8 (ss_cold) |
-| pm_diff_autozero (deg) | at least 55 | 88.1 | 84.5 | 87.9 | 90.0 | 90.9 | 89.5 (ss_cold) |
-| pm_cm_autozero (deg) | at least 55 | 112.5 | 111.5 | 117.1 | 113.8 | 117.0 | 106.0 (tt) |
-| startup (cycles) | at most 100 | 12 | 12 | 20 | 10 | 0 | 14 (ss_hot) |
-
-At the end of auto-zero the extracted amplifier's output common mode sits -7.8, -9.9, -7.6,
--8.2 and +4.8 mV from VCMH at tt, ss_cold, ss_hot, ff_cold and ff_hot. The settled CTRL
-differs by at most 2.3 mV from the values that the converter benches preset on it.
+The schematic figures of the same rows are in the README. The amplifier alone settles its
+common mode within the start-up row at every corner, but in the whole converter the extracted
+amplifier sits 25 mV below VCMH at the end of auto-zero at tt (scratch runs), so the converter
+benches still simulate the schematic amplifier.
 
 ## Planted fault
 
