@@ -5,7 +5,6 @@ these notes come from the scratch simulations run while each fix was made, at tt
 corner is named, and are not repeated in CI; the README gives the signed-off figures.
 
 ## Residue amplifier and bias
-
 - **No lvt PMOS at L = 0.15 um.** ngspice reported "could not find a valid modelname" because pfet_01v8_lvt has no model below L = 0.35 um. Every lvt PMOS switch now uses L = 0.35 um.
 - **PMOS switch at VCMH too resistive.** A pfet_01v8 W = 2 um measured about 35 kOhm at 1.15 V and ss_cold. Switches on VCMH and on the outputs became pfet_01v8_lvt.
 - **Loads near triode at the hot corners.** W = 20 um, L = 1 um loads had 0.41 to 0.45 V of saturation voltage against 0.48 to 0.62 V across them. They were widened to a total of W = 40 um.
@@ -18,15 +17,12 @@ corner is named, and are not repeated in CI; the README gives the signed-off fig
 - **Amplifier common mode 23 mV above VCMH at ff_hot in the converter.** A scratch converter run at ff_hot settled 22.5 mV above VCMH at the end of auto-zero, from three causes. The 46 top-plate resets pulled VCMH down 65 mV at PH1 rise, and 23 ns later it was still 6 mV low, because the kick through the buffer's input gate had moved its reference tap (about 0.7 MOhm) by 25 mV. VBP, with 1 pF, was still 2 to 4 mV from its settled value when the CMFB sampled it at PH1 rise. The remaining 13 mV came from the lvt PMOS on the CTRL side of the refresh gates, which left part of its channel charge on CTRL every cycle. The single amplifier of resamp_start shows it as well (13.1 mV in auto-zero at ff_hot). A 200 uA buffer, 0.8 pF on its reference and 4 pF on VBP brought the converter to +15 mV, and a minimum standard-Vt PMOS on CTRL brought it to +4.3 mV (scratch runs at ff_hot). With the replica below and the 0.8 um fine comparator tail, the common mode at the end of auto-zero settles at -7.3, +6.5, -6.6, -6.8 and +3.5 mV at tt, ss_cold, ss_hot, ff_cold and ff_hot (scratch runs of 11 periods at mid-scale).
 - **Plain diode VBP replica.** With VBP from a diode-connected copy of the loads, the CTRL needed sat 10 mV below VBP at ss_cold, because the copy saw 0.39 V more source-drain voltage than the loads. A PMOS level shift from RT now lifts the copy's drain toward that of the loads, by 0.30 V at ss_cold and 0.05 V at tt, and runs in triode at ff, where no shift is needed (scratch converter runs).
 - **Minimum-width NMOS in the refresh gates.** These NMOS barely conduct at VBP and CTRL and only add clock feedthrough. At 0.42 um the ff_hot common mode fell by 4 to 5 mV, but ss_cold moved to -9.4 mV before the replica was fixed, so the widths were kept at 1 um.
-- **Converter start values from the single amplifier.** resamp_start settles CTRL 13 to 17 mV above what the converter settles to at tt and ff_hot. From there the first judged step read -11.2 mV in a scratch converter run at tt, so the start values now come from the converter runs above.
+- **Converter start values from the single amplifier.** resamp_start, one amplifier with its neighbours held, settles CTRL 13 to 17 mV above what the converter settles to at tt and ff_hot, and from there the first judged step read -11.2 mV in a scratch converter run at tt. The converter benches now settle all four amplifiers with their comparator top plates in a short run of their own before each conversion run, and with two warm-up conversions the first judged step reads within 1 mV of the common mode that later periods settle to at tt, ss_cold and ss_hot (the saved waveforms of the CI run of commit ed50e0c).
 - **Replica scaled by width.** A VBP replica of twice the width (8 um tail unit, 16 um load) moved the converter common mode by +24 mV at both ff_hot and ss_cold, because the model bins by width. Replica devices must keep the widths of the devices that they copy and scale by multiplier.
-
 - **Extracted amplifier in the converter.** With the drawn amplifier in the whole converter, scratch runs put every amplifier's common mode 25 mV below VCMH at the end of auto-zero at tt and 9.5 mV below at ss_cold, against the 10 mV that the converter benches require, although every code was right. The extracted amplifier alone reads -11.4 mV at tt in resamp_start, against -2.9 mV for the schematic, and the fine strobe's reset kick adds to it in the converter. The switched-capacitor CMFB turns any stray charge q on CTRL into an offset of about q over one refresh unit (30 fF), so a few tenths of a femtofarad of clock coupling already give millivolts. The converter and the amplifier rows of signoff/urbis.toml therefore still use the schematic with its estimated wire loads, and the extracted rows are judged in signoff/resamp.toml. A larger refresh capacitor and a CMFB reference that settles inside the phase are the next steps (open).
-
 - **Converter common mode at ss_hot (open).** With the fine strobe ending early in phase 1, the comparators' reset kick lands on VCMH through the held top plates and lifts it by about 30 mV at ss_hot. The buffer brings it back only to about 6 mV above its settled value by the end of auto-zero, so every amplifier's common mode reads 11.5 mV below VCMH there, beyond the converter benches' 10 mV bound (CI run, converter benches at ss_hot). At the other corners it reads -8.8 to +3.6 mV. A faster sinking path in the VCMH buffer, or a strobe that ends while the plates still float, is the next step.
 
 ## Comparators
-
 - **Fine offset 4.9 mV.** The latch NMOS added 0.4 mV per mV of its own mismatch. Latch NMOS of 4/0.5 um and a narrower tail gave 3.7 mV.
 - **Undecided SR latch.** The common-mode dip on the latch nodes set both SR inputs. Inverters with a low switching point now drive the latch.
 - **Double-tail latch.** It gave 8.7 mV of offset and was dropped.
@@ -41,12 +37,10 @@ corner is named, and are not repeated in CI; the README gives the signed-off fig
 - **Coarse bench blind to the reference gates.** On the staircase at tt, comparators 2 and 6 put 16.5 and 47.5 LSB on the wrong side. A short converter run at tt showed comparator 2's preamplifier still on the wrong side at STC (0.53 LSB at the input) and the reference gates of the comparators that had already decided kicking taps 10 and 26 about 0.4 ns later, while comparator 2 was still regenerating. The coarse bench had neither the reference gates, whose junctions also slow the taps, nor the phase generator's edges, and read 0.38 LSB at tt. With both, and with steps 0.5 LSB either side of every threshold, it read 0.58 LSB and put 16.5 LSB on the wrong side of comparator 2, as the converter did. The faster preamplifier above fixes both.
 - **Coarse kick 0.44 LSB at ff_cold (open).** The coarse bench now takes its phases from the phase generator, which puts STC 0.69 ns after PH2 at ff_cold against 1.01 ns at tt (clk_phases at both corners). The taps are then less settled at the strobe, and the threshold shift reads 0.44 LSB there while every decision of the bench is still right. A faster preamplifier (24/0.35 um pair, loads of 1.4/12.1 um, output pole near 2.7 GHz at ff_cold) followed the tap transient more closely and read 0.55 LSB, with one wrong decision 0.5 LSB from threshold 2 (scratch cmp_coarse run at ff_cold), so it was not kept.
 - **Undecided coarse latch in the offset search.** At ss_cold one sample's bisection landed within 60 uV of its threshold and both outputs still sat at 0.4 V 3.3 ns after STC. The search now takes such an input as the threshold.
-
 - **Fine offset 5.4 mV at ff_hot, latch resized.** With the bench's top plates at 1.15 V the fine comparator met 4.0 mV at every corner, but VCMH is 13/19 of VDD (1.35 V at 1.98 V), and there the input pair runs at a larger overdrive and its gain over the latch falls. Latch PMOS of 8/0.3 um gave 5.47 mV and a 3 um tail with 6 um latch NMOS gave 5.93 mV at ff_hot, so neither was kept.
 - **Fine offset 5.4 mV at ff_hot, tail lengthened.** The 1.5/0.15 um tail let the input pair's source fall fast, so at a VCMH of 1.35 V the pair integrated at a large overdrive. Tails of 0.3, 0.5 and 0.8 um length gave 4.73, 4.34 and 4.09 mV at ff_hot, and the 0.8 um tail gave 3.89 mV at ff_cold and 3.22 mV at ss_cold (scratch runs of the fine_offset bench, 40 samples each). For comparison, the 0.15 um tail with VCMH held at 1.25 V gave 4.46 mV at ff_hot. The tail is now 1.5/0.8 um.
 
 ## Layout
-
 - **Source and drain shorted by a gate contact.** The kit's generator alternates the gate contacts of a short-channel device with two fingers between top and bottom, and the bottom contact crossed the metal1 leads of both diffusions, so LVS found VINP shorted to CSP. Every unit under L = 0.5 um is now a single finger, and the script stops if a device has gate contacts below its diffusion.
 - **Rows overlapping.** A row with thirteen drain and source tracks grew below the guard ring of the row under it, which shorted VBP to VDD. Each row now starts from the top of the one below and sizes its own track channel.
 - **MIM spacing to other metal3.** In the first DRC run of the layout, Magic and KLayout found 125 and 29 violations of the 1.34 um spacing from a MIM to unrelated metal3 and the 1.2 um spacing from a bottom plate to other metal3. The array pitch became 9.8 um by 10.4 um, with the top-plate tracks at least 1.5 um beyond the bottom plates.
@@ -54,7 +48,6 @@ corner is named, and are not repeated in CI; the README gives the signed-off fig
 - **Floating dummy capacitors.** Dummy units with their plates shorted but otherwise floating made the operating point of the loop bench singular in a scratch run of the extracted amplifier at tt, so its amplify-phase margins were not printed. A metal4 strap through the dummy ring now ties it to VSS.
 
 ## Clock generator and encoder
-
 - **Undefined phase state at time zero.** With both clocks low at the start, the NOR pair had no defined state. The benches start with CK2 high.
 - **Short non-overlap.** Feedback taken straight from the phase lines gave 0.25 ns at tt. Two long-channel inverters in each feedback path raised it to 0.58 ns.
 - **Phase offsets off target.** PH1E lead, PH2 fall and STC lag were 0.09, 0.20 and 1.24 ns at tt. The PH1 and PH2 delay chains became six inverters and the STC delay was trimmed to L = 0.4 um.
@@ -64,11 +57,9 @@ corner is named, and are not repeated in CI; the README gives the signed-off fig
 - **Co-simulation library misnamed.** vlnggen names the library after a `.v` source and exits 0 on a failed build. The make rule builds in its own folder, checks for the library and renames it.
 
 ## Converter benches
-
 - **Converter start far from settled.** Setting only the CMFB control node by `.ic` left the output common mode 235 mV low, because the amplifier's common-mode gain turns a millivolt on CTRL into tens of millivolts at the output. The converter benches now also start the outputs and inputs at VCMH, with the clocks in the amplify phase.
 - **CI over its time budget.** The first CI run with every block in place took 44 minutes of wall time and 285 CPU minutes. The amplifier step bench ran with a 20 ps step limit and took about 7 minutes a run, twice over, and the coarse bench about 8.7 minutes a corner. A 0.1 ns limit in the step bench changed its figures by less than 2% (0.00787 against 0.00776% at tt) in 90 s, and a 0.2 ns limit in the coarse bench moved the threshold shift from 0.263 to 0.261 LSB at tt in 320 s. The converter benches dropped a warm-up conversion and one of the two threshold pairs per coarse threshold, and the two configurations now run at once.
 - **Slow whole-converter runs.** A 200 ps step limit gave about 20 minutes for the staircase with ideal stand-ins. The KLU solver and a 1 ns limit cut the device-load time by a third.
 
 ## Bench scripting
-
 - **ngspice control traps.** A `>` inside `let` is taken as a redirect, `$c.bp` is read as a variable name, vectors defined in a transient plot vanish after `destroy all`, and `min()` and `max()` take one argument. The benches use `gt` and `lt`, `{$c}`, vectors defined before the first analysis, and loops over `vecmax`.
