@@ -184,7 +184,10 @@ the row or check fails there.
 
 The CI run above took 1587 s (26.5 minutes) of wall time on 8 cores and 197.7 minutes of CPU in all
 (user and system time of `.ci/run` and everything it started), against the 30 minutes and
-200 CPU minutes that keep it inside two hours on a machine with 2 cores. Its longest runs, as
+200 CPU minutes that keep it inside two hours on a machine with 2 cores. A second run on a
+clean clone of commit a8960a8, which changed only documents, comments and pending reasons,
+gave the same verdicts in 1751 s (29.2 minutes) and 215.9 CPU minutes, so the CPU budget is
+not met with margin; it is listed in `signoff/pending`. The longest runs of the first, as
 ngspice CPU time printed by the converter benches:
 
 | corner | staircase settling run (s) | staircase (s) | far-code settling run (s) | far-code run (s) |
