@@ -720,3 +720,4 @@ T {stfend: the strobe ends 3.7 to 7.7 ns after it starts (RC of 60 um res_high_p
 The fine comparators must be back in reset while their top plates are still held at VCMH,
 because the reset edge kicks the floating plates by about 0.6 V through the input pair.
 Wp=1 Wn=0.5: minimum inverter on the slow RC node} 6000 250 0 0 0.2 0.2 {}
+T {stfnand: Mstfprepb and Mstfprenb are the NAND's second input, sized as Mstfprep and Mstfpren} 6000 600 0 0 0.2 0.2 {}
