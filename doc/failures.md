@@ -20,7 +20,7 @@ corner is named, and are not repeated in CI; the README gives the signed-off fig
 - **Converter start values from the single amplifier.** resamp_start, one amplifier with its neighbours held, settles CTRL 13 to 17 mV above what the converter settles to at tt and ff_hot, and from there the first judged step read -11.2 mV in a scratch converter run at tt. The converter benches now settle all four amplifiers with their comparator top plates in a short run of their own before each conversion run, and with two warm-up conversions the first judged step reads within 1 mV of the common mode that later periods settle to at tt, ss_cold and ss_hot (the saved waveforms of the CI run of commit ed50e0c).
 - **Replica scaled by width.** A VBP replica of twice the width (8 um tail unit, 16 um load) moved the converter common mode by +24 mV at both ff_hot and ss_cold, because the model bins by width. Replica devices must keep the widths of the devices that they copy and scale by multiplier.
 - **Extracted amplifier in the converter.** With the drawn amplifier in the whole converter, scratch runs put every amplifier's common mode 25 mV below VCMH at the end of auto-zero at tt and 9.5 mV below at ss_cold, against the 10 mV that the converter benches require, although every code was right. The extracted amplifier alone reads -11.4 mV at tt in resamp_start, against -2.9 mV for the schematic, and the fine strobe's reset kick adds to it in the converter. The switched-capacitor CMFB turns any stray charge q on CTRL into an offset of about q over one refresh unit (30 fF), so a few tenths of a femtofarad of clock coupling already give millivolts. The converter and the amplifier rows of signoff/urbis.toml therefore still use the schematic with its estimated wire loads, and the extracted rows are judged in signoff/resamp.toml. A larger refresh capacitor and a CMFB reference that settles inside the phase are the next steps (open).
-- **Converter common mode at ss_hot (open).** With the fine strobe ending early in phase 1, the comparators' reset kick lands on VCMH through the held top plates and lifts it by about 30 mV at ss_hot. The buffer brings it back only to about 6 mV above its settled value by the end of auto-zero, so every amplifier's common mode reads 11.5 mV below VCMH there, beyond the converter benches' 10 mV bound (CI run, converter benches at ss_hot). At the other corners it reads -8.8 to +3.6 mV. A faster sinking path in the VCMH buffer, or a strobe that ends while the plates still float, is the next step.
+- **Converter common mode at ss_hot (open).** With the fine strobe ending early in phase 1, the comparators' reset kick lands on VCMH through the held top plates and lifts it by about 30 mV at ss_hot. The buffer brings it back only to about 6 mV above its settled value by the end of auto-zero, so every amplifier's common mode reads 11.5 to 11.6 mV below VCMH there, beyond the converter benches' 10 mV bound (CI run, converter benches at ss_hot). At the other corners it reads -8.8 to +3.6 mV. A faster sinking path in the VCMH buffer, or a strobe that ends while the plates still float, is the next step.
 
 ## Comparators
 - **Fine offset 4.9 mV.** The latch NMOS added 0.4 mV per mV of its own mismatch. Latch NMOS of 4/0.5 um and a narrower tail gave 3.7 mV.
