@@ -94,13 +94,21 @@ let posf = -9
 let neg0 = -9
 let neg1 = -9
 let negf = -9
+let posaz = -9
+let pos40 = -9
+let negaz = -9
+let neg40 = -9
+meas tran posaz find vd at=224.6n
 meas tran pos0 find vd at=228n
+meas tran pos40 find vd at=235.5n
 meas tran pos1 find vd at=248n
 meas tran posf find vd at=368n
+meas tran negaz find vd at=549.6n
 meas tran neg0 find vd at=553n
+meas tran neg40 find vd at=560.5n
 meas tran neg1 find vd at=573n
 meas tran negf find vd at=693n
-if ( pos0 < -1 or pos1 < -1 or posf < -1 or neg0 < -1 or neg1 < -1 or negf < -1 )
+if ( pos0 < -1 or pos1 < -1 or posf < -1 or neg0 < -1 or neg1 < -1 or negf < -1 or posaz < -1 or pos40 < -1 or negaz < -1 or neg40 < -1 )
   echo "error: a sample is missing"
   quit 1
 end
@@ -118,6 +126,18 @@ let settle_rise_pct = 100 * abs(pos1 - posf) / rise
 let settle_fall_pct = 100 * abs(neg1 - negf) / fall
 echo "settle_rise_pct = $&settle_rise_pct"
 echo "settle_fall_pct = $&settle_fall_pct"
+
+* The 40 MS/s window is 7.5 ns, a 12.5 ns half period less the coarse decision and margin.
+let settle_40msps_rise_pct = 100 * abs(pos40 - posf) / rise
+let settle_40msps_fall_pct = 100 * abs(neg40 - negf) / fall
+echo "settle_40msps_rise_pct = $&settle_40msps_rise_pct"
+echo "settle_40msps_fall_pct = $&settle_40msps_fall_pct"
+
+* closed-loop gain from the auto-zero level, for a residue of 62.5 mV either way
+let gain_rise = (posf - posaz) / 0.0625
+let gain_fall = (negaz - negf) / 0.0625
+echo "gain_rise = $&gain_rise"
+echo "gain_fall = $&gain_fall"
 quit 0
 .endc
 .end
