@@ -112,6 +112,38 @@ The amplifier step bench runs with a 0.1 ns step limit and the coarse comparator
 coarse threshold shift from 0.263 to 0.261 LSB (the CI run of commit ed50e0c against
 `signoff sim` runs of the changed decks).
 
+## Encoder benches
+
+`enc_bench` runs `rtl/urbis_enc.sv` in Verilator on thermometers from `ideal_thermometers()` in
+`urbis/model.py` and compares every code with `decode()`. The 3162 cycles sweep the range in
+quarter-LSB steps, pair every coarse code with the fine thermometer of every code, add one to
+three fine bubbles or one coarse bubble to every code, go to 1.5 times full scale beyond both
+ends, and finish with 512 random pairs of bits (seed 20).
+
+A sample whose coarse thermometer is registered on rising edge k and whose fine thermometer is
+registered on the falling edge after it must show its code from rising edge k+1 to rising edge
+k+2. The bench reads the code 12.5 ns after each rising edge and 12.5 ns before the next one.
+Each input carries its sample only for the 25 ns around its own edge and the inverted sample
+otherwise, so a register on the wrong edge reads a wrong code.
+
+Reset is asserted 5 ns after a rising edge and released 20 ns before one. The code must be 0
+from the assertion through the first rising edge after release, because both input registers
+are cleared, and the sample registered on that edge appears one edge later. The bench starts in
+reset and asserts it twice more, for three cycles and for one.
+
+`enc_reset` runs the encoder in Icarus with every input unknown (X) and the clock running,
+asserts reset, drives known samples and releases reset. It reads the code 1 ns after every
+clock edge from the assertion on and counts the unknown (X or Z) bits. The code must be unknown
+before reset, or the test stops with an error, because otherwise it could not see an unknown bit.
+
+Both write their vectors and logs in the run folder, or in `build/enc_bench` and
+`build/enc_reset` when you run them alone:
+
+```
+signoff sim signoff/urbis.toml enc_bench
+signoff sim signoff/urbis.toml enc_reset
+```
+
 ## Getting started
 
 You need ngspice 45, xschem, Verilator, Magic, Netgen and KLayout on `PATH`, the SKY130 PDK
@@ -148,7 +180,7 @@ neither is part of CI.
 | `spice/` | the converter core above the leaf cells |
 | `layout/` | the residue amplifier's Magic script, its guide and its picture script |
 | `rtl/` | the encoder and its co-simulation wrapper |
-| `benches/` | ngspice testbenches and the converter bench scripts |
+| `benches/` | ngspice testbenches, the converter bench scripts and the encoder testbenches |
 | `urbis/` | Python support for the converter benches (deck writer, figures) |
 | `tests/` | unit tests of the figures and the encoder co-simulation; `tests/faults/` holds the planted faults |
 | `signoff/` | sign-off configurations, the locked limits and the open items; `signoff/crossed/` is outside CI |
@@ -176,6 +208,7 @@ without the estimated wire loads, and the amplifier rows on its extraction.
 | --- | --- | --- |
 | `tests/faults/resamp_cmfb_swap.patch` | VBP and VCMH swapped on the CMFB precharge switches, in schematic and layout | `startup`, which reads 300 cycles |
 | `tests/faults/resamp_unit_swap.patch` | one sampling unit of the array wired to the other side | LVS of `signoff/resamp.toml` |
+| `tests/faults/enc_rotation.patch` | the encoder's fine thermometer rotated one position too far | `enc_bench`, which counts 2212 failed cycles of 3162 |
 
 The faults are `[[fault]]` entries, so `signoff run` applies each patch to a copy and checks that
 the row or check fails there.
