@@ -15,7 +15,8 @@ AMPLIFIERS = 4
 SEGMENT_LSB = 4
 FINE_WINDOW = 12
 
-LSB_MV = 15.625
+# one LSB is 1/64 of the full scale, which is 16/9 of the 0.56 V between the references
+LSB_MV = 1000.0 * 16.0 / 9.0 * 0.56 / 64
 LEVELS = 18
 LOWEST_LEVEL = -1
 UNITS = 4
