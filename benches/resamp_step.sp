@@ -84,7 +84,7 @@ xload outp outn hold hold hold hold hold hold rstb vcmh vdd 0 residue_load
 .control
 set num_threads=1
 save outp outn
-tran 0.1n 700n
+tran 0.5n 700n
 let vd = v(outp) - v(outn)
 
 * sample both steps, each with a long amplify phase for its final value
