@@ -80,8 +80,8 @@ if plo > vddc/2 or nlo < vddc/2 or phi < vddc/2 or nhi > vddc/2
   quit 1
 end
 
-* bisect the input, 60 mV in 10 steps
-while step < 10
+* bisect the input, 60 mV in 8 steps to 0.23 mV
+while step < 8
   let mid = (lo + hi)/2
   alterparam vin = $&mid
   reset
