@@ -87,6 +87,11 @@ save outp outn
 tran 0.5n 700n
 let vd = v(outp) - v(outn)
 
+* keep the differential output for the datasheet plot
+set wr_singlescale
+set wr_vecnames
+wrdata resamp_step.txt vd
+
 * sample both steps, each with a long amplify phase for its final value
 let pos0 = -9
 let pos1 = -9
