@@ -1,0 +1,94 @@
+"""Results table for the README and datasheet"""
+
+import csv
+import sys
+from pathlib import Path
+
+CORNERS = ["tt", "ss_cold", "ss_hot", "ff_cold", "ff_hot"]
+
+# rows in the order of the tables, with their labels and limits
+ROWS = [
+    ("stair_tt_error", "staircase error at tt (LSB)", "at most 1"),
+    ("stair_error", "staircase error (LSB)", "at most 1"),
+    ("stair_monotonic", "staircase falling steps", "0"),
+    ("jump_error", "far-code and over-range error (LSB)", "at most 1"),
+    ("power", "analog power (mW)", "at most 7.5"),
+    ("dnl", "DNL, 95th-percentile instance of 200 (LSB)", "at most 0.6"),
+    ("sndr", "SNDR at 9.9 MHz, 5th-percentile instance (dB)", "at least 35.5"),
+    ("dnl_40msps", "DNL at 40 MS/s, stretch (LSB)", "at most 0.6"),
+    ("inl", "INL, 95th-percentile instance, stretch (LSB)", "at most 0.5"),
+    ("agree_max", "model against transistors, largest code difference", "at most 1"),
+    ("agree_count", "model against transistors, samples one code apart", "at most 6"),
+    ("settle_rise", "amplifier settling, rising step (%)", "at most 1"),
+    ("settle_fall", "amplifier settling, falling step (%)", "at most 1"),
+    ("pm_diff", "phase margin, differential, amplify (deg)", "at least 55"),
+    ("pm_cm", "phase margin, common mode, amplify (deg)", "at least 55"),
+    ("pm_diff_autozero", "phase margin, differential, auto-zero (deg)", "at least 55"),
+    ("pm_cm_autozero", "phase margin, common mode, auto-zero (deg)", "at least 55"),
+    ("startup", "amplifier start-up (cycles)", "at most 100"),
+    ("vcmh_pm", "VCMH buffer phase margin (deg)", "at least 55"),
+    ("fine_offset", "fine comparator offset sigma, 40 samples (mV)", "at most 5"),
+    ("resamp_offset", "amplifier residual offset sigma, 20 samples (mV)", "at most 0.5"),
+    ("coarse_offset", "coarse comparator offset sigma, 40 samples (mV)", "at most 4"),
+    ("coarse_kick", "coarse threshold shift at the strobe (LSB)", "at most 0.4"),
+    ("coarse_far_jump", "coarse errors after a far sample", "0"),
+    ("coarse_half_lsb", "coarse errors 0.5 LSB from a threshold", "0"),
+    ("coarse_decision", "coarse decision time (ns)", "at most 1"),
+    ("switch_ron", "input and reference gate resistance (Ohm)", "at most 500"),
+    ("clk_nonoverlap_min", "PH1 to PH2 non-overlap, shortest (ns)", "at least 0.3"),
+    ("clk_nonoverlap_max", "PH1 to PH2 non-overlap, longest (ns)", "at most 1.0"),
+    ("fine_strobe_width", "fine strobe width (ns)", "at least 3"),
+    ("fine_reset_lead", "fine strobe end to plate release (ns)", "at least 10"),
+    ("enc_bench", "encoder bench failures", "0"),
+    ("enc_vectors", "encoder bench vectors", "at least 1000"),
+    ("enc_reset", "encoder outputs unknown after reset", "0"),
+    ("enc_route", "encoder routing violations", "0"),
+    ("enc_setup_slow", "encoder setup slack, slow, 5% derate (ns)", "at least 0"),
+    ("enc_hold_slow", "encoder hold slack, slow, 5% derate (ns)", "at least 0"),
+    ("enc_setup_fast", "encoder setup slack, fast, 5% derate (ns)", "at least 0"),
+    ("enc_hold_fast", "encoder hold slack, fast, 5% derate (ns)", "at least 0"),
+]
+
+
+def read_values(paths):
+    """Value of every row at every corner and view, from sign-off's values.csv files."""
+    table = {}
+    for path in paths:
+        path = Path(path)
+        if not path.is_file():
+            raise SystemExit(f"{path} is missing")
+        with path.open() as handle:
+            for record in csv.DictReader(handle):
+                corner = record["where"].split(",")[0].strip()
+                view = record["netlist"].strip() or "none"
+                table.setdefault((record["row"], view), {})[corner] = float(record["value"])
+    if not table:
+        raise SystemExit("no values were read")
+    return table
+
+
+def number(value):
+    """Four significant figures, without a trailing exponent."""
+    return f"{value:.4g}" if abs(value) >= 1e-3 or value == 0 else f"{value:.2g}"
+
+
+def main():
+    table = read_values(sys.argv[1:])
+    print("| row | limit | " + " | ".join(CORNERS) + " | view |")
+    print("| --- | --- | " + " | ".join("---" for _ in CORNERS) + " | --- |")
+    listed = set()
+    for row, label, limit in ROWS:
+        for (name, view), values in sorted(table.items()):
+            if name != row:
+                continue
+            listed.add((name, view))
+            cells = [number(values[corner]) if corner in values else "" for corner in CORNERS]
+            print(f"| {label} | {limit} | " + " | ".join(cells) + f" | {view} |")
+    missing = sorted(set(table) - listed)
+    if missing:
+        print("rows without a label: " + ", ".join(f"{name} ({view})" for name, view in missing),
+              file=sys.stderr)
+
+
+if __name__ == "__main__":
+    main()

@@ -2,7 +2,7 @@
 
 The model in `urbis/model.py` converts inputs through the converter's own equations, with the
 mismatch and noise that the block benches give at one corner. Inputs x are counted in LSB
-(15.625 mV differential) from the bottom of the range, and code k covers x from k to k+1.
+(15.56 mV differential, 1/64 of the full scale of 16/9 of REFT minus REFB) from the bottom of the range, and code k covers x from k to k+1.
 
 The coarse flash compares x plus its noise with the thresholds 8c + offset (c = 1..7), and the
 coarse code c is the count of ones. Amplifier a then holds the level m of 2c-1..2c+2 with
@@ -42,6 +42,37 @@ negative or non-numeric field stops the model with an error that names it.
 No bench gives the coarse comparators' noise, so they take `sampling_noise_mv`. A coarse
 threshold can move 2 LSB up or 3 LSB down before a code changes, so this choice does not move
 the figures.
+
+## Block runs
+
+The `model` bench in `signoff/urbis.toml` (`benches/model.py`, with its runs in
+`urbis/blocks.py`) makes the parameter file at each corner from its own simulations, through
+the kit header and cell netlist that `signoff` hands it, and then runs the Monte Carlo. It
+writes `parameters.json` in its run folder and prints every parameter and figure.
+
+| field | run |
+| --- | --- |
+| `gain`, `settle_pct`, `settle_40msps_pct` | `benches/resamp_step.sp` on the drawn amplifier, mean gain and worst settling of both steps |
+| `resamp_offset_mv` | `benches/resamp_offset.sp` on the drawn amplifier, 12 mismatch seeds |
+| `fine_offset_mv` | `benches/fine_offset.sp`, 16 mismatch seeds |
+| `coarse_offset_mv` | `benches/cmp_coarse_offset.sp`, 12 mismatch seeds |
+| `cap_sigma_pct` | 64 units of the amplifier's drawn MIM size in one AC run with mismatch |
+| `ladder_sigma_mv` | the ladder's operating point, 4 mismatch seeds of 18 levels each |
+| `fine_noise_mv` | `benches/fine_noise.sp`, an estimate from `.noise` |
+| `sampling_noise_mv` | kT/C of four sampling units per side, from the measured unit, an estimate |
+
+The mismatch runs switch the kit's device mismatch on in a copy of the header and take seeds
+1 upwards. The drawn amplifier is the extraction that `make` writes to `build/model/resamp.spice`
+with `signoff extract`, because the converter benches of `signoff/urbis.toml` still simulate
+the schematic amplifier.
+
+ngspice has no periodic noise analysis, so the comparator noise is an estimate. The fine
+comparator is held in a static state like a preamplifier, with its top plates on their reset
+switches and the strobe stepped from 0.40 to 0.60 of VDD. The run with the highest gain from
+the residues to the StrongARM's integrating nodes is taken, and its input-referred noise is
+integrated over the band where that gain is within 3 dB of its peak. The estimate includes
+the reset switches' noise on the top plates. It does not cover the latch's regeneration or
+the amplifier's own noise during amplification.
 
 ## Running the model
 
@@ -95,8 +126,8 @@ instance (`model_spectrum.png`). You give the parameter file and a label for the
 build/venv/bin/python doc/plots/model_plots.py PARAMS.json "tt, CI run" [--out DIR]
 ```
 
-The PNGs are written to `doc/plots/` unless `--out` names another folder. Commit them only
-with the parameter file that they were drawn from.
+The PNGs are written to `doc/plots/` unless `--out` names another folder. The datasheet says
+which run wrote the parameter file of the committed plots.
 
 ## Tests
 
