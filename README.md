@@ -148,9 +148,10 @@ neither is part of CI.
 | `spice/` | the converter core above the leaf cells |
 | `layout/` | the residue amplifier's Magic script, its guide and its picture script |
 | `rtl/` | the encoder and its co-simulation wrapper |
+| `flow/` | the encoder's flow configuration, constraints and timing script |
 | `benches/` | ngspice testbenches and the converter bench scripts |
 | `urbis/` | Python support for the converter benches (deck writer, figures) |
-| `tests/` | unit tests of the figures and the encoder co-simulation; `tests/faults/` holds the planted faults |
+| `tests/` | unit tests of the figures, the encoder co-simulation and the flow reports; `tests/faults/` holds the planted faults |
 | `signoff/` | sign-off configurations, the locked limits and the open items; `signoff/crossed/` is outside CI |
 | `doc/` | datasheet, design review, design failures and the crossed corners |
 | `tools/` | the datasheet plot script |
@@ -169,6 +170,52 @@ dummies. `layout/README.md` describes the floorplan and how to change a size.
 without the estimated wire loads, and the amplifier rows on its extraction.
 
 ![residue amplifier layout](doc/plots/resamp_layout.png)
+
+## Encoder flow
+
+The encoder is taken from `rtl/urbis_enc.sv` to GDS by the stock OpenROAD flow on sky130hd.
+Its configuration, constraints and timing script are in `flow/urbis_enc/`. The bench
+`enc_flow` runs `benches/enc_flow.py`, which runs the flow one stage at a time in a fresh
+folder, counts the violations in the detailed router's final DRC report, and times the routed
+netlist with the flow's extracted SPEF in OpenSTA, once with the slow and once with the fast
+Liberty, with derates of 0.95 early and 1.05 late on cells and nets. The bench fails if the
+flow fails, if `check_setup` reports anything, if a loaded net has no parasitics, or if a
+report can't be read. You can run it on its own:
+
+```
+signoff sim signoff/urbis.toml enc_flow
+```
+
+It works in `enc_flow/` under the bench's run folder, or in `build/enc_flow/` when you start
+`python3 benches/enc_flow.py` by hand, and never writes into the flow's own folder.
+
+| port | register edge | constraint |
+| --- | --- | --- |
+| clk | | 50 ns period |
+| coarse[6:0] | rising | settled 22 ns before the edge |
+| fine[15:0] | falling | settled 24.5 ns before the edge, changes 0.5 ns after the rising edge |
+| code[5:0] | rising | sampled 5 ns before the next rising edge |
+| rst_n | none | asynchronous, at most 10 ns to every register, no hold check |
+
+Every input is driven by an `inv_2` and every output carries 10 fF. The flow repairs timing
+at both corners (`ss_100C_1v60` and `ff_n40C_1v95`) with a hold margin of 0.1 ns, on a die of
+60 um by 60 um, with `OR_SEED = 1` and 2 threads.
+
+| figure | limit | printed |
+| --- | --- | --- |
+| route_violations | 0 | 0 |
+| setup_slack_slow_ns | at least 0 | 9.149 |
+| hold_slack_slow_ns | at least 0 | 1.529 |
+| setup_slack_fast_ns | at least 0 | 9.615 |
+| hold_slack_fast_ns | at least 0 | 0.539 |
+
+The worst setup path at both corners is the reset's 10 ns bound. The worst path between
+registers runs from a fine register through the rotation, the fine count and the adder to the
+code register and has 14.97 ns of slack at the slow corner. The SPEF comes from the flow's
+own extraction with the platform's nominal rules, so the minimum and maximum RC corners are
+not applied. Two runs took 3.5 and 4.0 minutes of wall time and 5.2 and 5.6 CPU minutes, and the
+pin access that runs before global routing and again before detailed routing took about two
+thirds of the CPU time.
 
 ## Planted faults
 
