@@ -112,6 +112,36 @@ The amplifier step bench runs with a 0.1 ns step limit and the coarse comparator
 coarse threshold shift from 0.263 to 0.261 LSB (the CI run of commit ed50e0c against
 `signoff sim` runs of the changed decks).
 
+## Error-and-noise model
+
+`urbis/model.py` converts inputs through the converter's equations: the held input, each
+residue as gain times input minus level plus offset, the interpolated zero crossings of the
+circle with their unit capacitors, the coarse decision with its offset and the 2 LSB of
+correction, comparator and sampling noise, and the encoder's decode. `doc/model.md` gives the
+equations, the parameters and the figures.
+
+The `model` bench (`benches/model.py`) makes the parameters at its own corner from block runs
+through the kit header and netlist that `signoff` hands it: the drawn amplifier's step and its
+residual offset over 12 mismatch seeds, 16 seeds of the fine comparator offset, 12 of the
+coarse comparator offset, 64 units of the drawn MIM size, four ladders, and a noise estimate
+from `.noise`. It then runs a Monte Carlo of 200 instances with a fixed seed and prints
+`dnl_p95_lsb` and `inl_p95_lsb` by code density at 100 hits per code,
+`dnl_p95_40msps_lsb` with the settling error of a 7.5 ns window, and `sndr_p5_db` for 2027
+cycles in 4096 samples at -0.5 dBFS. `dnl` and `sndr` bind at every corner; the 40 MS/s DNL
+and the INL are stretch rows. The amplifier in these runs is the extraction that `make` writes
+to `build/model/resamp.spice`, because the converter benches still simulate the schematic
+amplifier.
+
+`agree` runs the transistor staircase at tt as `adc_stair` does, in its own run, and the
+model's nominal instance (no mismatch, no noise) with the gain and settling of its own step
+run, and prints the largest code difference and the count of samples that differ by one.
+
+The gain that the model takes is the measured one, 3.21 for the drawn amplifier at tt against
+3.68 for the schematic in `signoff sim` runs of the step bench. Which parasitic costs the
+extracted amplifier its gain has not been separated yet. A gain error common to the four
+amplifiers moves no zero crossing, so the codes do not change, and the lower gain only gives
+the fine comparators' offset and noise a larger weight at the input.
+
 ## Encoder benches
 
 `enc_bench` runs `rtl/urbis_enc.sv` in Verilator on thermometers from `ideal_thermometers()` in
