@@ -285,6 +285,7 @@ thirds of the CPU time.
 | --- | --- | --- |
 | `tests/faults/resamp_cmfb_swap.patch` | VBP and VCMH swapped on the CMFB precharge switches, in schematic and layout | `startup`, which reads 300 cycles |
 | `tests/faults/resamp_unit_swap.patch` | one sampling unit of the array wired to the other side | LVS of `signoff/resamp.toml` |
+| `tests/faults/fine_pair_width.patch` | the fine comparator's input pair drawn at W = 1.2 um instead of 12 um | `dnl` through the `model` bench: 0.84 LSB at tt in a `signoff sim` run of a patched copy, from an offset sigma of 10.3 mV |
 | `tests/faults/enc_rotation.patch` | the encoder's fine thermometer rotated one position too far | `enc_bench`, which counts 2212 failed cycles of 3162 |
 
 The faults are `[[fault]]` entries, so `signoff run` applies each patch to a copy and checks that
