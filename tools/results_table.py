@@ -72,7 +72,33 @@ def number(value):
     return f"{value:.4g}" if abs(value) >= 1e-3 or value == 0 else f"{value:.2g}"
 
 
+PARAMETERS = ["gain", "settle_pct", "settle_40msps_pct", "resamp_offset_mv", "cap_sigma_pct",
+              "fine_offset_mv", "coarse_offset_mv", "ladder_sigma_mv", "fine_noise_mv",
+              "sampling_noise_mv"]
+
+
+def parameter_table(folder):
+    """Model parameters at every corner, from the model bench's command logs under a run folder."""
+    print("| parameter | " + " | ".join(CORNERS) + " |")
+    print("| --- | " + " | ".join("---" for _ in CORNERS) + " |")
+    values = {}
+    for corner in CORNERS:
+        logs = list(Path(folder).glob(f"**/model/{corner}/command.log"))
+        if len(logs) != 1:
+            raise SystemExit(f"expected one model log at {corner} under {folder}, found {len(logs)}")
+        for line in logs[0].read_text().splitlines():
+            name, _, value = line.partition(" = ")
+            if name in PARAMETERS:
+                values[(name, corner)] = float(value)
+    for name in PARAMETERS:
+        cells = [number(values[(name, corner)]) if (name, corner) in values else "" for corner in CORNERS]
+        print(f"| `{name}` | " + " | ".join(cells) + " |")
+
+
 def main():
+    if sys.argv[1:2] == ["--parameters"]:
+        parameter_table(sys.argv[2])
+        return
     table = read_values(sys.argv[1:])
     print("| row | limit | " + " | ".join(CORNERS) + " | view |")
     print("| --- | --- | " + " | ".join("---" for _ in CORNERS) + " | --- |")
