@@ -67,3 +67,4 @@ corner is named, and are not repeated in CI; the README gives the signed-off fig
 - **Comparator noise from a balanced operating point.** With the strobe fully high, the operating point of the StrongARM has its integrating nodes pulled low and the input pair in triode, so `.noise` gave a gain of 0.27 from the residues and a band that ran off the end of the sweep. The model's estimate holds the strobe part way up and takes the level with the highest gain (0.50 of VDD at tt, 0.91 mV over 71 to 398 MHz).
 - **Coarse comparator bench at `reltol=1e-3`.** At ff_cold the threshold shift read 0.351 LSB against 0.441 at `1e-4` (`signoff sim` runs of a scratch copy), so the bench stays at the kit-wide `1e-4`. A 0.5 ns step limit in place of 0.2 ns read 0.444 LSB and saved only 13% of the CPU time (433 against 499 s), so the step limit stays too.
 - **Extracted amplifier gain.** The model's step runs read a gain of 3.21 on the extraction at tt against 3.68 on the schematic (3.05 to 3.29 over the corners on the extraction). The codes do not depend on it, but the fine comparators' offset counts about 15% more at the input.
+- **Coarse strobe too early at ff_cold.** With the STC delay chain at L = 0.4 um, STC rose 0.69 ns after PH2 at ff_cold and the coarse thresholds were still 0.44 LSB off at the strobe. At L = 0.5 um STC follows PH2 by 0.90, 1.34 and 1.98 ns at ff_cold, tt and ss_hot (`signoff sim` of clk_phases), and the threshold shift at ff_cold read 0.160 LSB in a `signoff sim` run of cmp_coarse, with no far-jump or half-LSB error.
