@@ -38,12 +38,12 @@ C {lab_pin.sym} 520 220 0 0 {name=l21 lab=RT}
 C {lab_pin.sym} 520 280 0 0 {name=l22 lab=VSS}
 C {lab_pin.sym} 480 250 0 0 {name=l23 lab=VBN}
 C {lab_pin.sym} 520 250 0 0 {name=l24 lab=VSS}
-C {sky130_fd_pr/pfet_01v8_lvt.sym} 500 -100 0 0 {name=MB2 W=7.93 L=1 nf=1 mult=1 ad=2.2997 as=2.2997 pd=16.44 ps=16.44 nrd=0.0366 nrs=0.0366 sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 500 -100 0 0 {name=MB2 W=8 L=1 nf=1 mult=1 ad=2.32 as=2.32 pd=16.58 ps=16.58 nrd=0.0362 nrs=0.0362 sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
 C {lab_pin.sym} 520 -70 0 0 {name=l25 lab=DRP}
 C {lab_pin.sym} 520 -130 0 0 {name=l26 lab=VDD}
 C {lab_pin.sym} 480 -100 0 0 {name=l27 lab=VBP}
 C {lab_pin.sym} 520 -100 0 0 {name=l28 lab=VDD}
-T {load replica at 20 uA, drain on DRP. W = 7.93 rather than 8 um (a fifth of the loads) raises the output common mode about 4 mV and centres it at the end of auto-zero in the converter: -7.9 to +6.7 mV over the corners, against -11.6 to +3.9 mV at 8 um. A 1% change of W moves it about 4 mV} 540 -150 0 0 0.2 0.2 {}
+T {load replica at 20 uA, drain on DRP} 540 -150 0 0 0.2 0.2 {}
 C {sky130_fd_pr/res_high_po.sym} 800 600 0 0 {name=RD1 W=0.35 L=30 model=res_high_po spiceprefix=X mult=1}
 C {lab_pin.sym} 800 570 0 0 {name=l29 lab=D1}
 C {lab_pin.sym} 800 630 0 0 {name=l30 lab=VSS}

@@ -63,7 +63,7 @@ corner is named, and are not repeated in CI; the README gives the signed-off fig
 
 ## Bench scripting
 - **ngspice control traps.** A `>` inside `let` is taken as a redirect, `$c.bp` is read as a variable name, vectors defined in a transient plot vanish after `destroy all`, and `min()` and `max()` take one argument. The benches use `gt` and `lt`, `{$c}`, vectors defined before the first analysis, and loops over `vecmax`.
-- **Converter common mode at ss_hot, second attempt.** In 10-period converter runs (two warm-up conversions at mid-scale, then 12.5, 60.5, 20.5 and 44.5 LSB), the amplifiers' common mode at the end of auto-zero of the first judged period read -8.8, +3.9, -11.6, -6.9 and -1.1 mV at tt, ss_cold, ss_hot, ff_cold and ff_hot. VCMH itself was 5.7 mV above its amplify-phase value at that instant at ss_hot, but the amplifiers sat 12 mV below VCMH in the amplify phase too, so the CMFB's own offset was the larger part. A four times larger MIM on the buffer reference (3.2 pF) left VCMH's overshoot unchanged. The offset is the difference between the CTRL that the amplifier needs and VBP from the load replica, and the replica's width sets it steeply, because VBP also biases the fixed loads: at W = 7.6 um instead of 8 um every corner moved up by 17 to 25 mV. At W = 7.93 um the same runs read -5.3, +6.7, -7.9, -3.7 and +3.1 mV, inside the converter benches' 10 mV at every corner. The steep slope also means that the mismatch of the replica against the loads moves the common mode by several millivolts; the converter runs have no mismatch.
+- **Converter common mode at ss_hot, second attempt.** In 10-period converter runs (two warm-up conversions at mid-scale, then 12.5, 60.5, 20.5 and 44.5 LSB), the amplifiers' common mode at the end of auto-zero of the first judged period read -8.8, +3.9, -11.6, -6.9 and -1.1 mV at tt, ss_cold, ss_hot, ff_cold and ff_hot. VCMH itself was 5.7 mV above its amplify-phase value at that instant at ss_hot, but the amplifiers sat 12 mV below VCMH in the amplify phase too, so the CMFB's own offset was the larger part. A four times larger MIM on the buffer reference (3.2 pF) left VCMH's overshoot unchanged. The offset is the difference between the CTRL that the amplifier needs and VBP from the load replica, and the replica's width sets it steeply, because VBP also biases the fixed loads: at W = 7.6 um instead of 8 um every corner moved up by 17 to 25 mV. At W = 7.93 um the same runs read -5.3, +6.7, -7.9, -3.7 and +3.1 mV, inside the converter benches' 10 mV at every corner, but the single amplifier of resamp_start, with its neighbours held at VCMH, then settled 10.4 mV (schematic) and 13.1 mV (extracted) above VCMH in the amplify phase at ss_cold, so start-up read 300 cycles there (CI run of commit fb2adcb). The single amplifier and the converter differ by up to 8 mV at one corner, and the common mode spreads over 15 mV between ss_cold and ss_hot, so a shift cannot serve both; the replica is back at 8 um. The spread over temperature has to shrink, which needs a replica whose drain sits where the loads' drains sit at every corner. The steep slope also means that the mismatch of the replica against the loads moves the common mode by several millivolts; the converter runs have no mismatch.
 - **Comparator noise from a balanced operating point.** With the strobe fully high, the operating point of the StrongARM has its integrating nodes pulled low and the input pair in triode, so `.noise` gave a gain of 0.27 from the residues and a band that ran off the end of the sweep. The model's estimate holds the strobe part way up and takes the level with the highest gain (0.50 of VDD at tt, 0.91 mV over 71 to 398 MHz).
 - **Coarse comparator bench at `reltol=1e-3`.** At ff_cold the threshold shift read 0.351 LSB against 0.441 at `1e-4` (`signoff sim` runs of a scratch copy), so the bench stays at the kit-wide `1e-4`. A 0.5 ns step limit in place of 0.2 ns read 0.444 LSB and saved only 13% of the CPU time (433 against 499 s), so the step limit stays too.
 - **Extracted amplifier gain.** The model's step runs read a gain of 3.21 on the extraction at tt against 3.68 on the schematic (3.05 to 3.29 over the corners on the extraction). The codes do not depend on it, but the fine comparators' offset counts about 15% more at the input.
