@@ -50,6 +50,16 @@ ROWS = [
 ]
 
 
+# rows whose bench simulates something other than the configuration's netlists
+VIEWS = {
+    "dnl": "model", "sndr": "model", "dnl_40msps": "model", "inl": "model",
+    "agree_max": "model and schematic", "agree_count": "model and schematic",
+    "enc_bench": "logic", "enc_vectors": "logic", "enc_reset": "logic", "enc_route": "logic",
+    "enc_setup_slow": "logic", "enc_hold_slow": "logic", "enc_setup_fast": "logic",
+    "enc_hold_fast": "logic",
+}
+
+
 def read_values(paths):
     """Value of every row at every corner and view, from sign-off's values.csv files."""
     table = {}
@@ -60,7 +70,7 @@ def read_values(paths):
         with path.open() as handle:
             for record in csv.DictReader(handle):
                 corner = record["where"].split(",")[0].strip()
-                view = record["netlist"].strip() or "none"
+                view = VIEWS.get(record["row"], record["netlist"].strip() or "none")
                 table.setdefault((record["row"], view), {})[corner] = float(record["value"])
     if not table:
         raise SystemExit("no values were read")
