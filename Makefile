@@ -64,20 +64,17 @@ test: all unit signoff pending
 unit:
 	python3 -m pytest -q tests
 
-# Run every configuration at once, because each one waits on its own slowest bench, then
-# print each log in turn and fail if any run failed.
+# Run the configurations one after the other, each on every core, because two at once put
+# twice as many simulations as cores on the machine. Print each log and fail if any run failed.
 signoff:
 	@mkdir -p build/logs
-	@for config in $(CONFIGS); do \
-	  name=$$(basename $$config .toml); \
-	  echo "signoff run $$config, log in build/logs/$$name.log"; \
-	  ( signoff run $$config > build/logs/$$name.log 2>&1; echo $$? > build/logs/$$name.status ) & \
-	done; wait; \
-	status=0; \
+	@status=0; \
 	for config in $(CONFIGS); do \
 	  name=$$(basename $$config .toml); \
-	  echo "== signoff run $$config"; cat build/logs/$$name.log; \
-	  [ "$$(cat build/logs/$$name.status 2>/dev/null)" = 0 ] || status=1; \
+	  echo "== signoff run $$config"; \
+	  signoff run $$config > build/logs/$$name.log 2>&1; code=$$?; \
+	  cat build/logs/$$name.log; \
+	  [ $$code = 0 ] || status=1; \
 	done; \
 	exit $$status
 
