@@ -198,11 +198,12 @@ def read_table(path):
     return {name.lower(): data[:, column] for column, name in enumerate(names)}
 
 
-# Mismatch samples a block, seeds 1 upwards. Fewer than the sign-off rows take, because
-# the model runs at every corner in CI; each count still gives its sigma within about 20%.
+# Mismatch samples a block, seeds 1 upwards. Fewer than the sign-off rows take, because the
+# model runs at every corner in CI. The fine offset, which sets the DNL, gets the most: its
+# sigma comes within about 18% (one standard error), the others within about 27%.
 FINE_SAMPLES = 16
-COARSE_SAMPLES = 12
-RESAMP_SAMPLES = 12
+COARSE_SAMPLES = 8
+RESAMP_SAMPLES = 8
 LADDER_SAMPLES = 4
 CAP_UNITS = 64
 SAMPLING_UNITS = 4

@@ -122,7 +122,7 @@ equations, the parameters and the figures.
 
 The `model` bench (`benches/model.py`) makes the parameters at its own corner from block runs
 through the kit header and netlist that `signoff` hands it: the drawn amplifier's step and its
-residual offset over 12 mismatch seeds, 16 seeds of the fine comparator offset, 12 of the
+residual offset over 8 mismatch seeds, 16 seeds of the fine comparator offset, 8 of the
 coarse comparator offset, 64 units of the drawn MIM size, four ladders, and a noise estimate
 from `.noise`. It then runs a Monte Carlo of 200 instances with a fixed seed and prints
 `dnl_p95_lsb` and `inl_p95_lsb` by code density at 100 hits per code,

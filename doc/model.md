@@ -53,9 +53,9 @@ writes `parameters.json` in its run folder and prints every parameter and figure
 | field | run |
 | --- | --- |
 | `gain`, `settle_pct`, `settle_40msps_pct` | `benches/resamp_step.sp` on the drawn amplifier, mean gain and worst settling of both steps |
-| `resamp_offset_mv` | `benches/resamp_offset.sp` on the drawn amplifier, 12 mismatch seeds |
+| `resamp_offset_mv` | `benches/resamp_offset.sp` on the drawn amplifier, 8 mismatch seeds |
 | `fine_offset_mv` | `benches/fine_offset.sp`, 16 mismatch seeds |
-| `coarse_offset_mv` | `benches/cmp_coarse_offset.sp`, 12 mismatch seeds |
+| `coarse_offset_mv` | `benches/cmp_coarse_offset.sp`, 8 mismatch seeds |
 | `cap_sigma_pct` | 64 units of the amplifier's drawn MIM size in one AC run with mismatch |
 | `ladder_sigma_mv` | the ladder's operating point, 4 mismatch seeds of 18 levels each |
 | `fine_noise_mv` | `benches/fine_noise.sp`, an estimate from `.noise` |
