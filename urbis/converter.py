@@ -24,9 +24,9 @@ COARSE_BITS = 7
 FINE_BITS = 16
 CODE_BITS = 6
 
-# The whole converter runs at half the kit-wide accuracy, which halves its cost; the
-# staircase gave the same codes and residues at both settings (datasheet, run time).
-RELTOL = 1e-3
+# The whole converter runs at a looser tolerance than the kit-wide 1e-4, which cuts its cost
+# by more than half; codes and residues matched at each step (README, converter benches).
+RELTOL = 3e-3
 
 # The amplifiers settle in a short run of their own before each conversion run, because a
 # switched-capacitor CMFB has no DC path and needs tens of cycles to recover from a bad start.

@@ -100,17 +100,23 @@ corner and on the same netlists, and starts the converter's CMFB nodes, outputs 
 nodes there. Two warm-up conversions follow, and the bench judges nothing unless every
 amplifier's output common mode is within 10 mV of VCMH at the first judged step.
 
-The converter decks run at `reltol=1e-3`, while every other bench keeps the kit-wide `1e-4`.
-The staircase at tt was run both ways on the circuits of commit 0d164c2 (scratch copies of
-the bench deck, 71 periods): the 64 codes were identical, and the largest difference between the residues at
-the end of amplify was 0.054 mV over all amplifiers and periods, against a residue LSB of
-62.5 mV. The run took 12.7 minutes of CPU at `1e-3` and 25.7 at `1e-4`. The start-up bench
-runs with a 0.5 ns step for the same reason: at tt it counted 11 cycles with both 0.1 ns and
-0.5 ns, its common mode at the end differed by 0.05 mV, and it took 82 s of CPU instead of 244 s.
-The amplifier step bench runs with a 0.1 ns step limit and the coarse comparator bench with
-0.2 ns: at tt the settling errors moved from 0.0078 and 0.0075% to 0.0079 and 0.0075%, and the
-coarse threshold shift from 0.263 to 0.261 LSB (the CI run of commit ed50e0c against
-`signoff sim` runs of the changed decks).
+The converter decks run at `reltol=3e-3`, while every other bench keeps the kit-wide `1e-4`.
+The staircase at tt was first run at `1e-4` and `1e-3` on the circuits of commit 0d164c2
+(scratch copies of the bench deck, 71 periods): the 64 codes were identical, the largest
+difference between the residues at the end of amplify was 0.054 mV against a residue LSB of
+62 mV, and the run took 12.7 minutes of CPU at `1e-3` against 25.7 at `1e-4`. Ten-period
+converter runs at tt and ss_hot (two warm-up conversions, then 12.5, 60.5, 20.5, 44.5, 7.5 and
+56.5 LSB) then compared `1e-3` with `3e-3`: every code was the same, the residues at the end
+of amplify differed by at most 0.04 mV, the common mode at the first judged step by at most
+0.3 mV, and the CPU time fell from 119 to 92 s at tt and from 103 to 75 s at ss_hot.
+
+The start-up bench runs with a 0.5 ns step: at tt it counted 11 cycles with both 0.1 ns and
+0.5 ns, its common mode at the end differed by 0.05 mV, and it took 82 s of CPU instead of
+244 s. The amplifier step bench runs with a 0.5 ns step limit too: the settling errors at tt
+on the schematic read 0.0076 and 0.0076% against 0.0079 and 0.0075% at 0.1 ns, and 0.0273 and
+0.0222% against 0.0285 and 0.0233% at ss_hot on the extraction, with the same gain to four
+digits, in 48 instead of 123 s of CPU (`signoff sim` runs of scratch copies of the deck). The
+coarse comparator bench keeps 0.2 ns and `1e-4` (doc/failures.md).
 
 ## Error-and-noise model
 
