@@ -7,7 +7,7 @@ from pathlib import Path
 import numpy as np
 
 from urbis.conversion import MeasureError
-from urbis.converter import PROJECT, REFB, REFT, run_ngspice
+from urbis.converter import PROJECT, REFB, REFT, read_waves, run_ngspice
 
 BOLTZMANN = 1.380649e-23
 LADDER_SEGMENTS = 36
@@ -182,22 +182,6 @@ def band_noise_mv(frequency, input_density, gain):
     return 1000.0 * float(np.sqrt(power)), float(frequency[low]), float(frequency[high])
 
 
-def read_table(path):
-    """Columns of a wrdata table with vector names."""
-    path = Path(path)
-    if not path.is_file():
-        raise MeasureError(f"{path} was not written")
-    with path.open() as handle:
-        names = handle.readline().split()
-    try:
-        data = np.loadtxt(path, skiprows=1, ndmin=2)
-    except ValueError as error:
-        raise MeasureError(f"{path} is garbled: {error}") from error
-    if data.shape[0] < 3 or data.shape[1] != len(names):
-        raise MeasureError(f"{path} is empty or garbled")
-    return {name.lower(): data[:, column] for column, name in enumerate(names)}
-
-
 # Mismatch samples a block, seeds 1 upwards. Fewer than the sign-off rows take, because the
 # model runs at every corner in CI. The fine offset, which sets the DNL, gets the most: its
 # sigma comes within about 18% (one standard error), the others within about 27%.
@@ -340,7 +324,7 @@ def comparator_noise(runner):
     records = sorted(runner.folder.glob("fine_noise_0.*"))
     if not records:
         raise MeasureError("the noise run wrote no record")
-    tables = [read_table(path) for path in records]
+    tables = [read_waves(path) for path in records]
     best = max(range(len(tables)), key=lambda index: float(np.max(np.abs(tables[index]["gain"]))))
     table = tables[best]
     noise, low, high = band_noise_mv(table["frequency"], table["density"], table["gain"])
