@@ -9,6 +9,7 @@ CORNERS = ["tt", "ss_cold", "ss_hot", "ff_cold", "ff_hot"]
 # rows in the order of the tables, with their labels and limits
 ROWS = [
     ("stair_tt_error", "staircase error at tt (LSB)", "at most 1"),
+    ("stair_tt_monotonic", "staircase falling steps at tt", "0"),
     ("stair_error", "staircase error (LSB)", "at most 1"),
     ("stair_monotonic", "staircase falling steps", "0"),
     ("jump_error", "far-code and over-range error (LSB)", "at most 1"),
@@ -50,6 +51,13 @@ ROWS = [
 ]
 
 
+# rows of the converter benches, read from their command logs where a corner gave no value
+COMMAND_ROWS = {
+    "stair_error": ("adc_stair", "max_code_error_lsb"),
+    "stair_monotonic": ("adc_stair", "nonmonotonic_steps"),
+    "jump_error": ("adc_jump", "max_code_error_lsb"),
+}
+
 # rows whose bench simulates something other than the configuration's netlists
 VIEWS = {
     "dnl": "model", "sndr": "model", "dnl_40msps": "model", "inl": "model",
@@ -70,10 +78,31 @@ def read_values(paths):
         with path.open() as handle:
             for record in csv.DictReader(handle):
                 corner = record["where"].split(",")[0].strip()
-                view = VIEWS.get(record["row"], record["netlist"].strip() or "none")
+                view = record["netlist"].strip() or "none"
+                view = VIEWS.get(record["row"], "extracted" if view == "layout" else view)
                 table.setdefault((record["row"], view), {})[corner] = float(record["value"])
     if not table:
         raise SystemExit("no values were read")
+    return table
+
+
+def command_values(spec_folder):
+    """Converter rows from their benches' logs; a corner that judged nothing says why."""
+    table = {}
+    for row, (bench, name) in COMMAND_ROWS.items():
+        cells = {}
+        for corner in CORNERS:
+            log = Path(spec_folder) / bench / corner / "command.log"
+            if not log.is_file():
+                continue
+            text = log.read_text()
+            values = [line.split(" = ")[1] for line in text.splitlines() if line.startswith(name + " = ")]
+            if values:
+                cells[corner] = float(values[-1])
+            else:
+                common = [line for line in text.splitlines() if "common mode at the first judged step" in line]
+                cells[corner] = "not judged (CM " + common[-1].split(":")[1].split()[0] + " mV)" if common else "no value"
+        table[(row, "schematic")] = cells
     return table
 
 
@@ -109,7 +138,12 @@ def main():
     if sys.argv[1:2] == ["--parameters"]:
         parameter_table(sys.argv[2])
         return
-    table = read_values(sys.argv[1:])
+    arguments = sys.argv[1:]
+    table = {}
+    if arguments[:1] == ["--logs"]:
+        table.update(command_values(arguments[1]))
+        arguments = arguments[2:]
+    table.update(read_values(arguments))
     print("| row | limit | " + " | ".join(CORNERS) + " | view |")
     print("| --- | --- | " + " | ".join("---" for _ in CORNERS) + " | --- |")
     listed = set()
@@ -118,7 +152,8 @@ def main():
             if name != row:
                 continue
             listed.add((name, view))
-            cells = [number(values[corner]) if corner in values else "" for corner in CORNERS]
+            cells = [(number(values[corner]) if isinstance(values[corner], float) else values[corner])
+                     if corner in values else "" for corner in CORNERS]
             print(f"| {label} | {limit} | " + " | ".join(cells) + f" | {view} |")
     missing = sorted(set(table) - listed)
     if missing:
