@@ -155,17 +155,17 @@ C {lab_pin.sym} 1420 -70 0 0 {name=l106 lab=VCMH}
 C {lab_pin.sym} 1420 -130 0 0 {name=l107 lab=VDD}
 C {lab_pin.sym} 1380 -100 0 0 {name=l108 lab=NM}
 C {lab_pin.sym} 1420 -100 0 0 {name=l109 lab=VDD}
-C {sky130_fd_pr/cap_mim_m3_1.sym} 1600 0 0 0 {name=CCM1 model=cap_mim_m3_1 W=30 L=30 MF=1 spiceprefix=X}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 1600 0 0 0 {name=CCM1 model=cap_mim_m3_1 W=30 L=30 MF=4 spiceprefix=X}
 C {lab_pin.sym} 1600 -30 0 0 {name=l110 lab=VCMH}
 C {lab_pin.sym} 1600 30 0 0 {name=l111 lab=VSS}
-T {VCMH reservoir, four units of about 1.8 pF} 1620 -50 0 0 0.2 0.2 {}
-C {sky130_fd_pr/cap_mim_m3_1.sym} 1700 0 0 0 {name=CCM2 model=cap_mim_m3_1 W=30 L=30 MF=1 spiceprefix=X}
+T {VCMH reservoir, four units of about 1.8 pF, each with MF=4 (29 pF). The fine strobe's reset kick reaches VCMH through the held top plates; with 7 pF its wobble left every amplifier 11.8 mV below VCMH at the end of auto-zero at ss_hot in the converter, with 29 pF 6.2 mV} 1620 -50 0 0 0.2 0.2 {}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 1700 0 0 0 {name=CCM2 model=cap_mim_m3_1 W=30 L=30 MF=4 spiceprefix=X}
 C {lab_pin.sym} 1700 -30 0 0 {name=l112 lab=VCMH}
 C {lab_pin.sym} 1700 30 0 0 {name=l113 lab=VSS}
-C {sky130_fd_pr/cap_mim_m3_1.sym} 1800 0 0 0 {name=CCM3 model=cap_mim_m3_1 W=30 L=30 MF=1 spiceprefix=X}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 1800 0 0 0 {name=CCM3 model=cap_mim_m3_1 W=30 L=30 MF=4 spiceprefix=X}
 C {lab_pin.sym} 1800 -30 0 0 {name=l114 lab=VCMH}
 C {lab_pin.sym} 1800 30 0 0 {name=l115 lab=VSS}
-C {sky130_fd_pr/cap_mim_m3_1.sym} 1900 0 0 0 {name=CCM4 model=cap_mim_m3_1 W=30 L=30 MF=1 spiceprefix=X}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 1900 0 0 0 {name=CCM4 model=cap_mim_m3_1 W=30 L=30 MF=4 spiceprefix=X}
 C {lab_pin.sym} 1900 -30 0 0 {name=l116 lab=VCMH}
 C {lab_pin.sym} 1900 30 0 0 {name=l117 lab=VSS}
 C {capa.sym} 1600 600 0 0 {name=Cw1 m=1 value=2f}
