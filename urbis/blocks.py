@@ -245,6 +245,7 @@ class Runner:
         (self.folder / "nominal.spice").write_text(nominal_header(self.header))
 
     def header_file(self, seed):
+        """Header of the nominal devices, or with mismatch at a seed."""
         if seed is None:
             return "nominal.spice"
         name = f"seed{seed}.spice"
@@ -252,11 +253,13 @@ class Runner:
         return name
 
     def bench(self, deck, name, seed=None, drawn=False):
-        text = bench_deck((PROJECT / "benches" / deck).read_text(), self.header_file(seed),
-                                 "cells_drawn.spice" if drawn else "cells.spice", PROJECT)
+        """Run a bench deck of the project and return what it printed."""
+        cells = "cells_drawn.spice" if drawn else "cells.spice"
+        text = bench_deck((PROJECT / "benches" / deck).read_text(), self.header_file(seed), cells, PROJECT)
         return printed_figures(run_ngspice(text, self.folder, name))
 
     def deck(self, text, name, seed=None, drawn=False):
+        """Run a deck written here and return what it printed."""
         cells = "cells_drawn.spice" if drawn else "cells.spice"
         full = f"URBIS {name}\n.include {self.header_file(seed)}\n.include {cells}\n" + text
         return printed_figures(run_ngspice(full, self.folder, name))
@@ -313,8 +316,7 @@ def parameters(setting):
 
     # noise estimates
     result["fine_noise_mv"] = comparator_noise(runner)
-    result["sampling_noise_mv"] = sampling_noise_mv(float(np.mean(units)), SAMPLING_UNITS,
-                                                           setting["temp"])
+    result["sampling_noise_mv"] = sampling_noise_mv(float(np.mean(units)), SAMPLING_UNITS, setting["temp"])
     return result
 
 
