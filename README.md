@@ -38,58 +38,74 @@ MIT, 1995, sections 3.4, 4.4, 4.5 and 6.2.
 
 ## Results
 
-Every figure below comes from one run: `.ci/run` on a clean clone of commit 3487310, which
-ran `signoff run` whole on `signoff/urbis.toml` and `signoff/resamp.toml` at the five corners.
-The first ended `SIGNOFF OPEN` and the second `SIGNOFF PASS`. The view column says what was
-simulated. "Schematic" means the leaf cells netlisted from xschem, with estimated wire loads
-and junction areas. "Extracted" means the drawn residue amplifier, extracted by Magic with
-capacitance only, in the benches of `signoff/resamp.toml`. No figure comes from the model yet.
+Every figure below comes from one run: `.ci/run` on a clean clone of commit 961fe49, which
+ran `signoff run` whole on `signoff/resamp.toml` and `signoff/urbis.toml` at the five corners.
+The first ended `SIGNOFF PASS` and the second `SIGNOFF OPEN`. The view column says what the bench
+simulated: "schematic" means the leaf cells netlisted from xschem with estimated wire loads and
+junction areas, "extracted" the drawn residue amplifier extracted by Magic with capacitance
+only, "model" the error-and-noise model with its parameters from block runs at the same
+corner, and "logic" the encoder RTL or its routed netlist. `doc/datasheet.md` gives the same
+table with the model's parameters and the plots.
 
 | row | limit | tt | ss_cold | ss_hot | ff_cold | ff_hot | view |
 | --- | --- | --- | --- | --- | --- | --- | --- |
-| staircase error (LSB) | at most 1 | 0 | 0 | not judged (CM -11.62 mV) | 0 | 0 | schematic |
-| staircase falling steps | 0 | 0 | 0 | not judged (CM -11.62 mV) | 0 | 0 | schematic |
-| far-code and over-range error (LSB) | at most 1 | 0 | 0 | not judged (CM -11.62 mV) | 0 | 0 | schematic |
-| analog power (mW) | at most 7.5 | 3.71 |  |  |  |  | schematic |
-| amplifier settling, rising step (%) | at most 1 | 0.0035 | 0.0041 | 0.0285 | 0.0041 | 0.0252 | extracted |
-| amplifier settling, rising step (%) | at most 1 | 0.0079 | 0.0064 | 0.0165 | 0.0024 | 0.0188 | schematic |
-| amplifier settling, falling step (%) | at most 1 | 0.0045 | 0.0001 | 0.0233 | 0.0007 | 0.0094 | extracted |
-| amplifier settling, falling step (%) | at most 1 | 0.0075 | 0.0057 | 0.0179 | 0.0023 | 0.0182 | schematic |
-| phase margin, differential, amplify (deg) | at least 55 | 98.9 | 100.0 | 101.2 | 97.8 | 98.5 | extracted |
-| phase margin, differential, amplify (deg) | at least 55 | 99.1 | 100.5 | 101.4 | 97.9 | 98.4 | schematic |
-| phase margin, common mode, amplify (deg) | at least 55 | 95.1 | 93.2 | 97.6 | 95.9 | 99.0 | extracted |
-| phase margin, common mode, amplify (deg) | at least 55 | 88.2 | 86.3 | 90.5 | 89.0 | 91.8 | schematic |
-| phase margin, differential, auto-zero (deg) | at least 55 | 87.5 | 83.2 | 87.1 | 89.7 | 90.8 | extracted |
-| phase margin, differential, auto-zero (deg) | at least 55 | 92.4 | 87.6 | 91.8 | 94.3 | 95.6 | schematic |
-| phase margin, common mode, auto-zero (deg) | at least 55 | 111.7 | 112.2 | 117.0 | 112.2 | 115.5 | extracted |
-| phase margin, common mode, auto-zero (deg) | at least 55 | 108.6 | 109.7 | 114.0 | 108.8 | 111.9 | schematic |
-| amplifier start-up (cycles) | at most 100 | 14 | 11 | 20 | 13 | 11 | extracted |
-| amplifier start-up (cycles) | at most 100 | 14 | 12 | 18 | 12 | 11 | schematic |
-| VCMH buffer phase margin (deg) | at least 55 | 88.0 | 89.2 | 89.2 | 87.0 | 87.0 | schematic |
-| fine comparator offset sigma, 40 samples (mV) | at most 5 | 3.50 | 3.28 | 3.29 | 3.81 | 4.79 | schematic |
-| amplifier residual offset sigma, 20 samples (mV) | at most 0.5 | 0.57 | 0.46 | 0.42 | 0.75 | 0.69 | schematic |
-| coarse comparator offset sigma, 40 samples (mV) | at most 4 | 3.39 | 3.18 | 3.39 | 3.55 | 3.78 | schematic |
-| coarse threshold shift at the strobe (LSB) | at most 0.4 | 0.26 | 0.10 | 0.13 | 0.44 | 0.31 | schematic |
+| staircase error at tt (LSB) | at most 1 | 0 |  |  |  |  | schematic |
+| staircase falling steps at tt | 0 | 0 |  |  |  |  | schematic |
+| staircase error (LSB) | at most 1 | 0 | 0 | 0 | 0 | 0 | schematic |
+| staircase falling steps | 0 | 0 | 0 | 0 | 0 | 0 | schematic |
+| far-code and over-range error (LSB) | at most 1 | 0 | 0 | 0 | 0 | 0 | schematic |
+| analog power (mW) | at most 7.5 | 3.713 |  |  |  |  | schematic |
+| DNL, 95th-percentile instance of 200 (LSB) | at most 0.6 | 0.3106 | 0.2898 | 0.3007 | 0.3474 | 0.4139 | model |
+| SNDR at 9.9 MHz, 5th-percentile instance (dB) | at least 35.5 | 36.67 | 36.71 | 36.75 | 36.56 | 36.35 | model |
+| DNL at 40 MS/s, stretch (LSB) | at most 0.6 | 0.3125 | 0.296 | 0.3027 | 0.3496 | 0.4293 | model |
+| INL, 95th-percentile instance, stretch (LSB) | at most 0.5 | 0.3072 | 0.2872 | 0.2891 | 0.3472 | 0.4136 | model |
+| model against transistors, largest code difference | at most 1 | 0 |  |  |  |  | model and schematic |
+| model against transistors, samples one code apart | at most 6 | 0 |  |  |  |  | model and schematic |
+| amplifier settling, rising step (%) | at most 1 | 0.009668 | 0.001886 | 0.02771 | 0.01194 | 0.03832 | extracted |
+| amplifier settling, rising step (%) | at most 1 | 0.008315 | 0.007251 | 0.01709 | 0.003164 | 0.02156 | schematic |
+| amplifier settling, falling step (%) | at most 1 | 0.00042 | 0.0009 | 0.0237 | 0.008041 | 5.6e-05 | extracted |
+| amplifier settling, falling step (%) | at most 1 | 0.008477 | 0.006078 | 0.01901 | 0.002357 | 0.02041 | schematic |
+| phase margin, differential, amplify (deg) | at least 55 | 98.86 | 100 | 101.2 | 97.81 | 98.54 | extracted |
+| phase margin, differential, amplify (deg) | at least 55 | 99.09 | 100.5 | 101.4 | 97.87 | 98.42 | schematic |
+| phase margin, common mode, amplify (deg) | at least 55 | 95.02 | 93.19 | 97.53 | 95.78 | 98.88 | extracted |
+| phase margin, common mode, amplify (deg) | at least 55 | 88.25 | 86.33 | 90.46 | 88.98 | 91.77 | schematic |
+| phase margin, differential, auto-zero (deg) | at least 55 | 87.53 | 83.21 | 87.09 | 89.7 | 90.8 | extracted |
+| phase margin, differential, auto-zero (deg) | at least 55 | 92.42 | 87.57 | 91.76 | 94.25 | 95.55 | schematic |
+| phase margin, common mode, auto-zero (deg) | at least 55 | 107.7 | 108.2 | 112.9 | 108.5 | 111.9 | extracted |
+| phase margin, common mode, auto-zero (deg) | at least 55 | 104.1 | 105.5 | 109.5 | 104.3 | 107.4 | schematic |
+| amplifier start-up (cycles) | at most 100 | 14 | 12 | 20 | 14 | 11 | extracted |
+| amplifier start-up (cycles) | at most 100 | 14 | 12 | 19 | 13 | 12 | schematic |
+| VCMH buffer phase margin (deg) | at least 55 | 90.43 | 90.87 | 91.05 | 90.04 | 90.16 | schematic |
+| fine comparator offset sigma, 40 samples (mV) | at most 5 | 3.51 | 3.291 | 3.296 | 3.825 | 4.797 | schematic |
+| amplifier residual offset sigma, 20 samples (mV) | at most 0.5 | 0.5542 | 0.4593 | 0.4127 | 0.7546 | 0.6784 | schematic |
+| coarse comparator offset sigma, 40 samples (mV) | at most 4 | 3.375 | 3.175 | 3.38 | 3.562 | 3.793 | schematic |
+| coarse threshold shift at the strobe (LSB) | at most 0.4 | 0.139 | 0.1176 | 0.09996 | 0.1605 | 0.1455 | schematic |
 | coarse errors after a far sample | 0 | 0 | 0 | 0 | 0 | 0 | schematic |
 | coarse errors 0.5 LSB from a threshold | 0 | 0 | 0 | 0 | 0 | 0 | schematic |
-| coarse decision time (ns) | at most 1 | 0.37 | 0.50 | 0.55 | 0.25 | 0.33 | schematic |
-| input and reference gate resistance (Ohm) | at most 500 | 175 | 301 | 423 | 99 | 165 | schematic |
-| PH1 to PH2 non-overlap, shortest (ns) | at least 0.3 | 0.58 | 0.85 | 0.81 | 0.42 | 0.47 | schematic |
-| PH1 to PH2 non-overlap, longest (ns) | at most 1.0 | 0.59 | 0.85 | 0.81 | 0.42 | 0.47 | schematic |
-| fine strobe width (ns) | at least 3 | 5.32 | 7.51 | 7.66 | 3.68 | 4.37 | schematic |
-| fine strobe end to plate release (ns) | at least 10 | 19.7 | 17.4 | 17.3 | 21.3 | 20.6 | schematic |
+| coarse decision time (ns) | at most 1 | 0.3602 | 0.4955 | 0.5517 | 0.2409 | 0.3177 | schematic |
+| input and reference gate resistance (Ohm) | at most 500 | 175.2 | 300.7 | 423.3 | 98.54 | 164.6 | schematic |
+| PH1 to PH2 non-overlap, shortest (ns) | at least 0.3 | 0.5851 | 0.8495 | 0.8112 | 0.4197 | 0.4704 | schematic |
+| PH1 to PH2 non-overlap, longest (ns) | at most 1.0 | 0.5856 | 0.8541 | 0.8156 | 0.4231 | 0.472 | schematic |
+| fine strobe width (ns) | at least 3 | 5.317 | 7.506 | 7.662 | 3.68 | 4.365 | schematic |
+| fine strobe end to plate release (ns) | at least 10 | 19.66 | 17.43 | 17.3 | 21.29 | 20.62 | schematic |
+| encoder bench failures | 0 | 0 |  |  |  |  | logic |
+| encoder bench vectors | at least 1000 | 3162 |  |  |  |  | logic |
+| encoder outputs unknown after reset | 0 | 0 |  |  |  |  | logic |
+| encoder routing violations | 0 | 0 |  |  |  |  | logic |
+| encoder setup slack, slow, 5% derate (ns) | at least 0 | 9.149 |  |  |  |  | logic |
+| encoder hold slack, slow, 5% derate (ns) | at least 0 | 1.529 |  |  |  |  | logic |
+| encoder setup slack, fast, 5% derate (ns) | at least 0 | 9.615 |  |  |  |  | logic |
+| encoder hold slack, fast, 5% derate (ns) | at least 0 | 0.539 |  |  |  |  | logic |
 
-At tt, ss_cold, ff_cold and ff_hot every staircase step and every far-code and over-range
-sample converts to its ideal code. At ss_hot the converter benches judge nothing, because
-every amplifier's common mode sits 11.6 mV below VCMH at the end of auto-zero, beyond the 10 mV bound that shows the CMFB has settled. About half of it is VCMH
-still recovering from the fine comparators' reset kick, and the rest is the CMFB's own offset.
-
-The drawn amplifier meets its rows on its extraction, but in the whole converter its common
-mode sits 25 mV below VCMH at tt in scratch runs, so the converter benches and the amplifier
-rows of `signoff/urbis.toml` still simulate the schematic amplifier. The residual amplifier
-offset, the coarse threshold shift at ff_cold, the model, the encoder's bench, reset test and
-flow, and two planted faults are open. Everything open is listed with its figure and reason in
-`signoff/pending`, which `make test` prints.
+At every corner the staircase and the far-code and over-range samples convert to their ideal
+codes, and the model meets DNL and SNDR with margin (0.41 LSB and 36.35 dB at ff_hot, the
+worst corner). The one row still missed is the project's own budget for the amplifier's
+residual offset on the schematic (0.75 mV at ff_cold against 0.5 mV). The converter benches
+and the amplifier rows of `signoff/urbis.toml` still simulate the schematic amplifier, because
+the drawn one moves the converter's common mode beyond the 10 mV that the converter benches
+hold; the drawn amplifier's rows are judged in `signoff/resamp.toml`, and the model simulates
+its extraction. Everything open is listed with its figure and reason in `signoff/pending`,
+which `make test` prints.
 
 ## Converter benches
 
@@ -269,7 +285,7 @@ Every input is driven by an `inv_2` and every output carries 10 fF. The flow rep
 at both corners (`ss_100C_1v60` and `ff_n40C_1v95`) with a hold margin of 0.1 ns, on a die of
 60 um by 60 um, with `OR_SEED = 1` and 2 threads.
 
-| figure | limit | printed |
+| figure | limit | CI run of 961fe49 |
 | --- | --- | --- |
 | route_violations | 0 | 0 |
 | setup_slack_slow_ns | at least 0 | 9.149 |
@@ -281,7 +297,7 @@ The worst setup path at both corners is the reset's 10 ns bound. The worst path 
 registers runs from a fine register through the rotation, the fine count and the adder to the
 code register and has 14.97 ns of slack at the slow corner. The SPEF comes from the flow's
 own extraction with the platform's nominal rules, so the minimum and maximum RC corners are
-not applied. Two runs took 3.5 and 4.0 minutes of wall time and 5.2 and 5.6 CPU minutes, and the
+not applied. Two `signoff sim` runs of the bench took 3.5 and 4.0 minutes of wall time and 5.2 and 5.6 CPU minutes, and the
 pin access that runs before global routing and again before detailed routing took about two
 thirds of the CPU time.
 
@@ -289,28 +305,45 @@ thirds of the CPU time.
 
 | fault | slip | caught by |
 | --- | --- | --- |
-| `tests/faults/resamp_cmfb_swap.patch` | VBP and VCMH swapped on the CMFB precharge switches, in schematic and layout | `startup`, which reads 300 cycles |
+| `tests/faults/resamp_cmfb_swap.patch` | VBP and VCMH swapped on the CMFB precharge switches, in schematic and layout | `startup`, which reads 300 cycles at every corner |
 | `tests/faults/resamp_unit_swap.patch` | one sampling unit of the array wired to the other side | LVS of `signoff/resamp.toml` |
-| `tests/faults/fine_pair_width.patch` | the fine comparator's input pair drawn at W = 1.2 um instead of 12 um | `dnl` through the `model` bench: 0.84 LSB at tt in a `signoff sim` run of a patched copy, from an offset sigma of 10.3 mV |
+| `tests/faults/fine_pair_width.patch` | the fine comparator's input pair drawn at W = 1.2 um instead of 12 um | `dnl` through the `model` bench: 0.83 to 0.93 LSB over the corners, from offset sigmas of 10.2 to 10.9 mV |
 | `tests/faults/enc_rotation.patch` | the encoder's fine thermometer rotated one position too far | `enc_bench`, which counts 2212 failed cycles of 3162 |
 
 The faults are `[[fault]]` entries, so `signoff run` applies each patch to a copy and checks that
-the row or check fails there.
+the row or check fails there. The figures are those of the faulty copies in the CI run of
+commit 961fe49.
 
 ## Run time
 
-The CI run above took 1587 s (26.5 minutes) of wall time on 8 cores and 197.7 minutes of CPU in all
-(user and system time of `.ci/run` and everything it started), against the 30 minutes and
-200 CPU minutes that keep it inside two hours on a machine with 2 cores. A second run on a
-clean clone of commit a8960a8, which changed only documents, comments and pending reasons,
-gave the same verdicts in 1751 s (29.2 minutes) and 215.9 CPU minutes, so the CPU budget is
-not met with margin; it is listed in `signoff/pending`. The longest runs of the first, as
-ngspice CPU time printed by the converter benches:
+The CI run above took 1850 s (30.8 minutes) of wall time on 8 cores and 198.6 minutes of CPU
+in all (user and system time of `.ci/run` and everything it started), against the 30 minutes
+and 200 CPU minutes that keep it inside two hours on a machine with 2 cores. The wall time is
+over by 0.8 minutes and the CPU time is under by less than the spread between runs, so the
+budget is listed in `signoff/pending`. Three runs on clean clones this far:
 
-| corner | staircase settling run (s) | staircase (s) | far-code settling run (s) | far-code run (s) |
-| --- | --- | --- | --- | --- |
-| tt | 35 | 732 | 27 | 300 |
-| ss_cold | 38 | 808 | 26 | 332 |
-| ss_hot | 34 | 699 | 24 | 287 |
-| ff_cold | 77 | 770 | 53 | 358 |
-| ff_hot | 38 | 701 | 28 | 327 |
+| commit | configurations | converter `reltol` | CPU minutes | wall minutes | result |
+| --- | --- | --- | --- | --- | --- |
+| fb2adcb | both at once | 1e-3 | 287.1 | 44.8 | failed (start-up at ss_cold, since fixed) |
+| 87aa579 | one after the other | 3e-3 | 218.9 | 33.2 | passed, `SIGNOFF OPEN` |
+| 961fe49 | one after the other | 3e-3 | 198.6 | 30.8 | passed, `SIGNOFF OPEN` |
+
+The second and third runs differ in the design only by the VCMH reservoir, so most of the 20
+minutes between them is the spread of the machine. Running the two configurations at once put
+twice as many simulations as cores on the machine, which raised the CPU time of each
+converter period from about 10 to about 14 s. The converter benches print the CPU time of
+each ngspice run; summed over the corners in the last run:
+
+| runs | CPU seconds |
+| --- | --- |
+| staircase, five corners | 2895 |
+| far-code runs, five corners | 1078 |
+| agreement staircase, tt | 544 |
+| amplifier settling runs before each converter run | 347 |
+| model block runs, five corners | 597 |
+| model block runs under the planted fine pair fault | 536 |
+
+These add up to 100 of the 199 CPU minutes. The rest is spent in the block benches, which do
+not print their time: the coarse comparator bench (about 8 minutes a corner), the
+comparators' and amplifier's mismatch runs, the amplifier benches in both configurations, the
+encoder flow (about 5.5 minutes), the start-up fault, and the build.

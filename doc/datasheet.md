@@ -34,7 +34,7 @@ so its gain error moves no zero crossing.
 | cell | contents |
 | --- | --- |
 | `ladder` | 36 res_high_po segments of 111 Ohm (4.0 kOhm); level m uses tap 2m+3 and its mirror |
-| `bias` | 20 uA diode, tail mirrors, cascode bias from a divider, CMFB reference from a level-shifted load replica with 4 pF on VBP, VCMH buffer of 200 uA with 7 pF of MIM |
+| `bias` | 20 uA diode, tail mirrors, cascode bias from a divider, CMFB reference from a level-shifted load replica with 4 pF on VBP, VCMH buffer of 200 uA with 29 pF of MIM |
 | `coarse_cmp` | 120 fF sampling capacitor per side, static preamplifier of about 100 uA, StrongARM, dual-rail P and N, SR latch |
 | `refsw` | 36 low-Vt NMOS reference gates, nine self-timed windows from the coarse outputs |
 | `resamp` | cascoded low-Vt NMOS pair, long PMOS loads, switched-capacitor CMFB, 4 + 1 MIM units per side; drawn in Magic, 89.0 um by 244.2 um |
@@ -55,13 +55,15 @@ Each period is 50 ns. The clock generator derives every phase from CK1 and CK2.
 | PH1E falls, top plates released (sampling instant) | 25.0 |
 | PH1 falls, bottom plates released | 25.3 |
 | PH2 rises, coarse capacitors move to their threshold taps | 25.8 |
-| STC rises, coarse decision | 26.8 |
+| STC rises, coarse decision | 27.2 |
 | reference gates closed, residues settle | about 28 |
 
 The times are those that the `clk_phases` bench printed at tt in the CI run of commit
-3487310 (schematic), counted from the rise of STF and rounded to 0.1 ns. The fine strobe is
-a pulse: it ends 3.7 to 7.7 ns after it starts over the five corners, so every fine comparator
-is back in reset well before its top plates are released.
+961fe49 (schematic), counted from the rise of STF and rounded to 0.1 ns. STC follows PH2 by
+0.9 to 2.0 ns over the corners, so the kick of the coarse capacitors on the taps has fallen to
+at most 0.16 LSB at the strobe. The fine strobe is a pulse that ends 3.7 to 7.7 ns after it
+starts over the five corners, so every fine comparator is back in reset well before its top
+plates are released.
 
 The encoder registers the coarse thermometer on the rising edge of ENCCLK and the fine
 thermometer on the falling edge, and updates the code on the next rising edge, so the code
@@ -69,54 +71,127 @@ of a sample appears 75 ns after its sampling instant.
 
 ## Performance
 
-Every figure is from the CI run of commit 3487310. "Extracted" figures come from the drawn
-residue amplifier in `signoff/resamp.toml`; every other figure is from the schematic.
+Every figure below comes from one run, `.ci/run` on a clean clone of commit 961fe49, which
+ran `signoff run` whole on `signoff/resamp.toml` and then `signoff/urbis.toml` at the five
+corners. The view column says what each bench simulated:
+
+| view | meaning |
+| --- | --- |
+| schematic | leaf cells netlisted from xschem, with estimated wire loads and junction areas |
+| extracted | the drawn residue amplifier, extracted by Magic with capacitance only, in `signoff/resamp.toml` |
+| model | the error-and-noise model, its parameters from block runs at the same corner |
+| model and schematic | the model's nominal instance against the transistor staircase |
+| logic | the encoder RTL in Verilator or Icarus, or its routed netlist in OpenSTA |
+
+`signoff` reports the model and logic rows against the configuration's schematic netlists,
+because those are what it hands the benches; the view column says what the bench did with
+them. The table is printed by `tools/results_table.py` from the run's `spec/values.csv` files
+and the converter benches' logs.
 
 | row | limit | tt | ss_cold | ss_hot | ff_cold | ff_hot | view |
 | --- | --- | --- | --- | --- | --- | --- | --- |
-| staircase error (LSB) | at most 1 | 0 | 0 | not judged (CM -11.62 mV) | 0 | 0 | schematic |
-| staircase falling steps | 0 | 0 | 0 | not judged (CM -11.62 mV) | 0 | 0 | schematic |
-| far-code and over-range error (LSB) | at most 1 | 0 | 0 | not judged (CM -11.62 mV) | 0 | 0 | schematic |
-| analog power (mW) | at most 7.5 | 3.71 |  |  |  |  | schematic |
-| amplifier settling, rising step (%) | at most 1 | 0.0035 | 0.0041 | 0.0285 | 0.0041 | 0.0252 | extracted |
-| amplifier settling, rising step (%) | at most 1 | 0.0079 | 0.0064 | 0.0165 | 0.0024 | 0.0188 | schematic |
-| amplifier settling, falling step (%) | at most 1 | 0.0045 | 0.0001 | 0.0233 | 0.0007 | 0.0094 | extracted |
-| amplifier settling, falling step (%) | at most 1 | 0.0075 | 0.0057 | 0.0179 | 0.0023 | 0.0182 | schematic |
-| phase margin, differential, amplify (deg) | at least 55 | 98.9 | 100.0 | 101.2 | 97.8 | 98.5 | extracted |
-| phase margin, differential, amplify (deg) | at least 55 | 99.1 | 100.5 | 101.4 | 97.9 | 98.4 | schematic |
-| phase margin, common mode, amplify (deg) | at least 55 | 95.1 | 93.2 | 97.6 | 95.9 | 99.0 | extracted |
-| phase margin, common mode, amplify (deg) | at least 55 | 88.2 | 86.3 | 90.5 | 89.0 | 91.8 | schematic |
-| phase margin, differential, auto-zero (deg) | at least 55 | 87.5 | 83.2 | 87.1 | 89.7 | 90.8 | extracted |
-| phase margin, differential, auto-zero (deg) | at least 55 | 92.4 | 87.6 | 91.8 | 94.3 | 95.6 | schematic |
-| phase margin, common mode, auto-zero (deg) | at least 55 | 111.7 | 112.2 | 117.0 | 112.2 | 115.5 | extracted |
-| phase margin, common mode, auto-zero (deg) | at least 55 | 108.6 | 109.7 | 114.0 | 108.8 | 111.9 | schematic |
-| amplifier start-up (cycles) | at most 100 | 14 | 11 | 20 | 13 | 11 | extracted |
-| amplifier start-up (cycles) | at most 100 | 14 | 12 | 18 | 12 | 11 | schematic |
-| VCMH buffer phase margin (deg) | at least 55 | 88.0 | 89.2 | 89.2 | 87.0 | 87.0 | schematic |
-| fine comparator offset sigma, 40 samples (mV) | at most 5 | 3.50 | 3.28 | 3.29 | 3.81 | 4.79 | schematic |
-| amplifier residual offset sigma, 20 samples (mV) | at most 0.5 | 0.57 | 0.46 | 0.42 | 0.75 | 0.69 | schematic |
-| coarse comparator offset sigma, 40 samples (mV) | at most 4 | 3.39 | 3.18 | 3.39 | 3.55 | 3.78 | schematic |
-| coarse threshold shift at the strobe (LSB) | at most 0.4 | 0.26 | 0.10 | 0.13 | 0.44 | 0.31 | schematic |
+| staircase error at tt (LSB) | at most 1 | 0 |  |  |  |  | schematic |
+| staircase falling steps at tt | 0 | 0 |  |  |  |  | schematic |
+| staircase error (LSB) | at most 1 | 0 | 0 | 0 | 0 | 0 | schematic |
+| staircase falling steps | 0 | 0 | 0 | 0 | 0 | 0 | schematic |
+| far-code and over-range error (LSB) | at most 1 | 0 | 0 | 0 | 0 | 0 | schematic |
+| analog power (mW) | at most 7.5 | 3.713 |  |  |  |  | schematic |
+| DNL, 95th-percentile instance of 200 (LSB) | at most 0.6 | 0.3106 | 0.2898 | 0.3007 | 0.3474 | 0.4139 | model |
+| SNDR at 9.9 MHz, 5th-percentile instance (dB) | at least 35.5 | 36.67 | 36.71 | 36.75 | 36.56 | 36.35 | model |
+| DNL at 40 MS/s, stretch (LSB) | at most 0.6 | 0.3125 | 0.296 | 0.3027 | 0.3496 | 0.4293 | model |
+| INL, 95th-percentile instance, stretch (LSB) | at most 0.5 | 0.3072 | 0.2872 | 0.2891 | 0.3472 | 0.4136 | model |
+| model against transistors, largest code difference | at most 1 | 0 |  |  |  |  | model and schematic |
+| model against transistors, samples one code apart | at most 6 | 0 |  |  |  |  | model and schematic |
+| amplifier settling, rising step (%) | at most 1 | 0.009668 | 0.001886 | 0.02771 | 0.01194 | 0.03832 | extracted |
+| amplifier settling, rising step (%) | at most 1 | 0.008315 | 0.007251 | 0.01709 | 0.003164 | 0.02156 | schematic |
+| amplifier settling, falling step (%) | at most 1 | 0.00042 | 0.0009 | 0.0237 | 0.008041 | 5.6e-05 | extracted |
+| amplifier settling, falling step (%) | at most 1 | 0.008477 | 0.006078 | 0.01901 | 0.002357 | 0.02041 | schematic |
+| phase margin, differential, amplify (deg) | at least 55 | 98.86 | 100 | 101.2 | 97.81 | 98.54 | extracted |
+| phase margin, differential, amplify (deg) | at least 55 | 99.09 | 100.5 | 101.4 | 97.87 | 98.42 | schematic |
+| phase margin, common mode, amplify (deg) | at least 55 | 95.02 | 93.19 | 97.53 | 95.78 | 98.88 | extracted |
+| phase margin, common mode, amplify (deg) | at least 55 | 88.25 | 86.33 | 90.46 | 88.98 | 91.77 | schematic |
+| phase margin, differential, auto-zero (deg) | at least 55 | 87.53 | 83.21 | 87.09 | 89.7 | 90.8 | extracted |
+| phase margin, differential, auto-zero (deg) | at least 55 | 92.42 | 87.57 | 91.76 | 94.25 | 95.55 | schematic |
+| phase margin, common mode, auto-zero (deg) | at least 55 | 107.7 | 108.2 | 112.9 | 108.5 | 111.9 | extracted |
+| phase margin, common mode, auto-zero (deg) | at least 55 | 104.1 | 105.5 | 109.5 | 104.3 | 107.4 | schematic |
+| amplifier start-up (cycles) | at most 100 | 14 | 12 | 20 | 14 | 11 | extracted |
+| amplifier start-up (cycles) | at most 100 | 14 | 12 | 19 | 13 | 12 | schematic |
+| VCMH buffer phase margin (deg) | at least 55 | 90.43 | 90.87 | 91.05 | 90.04 | 90.16 | schematic |
+| fine comparator offset sigma, 40 samples (mV) | at most 5 | 3.51 | 3.291 | 3.296 | 3.825 | 4.797 | schematic |
+| amplifier residual offset sigma, 20 samples (mV) | at most 0.5 | 0.5542 | 0.4593 | 0.4127 | 0.7546 | 0.6784 | schematic |
+| coarse comparator offset sigma, 40 samples (mV) | at most 4 | 3.375 | 3.175 | 3.38 | 3.562 | 3.793 | schematic |
+| coarse threshold shift at the strobe (LSB) | at most 0.4 | 0.139 | 0.1176 | 0.09996 | 0.1605 | 0.1455 | schematic |
 | coarse errors after a far sample | 0 | 0 | 0 | 0 | 0 | 0 | schematic |
 | coarse errors 0.5 LSB from a threshold | 0 | 0 | 0 | 0 | 0 | 0 | schematic |
-| coarse decision time (ns) | at most 1 | 0.37 | 0.50 | 0.55 | 0.25 | 0.33 | schematic |
-| input and reference gate resistance (Ohm) | at most 500 | 175 | 301 | 423 | 99 | 165 | schematic |
-| PH1 to PH2 non-overlap, shortest (ns) | at least 0.3 | 0.58 | 0.85 | 0.81 | 0.42 | 0.47 | schematic |
-| PH1 to PH2 non-overlap, longest (ns) | at most 1.0 | 0.59 | 0.85 | 0.81 | 0.42 | 0.47 | schematic |
-| fine strobe width (ns) | at least 3 | 5.32 | 7.51 | 7.66 | 3.68 | 4.37 | schematic |
-| fine strobe end to plate release (ns) | at least 10 | 19.7 | 17.4 | 17.3 | 21.3 | 20.6 | schematic |
+| coarse decision time (ns) | at most 1 | 0.3602 | 0.4955 | 0.5517 | 0.2409 | 0.3177 | schematic |
+| input and reference gate resistance (Ohm) | at most 500 | 175.2 | 300.7 | 423.3 | 98.54 | 164.6 | schematic |
+| PH1 to PH2 non-overlap, shortest (ns) | at least 0.3 | 0.5851 | 0.8495 | 0.8112 | 0.4197 | 0.4704 | schematic |
+| PH1 to PH2 non-overlap, longest (ns) | at most 1.0 | 0.5856 | 0.8541 | 0.8156 | 0.4231 | 0.472 | schematic |
+| fine strobe width (ns) | at least 3 | 5.317 | 7.506 | 7.662 | 3.68 | 4.365 | schematic |
+| fine strobe end to plate release (ns) | at least 10 | 19.66 | 17.43 | 17.3 | 21.29 | 20.62 | schematic |
+| encoder bench failures | 0 | 0 |  |  |  |  | logic |
+| encoder bench vectors | at least 1000 | 3162 |  |  |  |  | logic |
+| encoder outputs unknown after reset | 0 | 0 |  |  |  |  | logic |
+| encoder routing violations | 0 | 0 |  |  |  |  | logic |
+| encoder setup slack, slow, 5% derate (ns) | at least 0 | 9.149 |  |  |  |  | logic |
+| encoder hold slack, slow, 5% derate (ns) | at least 0 | 1.529 |  |  |  |  | logic |
+| encoder setup slack, fast, 5% derate (ns) | at least 0 | 9.615 |  |  |  |  | logic |
+| encoder hold slack, fast, 5% derate (ns) | at least 0 | 0.539 |  |  |  |  | logic |
 
-At ss_hot the converter benches judge nothing: every amplifier's common mode sits -11.62 mV
-from VCMH at the end of auto-zero, beyond the 10 mV that shows the CMFB has settled. The
-residual amplifier offset misses the 0.5 mV of the error budget at tt and at the fast corners,
-and the coarse threshold shift misses 0.4 LSB at ff_cold, where STC comes only 0.7 ns after PH2.
+Every binding row is met at every corner. The staircase and the far-code and over-range
+samples convert to their ideal codes at all five corners, with every amplifier's common mode
+between -6.3 and +6.9 mV from VCMH at the first judged step. The one row that is missed is the
+project's own budget for the amplifier's residual offset, on the schematic with 20 samples: 0.55,
+0.75 and 0.68 mV at tt, ff_cold and ff_hot against 0.5 mV. The model's own runs on the drawn
+amplifier (8 seeds) read 0.30 to 0.47 mV, and the DNL and SNDR above already carry them. The
+DNL at 40 MS/s and the INL are stretch rows, which are printed and gate nothing.
+
+The model's codes agree with the transistors' on every step of the staircase at tt. Power is
+3.71 mW at tt, against the budget's 4.0 mW and the limit of 7.5 mW. The encoder's setup slack
+is set at both corners by the 10 ns bound on its asynchronous reset, and its worst path between
+registers has about 15 ns of slack at the slow corner.
+
+## Model parameters
+
+The `model` bench takes these parameters from its own block runs at each corner (doc/model.md)
+in the same CI run. The amplifier figures are those of the drawn amplifier's extraction. The
+two noise figures are estimates: `fine_noise_mv` from `.noise` of the comparator held as a
+preamplifier, and `sampling_noise_mv` from kT/C of the measured sampling units.
+
+| parameter | tt | ss_cold | ss_hot | ff_cold | ff_hot |
+| --- | --- | --- | --- | --- | --- |
+| `gain` | 3.207 | 3.287 | 3.158 | 3.158 | 3.05 |
+| `settle_pct` | 0.009668 | 0.001886 | 0.02771 | 0.01194 | 0.03832 |
+| `settle_40msps_pct` | 2.203 | 2.24 | 5.852 | 0.6657 | 2.506 |
+| `resamp_offset_mv` | 0.3896 | 0.3335 | 0.3002 | 0.4658 | 0.4377 |
+| `cap_sigma_pct` | 0.1319 | 0.1287 | 0.1287 | 0.1353 | 0.1353 |
+| `fine_offset_mv` | 3.593 | 3.332 | 3.355 | 3.948 | 4.606 |
+| `coarse_offset_mv` | 3.774 | 3.598 | 3.785 | 3.938 | 4.063 |
+| `ladder_sigma_mv` | 0.3442 | 0.3463 | 0.3353 | 0.351 | 0.3402 |
+| `fine_noise_mv` | 0.9116 | 1.982 | 0.7466 | 0.744 | 0.9288 |
+| `sampling_noise_mv` | 0.2644 | 0.2153 | 0.2814 | 0.2532 | 0.3309 |
+
+## Plots
 
 ![64-step staircase at tt](plots/stair_tt.png)
 
-The plot is made by `tools/plot_stair.py` from the step table that the staircase bench
-printed at tt in that run. Every step converts to its ideal code.
+The staircase is drawn by `tools/plot_stair.py` from the step table that `adc_stair` printed at
+tt in the CI run of commit 961fe49.
+
+![DNL and INL of the 95th-percentile instances](plots/model_dnl_inl.png)
+
+![spectrum of the 5th-percentile SNDR instance](plots/model_spectrum.png)
+
+The DNL, INL and spectrum are drawn by `doc/plots/model_plots.py` from the parameters that the
+`model` bench wrote at ff_hot, the corner of the highest DNL, in the CI run of commit 961fe49.
+
+![residue amplifier step](plots/resamp_step.png)
+
+The step is drawn by `tools/plot_step.py` from the output that `resamp_step` wrote on the
+extracted amplifier at tt in `signoff/resamp.toml`, in the CI run of commit 961fe49. The
+dotted line marks the end of the 20 ns settling window.
 
 ![residue amplifier layout](plots/resamp_layout.png)
 
-The layout picture is made by `layout/plot.py` (`make layout-plot`) from the GDS of the same
-commit.
+The layout picture is made by `layout/plot.py` (`make layout-plot`) from the GDS that
+`layout/resamp.tcl` writes.

@@ -69,3 +69,4 @@ corner is named, and are not repeated in CI; the README gives the signed-off fig
 - **Extracted amplifier gain.** The model's step runs read a gain of 3.21 on the extraction at tt against 3.68 on the schematic (3.05 to 3.29 over the corners on the extraction). The codes do not depend on it, but the fine comparators' offset counts about 15% more at the input.
 - **Coarse strobe too early at ff_cold.** With the STC delay chain at L = 0.4 um, STC rose 0.69 ns after PH2 at ff_cold and the coarse thresholds were still 0.44 LSB off at the strobe. At L = 0.5 um STC follows PH2 by 0.90, 1.34 and 1.98 ns at ff_cold, tt and ss_hot (`signoff sim` of clk_phases), and the threshold shift at ff_cold read 0.160 LSB in a `signoff sim` run of cmp_coarse, with no far-jump or half-LSB error.
 - **Converter common mode at ss_hot, third attempt.** Two scratch converter runs at ss_hot split the 11.8 mV. With the fine comparators never strobed the common mode at the first judged step read -3.7 mV, and with the fine strobe running but VCMH from an ideal source it read -5.4 mV, so about 6 mV came from the wobble that the strobe's reset kick puts on VCMH. With the VCMH reservoir at 14 pF and 29 pF instead of 7 pF it read -9.1 and -6.2 mV. At 29 pF the five corners read -5.6, +6.8, -6.2, -5.3 and +3.2 mV at tt, ss_cold, ss_hot, ff_cold and ff_hot, the VCMH buffer's phase margin rose to 91 and 90 degrees at ss_hot and ff_hot, and the single amplifier of resamp_start at ss_cold did not move (12 cycles, 7.6 mV in the amplify phase). The reservoir is now 29 pF of MIM, about 14,400 um2.
+- **CI over its budget.** With the model, agreement and flow benches added, a clean-clone CI run took 287.1 CPU minutes and 44.8 minutes of wall time (commit fb2adcb), with the two sign-off configurations running at once and each converter period costing about 14 s of CPU instead of about 10. Running the configurations one after the other, the converter decks at `reltol=3e-3`, a 0.5 ns step in the amplifier step bench, eight bisection steps for the comparator offsets and fewer model seeds for the coarse and amplifier offsets brought it to 218.9 and then 198.6 CPU minutes and 33.2 and 30.8 minutes (commits 87aa579 and 961fe49). It is still listed as open.
