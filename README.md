@@ -234,11 +234,11 @@ neither is part of CI.
 | `rtl/` | the encoder and its co-simulation wrapper |
 | `flow/` | the encoder's flow configuration, constraints and timing script |
 | `benches/` | ngspice testbenches, the converter, model and agreement bench scripts, the encoder testbenches and flow script |
-| `urbis/` | Python support for the converter benches (deck writer, figures) |
+| `urbis/` | the error-and-noise model, the model's block runs and the converter benches' deck writer and figures |
 | `tests/` | unit tests of the figures, the encoder co-simulation and the flow reports; `tests/faults/` holds the planted faults |
 | `signoff/` | sign-off configurations, the locked limits and the open items; `signoff/crossed/` is outside CI |
-| `doc/` | datasheet, design review, design failures and the crossed corners |
-| `tools/` | the datasheet plot script |
+| `doc/` | datasheet, model guide, design review, design failures and the crossed corners; `doc/plots/` holds the plots and the model's plot script |
+| `tools/` | the staircase and step plot scripts and the results table script |
 
 The leaf schematics, the core netlist, the coarse comparator bench and the clock lists of the
 amplifier step bench were first drafted with small scripts that are not kept; they are edited
