@@ -102,8 +102,8 @@ codes, and the model meets DNL and SNDR with margin (0.41 LSB and 36.35 dB at ff
 worst corner). The one row still missed is the project's own budget for the amplifier's
 residual offset on the schematic (0.75 mV at ff_cold against 0.5 mV). The converter benches
 and the amplifier rows of `signoff/urbis.toml` still simulate the schematic amplifier, because
-the drawn one moves the converter's common mode beyond the 10 mV that the converter benches
-hold; the drawn amplifier's rows are judged in `signoff/resamp.toml`, and the model simulates
+the drawn one puts the converter's common mode 19.9 mV below VCMH at tt in a scratch run,
+beyond the 10 mV that the converter benches hold; the drawn amplifier's rows are judged in `signoff/resamp.toml`, and the model simulates
 its extraction. Everything open is listed with its figure and reason in `signoff/pending`,
 which `make test` prints.
 
