@@ -42,18 +42,18 @@ xdp gate win vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=0.15 nf=1 ad=0.58 as=0.58 pd=
 * amplifier under test, neighbours holding at VCMH
 xdut inp inn csp csn outp outn vcmh vbn vbc vbp ph1 ph1e vdd 0 resamp
 ehold hold 0 vcmh 0 1
-* The 300-cycle run loads the outputs with the comparator top plates alone, because the
+* The 150-cycle run loads the outputs with the comparator top plates alone, because the
 * sixteen latches would make it several times longer; the loop and step benches use them.
 xload outp outn hold hold hold hold hold hold rstb vcmh vdd 0 residue_plates
 
 .control
 set num_threads=1
 save outp outn vcmh xdut.ctrl
-tran 0.5n 16u uic
+tran 0.5n 8.5u uic
 linearize outp outn vcmh xdut.ctrl
 
 * check each cycle at 48 ns, where the fine comparators take the residue
-let ncycles = 300
+let ncycles = 150
 let step = 0.5e-9
 let lastbad = -2
 let k = 0

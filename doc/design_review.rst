@@ -61,8 +61,8 @@ there or in the design. The last column names the bench or run that covers it in
      - A stuck amplifier reached its own final value, so a start-up figure counted against it
        read 0 cycles.
      - moderate
-     - Cycles are counted until the common mode stays within 10 mV of VCMH over 300 cycles, so a
-       stuck amplifier reads 300.
+     - Cycles are counted until the common mode stays within 10 mV of VCMH over 150 cycles, so a
+       stuck amplifier reads 150.
      - ``resamp_start``
    * - R8
      - Levels -1 and 0 gate on an untied bit below T1, so codes 0 to 5 collapse.

@@ -128,7 +128,8 @@ of amplify differed by at most 0.04 mV, the common mode at the first judged step
 
 The start-up bench runs with a 0.5 ns step: at tt it counted 11 cycles with both 0.1 ns and
 0.5 ns, its common mode at the end differed by 0.05 mV, and it took 82 s of CPU instead of
-244 s. The amplifier step bench runs with a 0.5 ns step limit too: the settling errors at tt
+244 s. It watches 150 cycles, one and a half times the limit of 100, so an amplifier that
+settles late or never reads more than the limit. The amplifier step bench runs with a 0.5 ns step limit too: the settling errors at tt
 on the schematic read 0.0076 and 0.0076% against 0.0079 and 0.0075% at 0.1 ns, and 0.0273 and
 0.0222% against 0.0285 and 0.0233% at ss_hot on the extraction, with the same gain to four
 digits, in 48 instead of 123 s of CPU (`signoff sim` runs of scratch copies of the deck). The
@@ -305,7 +306,7 @@ thirds of the CPU time.
 
 | fault | slip | caught by |
 | --- | --- | --- |
-| `tests/faults/resamp_cmfb_swap.patch` | VBP and VCMH swapped on the CMFB precharge switches, in schematic and layout | `startup`, which reads 300 cycles at every corner |
+| `tests/faults/resamp_cmfb_swap.patch` | VBP and VCMH swapped on the CMFB precharge switches, in schematic and layout | `startup`, which reads 150 cycles, the whole run, at every corner |
 | `tests/faults/resamp_unit_swap.patch` | one sampling unit of the array wired to the other side | LVS of `signoff/resamp.toml` |
 | `tests/faults/fine_pair_width.patch` | the fine comparator's input pair drawn at W = 1.2 um instead of 12 um | `dnl` through the `model` bench: 0.83 to 0.93 LSB over the corners, from offset sigmas of 10.2 to 10.9 mV |
 | `tests/faults/enc_rotation.patch` | the encoder's fine thermometer rotated one position too far | `enc_bench`, which counts 2212 failed cycles of 3162 |
