@@ -19,7 +19,8 @@ rph1e ph1es ph1e 50
 cph1e ph1e 0 100f
 vrst rsts 0 pwl(0 0 24.65n 0 24.75n {vdd} 50.95n {vdd} 51.05n 0 74.65n 0 74.75n {vdd})
 rrst rsts rstb 50
-vwin wins 0 pwl(0 0 27.95n 0 28.05n {vdd} 47.95n {vdd} 48.05n 0 77.95n 0 78.05n {vdd})
+* The inverter closes the reference gate while WIN is low, in each amplify phase.
+vwin wins 0 pwl(0 {vdd} 27.95n {vdd} 28.05n 0 47.95n 0 48.05n {vdd} 77.95n {vdd} 78.05n 0)
 rwin wins win 50
 
 * input and reference at the same level, so the ideal residue is zero
