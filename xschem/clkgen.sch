@@ -453,77 +453,77 @@ C {lab_pin.sym} 1780 2320 0 0 {name=l295 lab=ph2_bar}
 C {lab_pin.sym} 1820 2320 0 0 {name=l296 lab=VSS}
 T {ph2drv: Wn=4 Wp=10
 drives 14 coarse tap switches and 100 fF} 2000 2160 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8.sym} 2400 2200 0 0 {name=Mstcdly1p W=1 L=0.5 nf=1 mult=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 nrd=0.29 nrs=0.29 sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8.sym} 2400 2200 0 0 {name=Mstcdly1p W=1 L=0.6 nf=1 mult=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 nrd=0.29 nrs=0.29 sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 2420 2230 0 0 {name=l297 lab=stcdly_1}
 C {lab_pin.sym} 2420 2170 0 0 {name=l298 lab=VDD}
 C {lab_pin.sym} 2380 2200 0 0 {name=l299 lab=ph2_core}
 C {lab_pin.sym} 2420 2200 0 0 {name=l300 lab=VDD}
-C {sky130_fd_pr/nfet_01v8.sym} 2400 2320 0 0 {name=Mstcdly1n W=0.5 L=0.5 nf=1 mult=1 ad=0.145 as=0.145 pd=1.58 ps=1.58 nrd=0.58 nrs=0.58 sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8.sym} 2400 2320 0 0 {name=Mstcdly1n W=0.5 L=0.6 nf=1 mult=1 ad=0.145 as=0.145 pd=1.58 ps=1.58 nrd=0.58 nrs=0.58 sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 2420 2290 0 0 {name=l301 lab=stcdly_1}
 C {lab_pin.sym} 2420 2350 0 0 {name=l302 lab=VSS}
 C {lab_pin.sym} 2380 2320 0 0 {name=l303 lab=ph2_core}
 C {lab_pin.sym} 2420 2320 0 0 {name=l304 lab=VSS}
-T {stcdly1: Wn=0.5 Wp=1 L=0.5
+T {stcdly1: Wn=0.5 Wp=1 L=0.6
 long channel, 1.0 ns in six stages} 2600 2160 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8.sym} 3000 2200 0 0 {name=Mstcdly2p W=1 L=0.5 nf=1 mult=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 nrd=0.29 nrs=0.29 sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8.sym} 3000 2200 0 0 {name=Mstcdly2p W=1 L=0.6 nf=1 mult=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 nrd=0.29 nrs=0.29 sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 3020 2230 0 0 {name=l305 lab=stcdly_2}
 C {lab_pin.sym} 3020 2170 0 0 {name=l306 lab=VDD}
 C {lab_pin.sym} 2980 2200 0 0 {name=l307 lab=stcdly_1}
 C {lab_pin.sym} 3020 2200 0 0 {name=l308 lab=VDD}
-C {sky130_fd_pr/nfet_01v8.sym} 3000 2320 0 0 {name=Mstcdly2n W=0.5 L=0.5 nf=1 mult=1 ad=0.145 as=0.145 pd=1.58 ps=1.58 nrd=0.58 nrs=0.58 sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8.sym} 3000 2320 0 0 {name=Mstcdly2n W=0.5 L=0.6 nf=1 mult=1 ad=0.145 as=0.145 pd=1.58 ps=1.58 nrd=0.58 nrs=0.58 sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 3020 2290 0 0 {name=l309 lab=stcdly_2}
 C {lab_pin.sym} 3020 2350 0 0 {name=l310 lab=VSS}
 C {lab_pin.sym} 2980 2320 0 0 {name=l311 lab=stcdly_1}
 C {lab_pin.sym} 3020 2320 0 0 {name=l312 lab=VSS}
-T {stcdly2: Wn=0.5 Wp=1 L=0.5
+T {stcdly2: Wn=0.5 Wp=1 L=0.6
 delay stage, as above} 3200 2160 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8.sym} 0 2560 0 0 {name=Mstcdly3p W=1 L=0.5 nf=1 mult=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 nrd=0.29 nrs=0.29 sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8.sym} 0 2560 0 0 {name=Mstcdly3p W=1 L=0.6 nf=1 mult=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 nrd=0.29 nrs=0.29 sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 20 2590 0 0 {name=l313 lab=stcdly_3}
 C {lab_pin.sym} 20 2530 0 0 {name=l314 lab=VDD}
 C {lab_pin.sym} -20 2560 0 0 {name=l315 lab=stcdly_2}
 C {lab_pin.sym} 20 2560 0 0 {name=l316 lab=VDD}
-C {sky130_fd_pr/nfet_01v8.sym} 0 2680 0 0 {name=Mstcdly3n W=0.5 L=0.5 nf=1 mult=1 ad=0.145 as=0.145 pd=1.58 ps=1.58 nrd=0.58 nrs=0.58 sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8.sym} 0 2680 0 0 {name=Mstcdly3n W=0.5 L=0.6 nf=1 mult=1 ad=0.145 as=0.145 pd=1.58 ps=1.58 nrd=0.58 nrs=0.58 sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 20 2650 0 0 {name=l317 lab=stcdly_3}
 C {lab_pin.sym} 20 2710 0 0 {name=l318 lab=VSS}
 C {lab_pin.sym} -20 2680 0 0 {name=l319 lab=stcdly_2}
 C {lab_pin.sym} 20 2680 0 0 {name=l320 lab=VSS}
-T {stcdly3: Wn=0.5 Wp=1 L=0.5
+T {stcdly3: Wn=0.5 Wp=1 L=0.6
 delay stage, as above} 200 2520 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8.sym} 600 2560 0 0 {name=Mstcdly4p W=1 L=0.5 nf=1 mult=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 nrd=0.29 nrs=0.29 sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8.sym} 600 2560 0 0 {name=Mstcdly4p W=1 L=0.6 nf=1 mult=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 nrd=0.29 nrs=0.29 sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 620 2590 0 0 {name=l321 lab=stcdly_4}
 C {lab_pin.sym} 620 2530 0 0 {name=l322 lab=VDD}
 C {lab_pin.sym} 580 2560 0 0 {name=l323 lab=stcdly_3}
 C {lab_pin.sym} 620 2560 0 0 {name=l324 lab=VDD}
-C {sky130_fd_pr/nfet_01v8.sym} 600 2680 0 0 {name=Mstcdly4n W=0.5 L=0.5 nf=1 mult=1 ad=0.145 as=0.145 pd=1.58 ps=1.58 nrd=0.58 nrs=0.58 sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8.sym} 600 2680 0 0 {name=Mstcdly4n W=0.5 L=0.6 nf=1 mult=1 ad=0.145 as=0.145 pd=1.58 ps=1.58 nrd=0.58 nrs=0.58 sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 620 2650 0 0 {name=l325 lab=stcdly_4}
 C {lab_pin.sym} 620 2710 0 0 {name=l326 lab=VSS}
 C {lab_pin.sym} 580 2680 0 0 {name=l327 lab=stcdly_3}
 C {lab_pin.sym} 620 2680 0 0 {name=l328 lab=VSS}
-T {stcdly4: Wn=0.5 Wp=1 L=0.5
+T {stcdly4: Wn=0.5 Wp=1 L=0.6
 delay stage, as above} 800 2520 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8.sym} 1200 2560 0 0 {name=Mstcdly5p W=1 L=0.5 nf=1 mult=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 nrd=0.29 nrs=0.29 sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8.sym} 1200 2560 0 0 {name=Mstcdly5p W=1 L=0.6 nf=1 mult=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 nrd=0.29 nrs=0.29 sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 1220 2590 0 0 {name=l329 lab=stcdly_5}
 C {lab_pin.sym} 1220 2530 0 0 {name=l330 lab=VDD}
 C {lab_pin.sym} 1180 2560 0 0 {name=l331 lab=stcdly_4}
 C {lab_pin.sym} 1220 2560 0 0 {name=l332 lab=VDD}
-C {sky130_fd_pr/nfet_01v8.sym} 1200 2680 0 0 {name=Mstcdly5n W=0.5 L=0.5 nf=1 mult=1 ad=0.145 as=0.145 pd=1.58 ps=1.58 nrd=0.58 nrs=0.58 sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8.sym} 1200 2680 0 0 {name=Mstcdly5n W=0.5 L=0.6 nf=1 mult=1 ad=0.145 as=0.145 pd=1.58 ps=1.58 nrd=0.58 nrs=0.58 sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 1220 2650 0 0 {name=l333 lab=stcdly_5}
 C {lab_pin.sym} 1220 2710 0 0 {name=l334 lab=VSS}
 C {lab_pin.sym} 1180 2680 0 0 {name=l335 lab=stcdly_4}
 C {lab_pin.sym} 1220 2680 0 0 {name=l336 lab=VSS}
-T {stcdly5: Wn=0.5 Wp=1 L=0.5
+T {stcdly5: Wn=0.5 Wp=1 L=0.6
 delay stage, as above} 1400 2520 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8.sym} 1800 2560 0 0 {name=Mstcdly6p W=1 L=0.5 nf=1 mult=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 nrd=0.29 nrs=0.29 sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8.sym} 1800 2560 0 0 {name=Mstcdly6p W=1 L=0.6 nf=1 mult=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 nrd=0.29 nrs=0.29 sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 1820 2590 0 0 {name=l337 lab=ph2_late}
 C {lab_pin.sym} 1820 2530 0 0 {name=l338 lab=VDD}
 C {lab_pin.sym} 1780 2560 0 0 {name=l339 lab=stcdly_5}
 C {lab_pin.sym} 1820 2560 0 0 {name=l340 lab=VDD}
-C {sky130_fd_pr/nfet_01v8.sym} 1800 2680 0 0 {name=Mstcdly6n W=0.5 L=0.5 nf=1 mult=1 ad=0.145 as=0.145 pd=1.58 ps=1.58 nrd=0.58 nrs=0.58 sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8.sym} 1800 2680 0 0 {name=Mstcdly6n W=0.5 L=0.6 nf=1 mult=1 ad=0.145 as=0.145 pd=1.58 ps=1.58 nrd=0.58 nrs=0.58 sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 1820 2650 0 0 {name=l341 lab=ph2_late}
 C {lab_pin.sym} 1820 2710 0 0 {name=l342 lab=VSS}
 C {lab_pin.sym} 1780 2680 0 0 {name=l343 lab=stcdly_5}
 C {lab_pin.sym} 1820 2680 0 0 {name=l344 lab=VSS}
-T {stcdly6: Wn=0.5 Wp=1 L=0.5
+T {stcdly6: Wn=0.5 Wp=1 L=0.6
 delay stage, as above} 2000 2520 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_01v8.sym} 2400 2560 0 0 {name=Mstcgatepa W=1.5 L=0.15 nf=1 mult=1 ad=0.435 as=0.435 pd=3.58 ps=3.58 nrd=0.1933 nrs=0.1933 sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 2420 2590 0 0 {name=l345 lab=stc_bar}
@@ -546,7 +546,7 @@ C {lab_pin.sym} 2420 2830 0 0 {name=l358 lab=VSS}
 C {lab_pin.sym} 2380 2800 0 0 {name=l359 lab=ph2_late}
 C {lab_pin.sym} 2420 2800 0 0 {name=l360 lab=VSS}
 T {stcgate: Wn=1 Wp=1.5
-STC falls with PH2 and rises 0.9 to 2.0 ns after it. The delay chain has L=0.5, because at L=0.4 STC came only 0.69 ns after PH2 at ff_cold and the taps were still 0.44 LSB off at the strobe} 2600 2520 0 0 0.2 0.2 {}
+STC falls with PH2 and rises 1.15 to 2.5 ns after it. The delay chain has L=0.6, because with less delay the taps were still 0.44 LSB off at the strobe at ff_cold (L=0.4) and 0.46 LSB at ff with high res and cap (L=0.5)} 2600 2520 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_01v8.sym} 3000 2560 0 0 {name=Mstcdrvp W=10 L=0.15 nf=1 mult=1 ad=2.9 as=2.9 pd=20.58 ps=20.58 nrd=0.029 nrs=0.029 sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 3020 2590 0 0 {name=l361 lab=STC}
 C {lab_pin.sym} 3020 2530 0 0 {name=l362 lab=VDD}

@@ -48,6 +48,7 @@ corner is named, and are not repeated in CI; the README gives the signed-off fig
 - **MIM spacing to other metal3.** In the first DRC run of the layout, Magic and KLayout found 125 and 29 violations of the 1.34 um spacing from a MIM to unrelated metal3 and the 1.2 um spacing from a bottom plate to other metal3. The array pitch became 9.8 um by 10.4 um, with the top-plate tracks at least 1.5 um beyond the bottom plates.
 - **Extracted amplifier off its common mode.** The first extracted `resamp_start` runs at tt never brought the output common mode within 10 mV of VCMH (15 to 67 mV at the end of auto-zero, against 1.6 mV for the schematic at tt). Scratch runs of the same deck with parts of the parasitics removed found two causes. The input pair, loads and cascodes had been split into fingers of 4 to 5 um, which the kit's models put in other width bins than the schematic's W = 10 to 24 um devices (22 mV with no parasitics at all). Every finger now stays in its schematic device's bin, which gave 0.5 mV with no parasitics. The rest came from the clock trunks and tracks running side by side (10 to 12 fF between PH1E and PH1EB, PH1 and PH1B, PH1B and PH1E), which moved the edges of the local inverters that drive the CMFB switches (33 mV at tt, -11 mV with the clock couplings removed). The clocks are now one free trunk or track apart and the inverters sit next to the CMFB rows.
 - **Floating dummy capacitors.** Dummy units with their plates shorted but otherwise floating made the operating point of the loop bench singular in a scratch run of the extracted amplifier at tt, so its amplify-phase margins were not printed. A metal4 strap through the dummy ring now ties it to VSS.
+- **Extracted amplifier in the converter, coupling to the refresh units.** With the 1/0.35 um auto-zero switch, a scratch far-code run at tt with the extraction swapped in still put the common mode 20.5 mV below VCMH at the first judged step. Short scratch runs (two warm-up conversions and one at 12.5 LSB) with groups of the extracted capacitors removed split it: without any parasitic capacitor the common mode read -4.1 mV, without the 42 capacitors on the refresh units' plates (CRTP, CRBP, CRTN, CRBN) +0.5 mV, and without only their couplings to signal nets (outputs, bottom plates, amplifier inputs, CTRL and clocks) -7.5 mV. The largest are OUTP to CRTP (5.4 fF), XP to CRBP (3.4 fF) and CSP to CRTP (3.2 fF), from the adjacent column and header tracks. Moving the refresh nets to the outer header tracks and spacing them half a track from the outputs in the columns cut OUTP to CRTP to 1.8 fF but moved the common mode only to -17.9 mV, and broke a spacing rule, so it was reverted. The refresh units have to leave the capacitor array, or grow, for the drawn amplifier to hold the converter's common mode (open).
 
 ## Clock generator and encoder
 - **Undefined phase state at time zero.** With both clocks low at the start, the NOR pair had no defined state. The benches start with CK2 high.
@@ -70,5 +71,6 @@ corner is named, and are not repeated in CI; the README gives the signed-off fig
 - **Coarse comparator bench at `reltol=1e-3`.** At ff_cold the threshold shift read 0.351 LSB against 0.441 at `1e-4` (`signoff sim` runs of a scratch copy), so the bench stays at the kit-wide `1e-4`. A 0.5 ns step limit in place of 0.2 ns read 0.444 LSB and saved only 13% of the CPU time (433 against 499 s), so the step limit stays too.
 - **Extracted amplifier gain.** The model's step runs read a gain of 3.21 on the extraction at tt against 3.68 on the schematic (3.05 to 3.29 over the corners on the extraction). The codes do not depend on it, but the fine comparators' offset counts about 15% more at the input.
 - **Coarse strobe too early at ff_cold.** With the STC delay chain at L = 0.4 um, STC rose 0.69 ns after PH2 at ff_cold and the coarse thresholds were still 0.44 LSB off at the strobe. At L = 0.5 um STC follows PH2 by 0.90, 1.34 and 1.98 ns at ff_cold, tt and ss_hot (`signoff sim` of clk_phases), and the threshold shift at ff_cold read 0.160 LSB in a `signoff sim` run of cmp_coarse, with no far-jump or half-LSB error.
+- **Coarse strobe too early at ff with high resistors and capacitors.** With the delay chain at L = 0.5 um the crossed corner ff_rc_high (ff, -40 C, 1.98 V, res and cap high) read a threshold shift of 0.46 LSB, because the slower ladder had not recovered from the coarse capacitors' landing when STC rose. At L = 0.6 um STC follows PH2 by 1.15 ns at ff_cold and 2.54 ns at ss_hot, and the shift read 0.19 LSB at ff_rc_high and 0.20 LSB at ff_cold (`signoff sim` runs). At ff_cold the shift on the plates grew from 0.16 to 0.20 LSB while the part through the preamplifier fell from 0.14 to 0.03 LSB. The plates are watched for 0.2 ns after STC, so the larger part is most likely the latch's own kick, which was not separated.
 - **Converter common mode at ss_hot, third attempt.** Two scratch converter runs at ss_hot split the 11.8 mV. With the fine comparators never strobed the common mode at the first judged step read -3.7 mV, and with the fine strobe running but VCMH from an ideal source it read -5.4 mV, so about 6 mV came from the wobble that the strobe's reset kick puts on VCMH. With the VCMH reservoir at 14 pF and 29 pF instead of 7 pF it read -9.1 and -6.2 mV. At 29 pF the five corners read -5.6, +6.8, -6.2, -5.3 and +3.2 mV at tt, ss_cold, ss_hot, ff_cold and ff_hot, the VCMH buffer's phase margin rose to 91 and 90 degrees at ss_hot and ff_hot, and the single amplifier of resamp_start at ss_cold did not move (12 cycles, 7.6 mV in the amplify phase). The reservoir is now 29 pF of MIM, about 14,400 um2.
 - **CI over its budget.** With the model, agreement and flow benches added, a clean-clone CI run took 287.1 CPU minutes and 44.8 minutes of wall time (commit fb2adcb), with the two sign-off configurations running at once and each converter period costing about 14 s of CPU instead of about 10. Running the configurations one after the other, the converter decks at `reltol=3e-3`, a 0.5 ns step in the amplifier step bench, eight bisection steps for the comparator offsets and fewer model seeds for the coarse and amplifier offsets brought it to 218.9 and then 198.6 CPU minutes and 33.2 and 30.8 minutes (commits 87aa579 and 961fe49). It is still listed as open.
