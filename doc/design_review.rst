@@ -32,8 +32,9 @@ there or in the design. The last column names the bench or run that covers it in
      - The fourteen coarse capacitors landing on their taps at PH2 move the outer thresholds by
        0.86 LSB at tt and 1.22 LSB at ss_hot with the strobe 0.5 ns later.
      - serious
-     - STC comes 0.9 to 2.0 ns after PH2 over the corners, and the coarse offset budget is
-       4 mV. At 0.69 ns, as first built, the shift read 0.44 LSB at ff_cold.
+     - STC comes 1.15 to 2.5 ns after PH2 over the corners, and the coarse offset budget is
+       4 mV. At 0.69 ns, as first built, the shift read 0.44 LSB at ff_cold, and at 0.9 ns
+       0.46 LSB at ff with high resistors and capacitors (a crossed corner).
      - ``cmp_coarse`` through the ladder with all fourteen capacitors (row ``coarse_kick``)
    * - R4
      - A planted fault caught only by the staircase reruns it at five corners and pushes CI past

@@ -39,7 +39,7 @@ so its gain error moves no zero crossing.
 | `refsw` | 36 low-Vt NMOS reference gates, nine self-timed windows from the coarse outputs |
 | `resamp` | cascoded low-Vt NMOS pair, long PMOS loads, switched-capacitor CMFB, 4 + 1 MIM units per side; drawn in Magic, 89.0 um by 244.2 um |
 | `fine_cmp` | four MIM units per side, PMOS top-plate reset, StrongARM with cross-coupled kick-cancel units, SR latch |
-| `clkgen` | cross-coupled NOR phase generator with inverter delays, fine strobe as a 3.7 to 7.7 ns pulse, coarse strobe 0.9 to 2.0 ns after PH2 |
+| `clkgen` | cross-coupled NOR phase generator with inverter delays, fine strobe as a 3.7 to 7.7 ns pulse, coarse strobe 1.15 to 2.5 ns after PH2 |
 | `urbis_enc` | SystemVerilog: circular thermometer decode, leap-frog correction, time alignment; routed on sky130hd in 60 um by 60 um |
 
 ## Timing
