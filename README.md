@@ -38,7 +38,7 @@ MIT, 1995, sections 3.4, 4.4, 4.5 and 6.2.
 
 ## Results
 
-Every figure below comes from one run: `.ci/run` on a clean clone of commit 961fe49, which
+Every figure below comes from one run: `.ci/run` on a clean clone of commit 613721a, which
 ran `signoff run` whole on `signoff/resamp.toml` and `signoff/urbis.toml` at the five corners.
 The first ended `SIGNOFF PASS` and the second `SIGNOFF OPEN`. The view column says what the bench
 simulated: "schematic" means the leaf cells netlisted from xschem with estimated wire loads and
@@ -55,10 +55,10 @@ table with the model's parameters and the plots.
 | staircase falling steps | 0 | 0 | 0 | 0 | 0 | 0 | schematic |
 | far-code and over-range error (LSB) | at most 1 | 0 | 0 | 0 | 0 | 0 | schematic |
 | analog power (mW) | at most 7.5 | 3.713 |  |  |  |  | schematic |
-| DNL, 95th-percentile instance of 200 (LSB) | at most 0.6 | 0.3106 | 0.2898 | 0.3007 | 0.3474 | 0.4139 | model |
-| SNDR at 9.9 MHz, 5th-percentile instance (dB) | at least 35.5 | 36.67 | 36.71 | 36.75 | 36.56 | 36.35 | model |
-| DNL at 40 MS/s, stretch (LSB) | at most 0.6 | 0.3125 | 0.296 | 0.3027 | 0.3496 | 0.4293 | model |
-| INL, 95th-percentile instance, stretch (LSB) | at most 0.5 | 0.3072 | 0.2872 | 0.2891 | 0.3472 | 0.4136 | model |
+| DNL, 95th-percentile instance of 200 (LSB) | at most 0.6 | 0.3106 | 0.2913 | 0.3007 | 0.3441 | 0.4208 | model |
+| SNDR at 9.9 MHz, 5th-percentile instance (dB) | at least 35.5 | 36.66 | 36.69 | 36.73 | 36.54 | 36.32 | model |
+| DNL at 40 MS/s, stretch (LSB) | at most 0.6 | 0.3104 | 0.2931 | 0.3025 | 0.3504 | 0.4193 | model |
+| INL, 95th-percentile instance, stretch (LSB) | at most 0.5 | 0.3172 | 0.29 | 0.2965 | 0.3422 | 0.4165 | model |
 | model against transistors, largest code difference | at most 1 | 0 |  |  |  |  | model and schematic |
 | model against transistors, samples one code apart | at most 6 | 0 |  |  |  |  | model and schematic |
 | amplifier settling, rising step (%) | at most 1 | 0.009668 | 0.001886 | 0.02771 | 0.01194 | 0.03832 | extracted |
@@ -77,15 +77,15 @@ table with the model's parameters and the plots.
 | amplifier start-up (cycles) | at most 100 | 14 | 12 | 19 | 13 | 12 | schematic |
 | VCMH buffer phase margin (deg) | at least 55 | 90.43 | 90.87 | 91.05 | 90.04 | 90.16 | schematic |
 | fine comparator offset sigma, 40 samples (mV) | at most 5 | 3.51 | 3.291 | 3.296 | 3.825 | 4.797 | schematic |
-| amplifier residual offset sigma, 20 samples (mV) | at most 0.5 | 0.5542 | 0.4593 | 0.4127 | 0.7546 | 0.6784 | schematic |
+| amplifier residual offset sigma, 20 samples (mV) | at most 0.5 | 0.598 | 0.4971 | 0.4934 | 0.7081 | 0.6881 | schematic |
 | coarse comparator offset sigma, 40 samples (mV) | at most 4 | 3.375 | 3.175 | 3.38 | 3.562 | 3.793 | schematic |
-| coarse threshold shift at the strobe (LSB) | at most 0.4 | 0.139 | 0.1176 | 0.09996 | 0.1605 | 0.1455 | schematic |
+| coarse threshold shift at the strobe (LSB) | at most 0.4 | 0.1541 | 0.1208 | 0.104 | 0.2029 | 0.1673 | schematic |
 | coarse errors after a far sample | 0 | 0 | 0 | 0 | 0 | 0 | schematic |
 | coarse errors 0.5 LSB from a threshold | 0 | 0 | 0 | 0 | 0 | 0 | schematic |
-| coarse decision time (ns) | at most 1 | 0.3602 | 0.4955 | 0.5517 | 0.2409 | 0.3177 | schematic |
+| coarse decision time (ns) | at most 1 | 0.3593 | 0.4963 | 0.5512 | 0.2389 | 0.3162 | schematic |
 | input and reference gate resistance (Ohm) | at most 500 | 175.2 | 300.7 | 423.3 | 98.54 | 164.6 | schematic |
-| PH1 to PH2 non-overlap, shortest (ns) | at least 0.3 | 0.5851 | 0.8495 | 0.8112 | 0.4197 | 0.4704 | schematic |
-| PH1 to PH2 non-overlap, longest (ns) | at most 1.0 | 0.5856 | 0.8541 | 0.8156 | 0.4231 | 0.472 | schematic |
+| PH1 to PH2 non-overlap, shortest (ns) | at least 0.3 | 0.5852 | 0.8495 | 0.8112 | 0.4223 | 0.4704 | schematic |
+| PH1 to PH2 non-overlap, longest (ns) | at most 1.0 | 0.589 | 0.8593 | 0.8202 | 0.4231 | 0.4747 | schematic |
 | fine strobe width (ns) | at least 3 | 5.317 | 7.506 | 7.662 | 3.68 | 4.365 | schematic |
 | fine strobe end to plate release (ns) | at least 10 | 19.66 | 17.43 | 17.3 | 21.29 | 20.62 | schematic |
 | encoder bench failures | 0 | 0 |  |  |  |  | logic |
@@ -98,14 +98,16 @@ table with the model's parameters and the plots.
 | encoder hold slack, fast, 5% derate (ns) | at least 0 | 0.539 |  |  |  |  | logic |
 
 At every corner the staircase and the far-code and over-range samples convert to their ideal
-codes, and the model meets DNL and SNDR with margin (0.41 LSB and 36.35 dB at ff_hot, the
+codes, and the model meets DNL and SNDR with margin (0.42 LSB and 36.32 dB at ff_hot, the
 worst corner). The one row still missed is the project's own budget for the amplifier's
-residual offset on the schematic (0.75 mV at ff_cold against 0.5 mV). The converter benches
-and the amplifier rows of `signoff/urbis.toml` still simulate the schematic amplifier, because
-the drawn one puts the converter's common mode 19.9 mV below VCMH at tt in a scratch run,
-beyond the 10 mV that the converter benches hold; the drawn amplifier's rows are judged in `signoff/resamp.toml`, and the model simulates
-its extraction. Everything open is listed with its figure and reason in `signoff/pending`,
-which `make test` prints.
+residual offset on the schematic (0.71 mV at ff_cold against 0.5 mV). Narrower auto-zero
+switches meet it, but they lift the drawn amplifier's common mode past the start-up bench's
+bound at ss_cold (doc/failures.md). The converter benches and the amplifier rows of
+`signoff/urbis.toml` simulate the schematic amplifier, because the drawn one puts the
+converter's common mode 20.2 mV below VCMH at tt in a scratch run, beyond the 10 mV that the
+converter benches hold. The drawn amplifier's rows are judged in `signoff/resamp.toml`, and the
+model simulates its extraction. Everything open is listed with its figure and reason in
+`signoff/pending`, which `make test` prints.
 
 ## Converter benches
 
@@ -127,13 +129,13 @@ of amplify differed by at most 0.04 mV, the common mode at the first judged step
 0.3 mV, and the CPU time fell from 119 to 92 s at tt and from 103 to 75 s at ss_hot.
 
 The start-up bench runs with a 0.5 ns step: at tt it counted 11 cycles with both 0.1 ns and
-0.5 ns, its common mode at the end differed by 0.05 mV, and it took 82 s of CPU instead of
-244 s. It watches 150 cycles, one and a half times the limit of 100, so an amplifier that
-settles late or never reads more than the limit. The amplifier step bench runs with a 0.5 ns step limit too: the settling errors at tt
-on the schematic read 0.0076 and 0.0076% against 0.0079 and 0.0075% at 0.1 ns, and 0.0273 and
-0.0222% against 0.0285 and 0.0233% at ss_hot on the extraction, with the same gain to four
-digits, in 48 instead of 123 s of CPU (`signoff sim` runs of scratch copies of the deck). The
-coarse comparator bench keeps 0.2 ns and `1e-4` (doc/failures.md).
+0.5 ns, its common mode at the end differed by 0.05 mV, and it took 82 s of CPU instead of 244 s.
+It watches 150 cycles, one and a half times the limit of 100, so an amplifier that settles late
+or never reads more than the limit. The amplifier step bench runs with a 0.5 ns step limit too:
+the settling errors at tt on the schematic read 0.0076 and 0.0076% against 0.0079 and 0.0075%
+at 0.1 ns, and 0.0273 and 0.0222% against 0.0285 and 0.0233% at ss_hot on the extraction, with
+the same gain to four digits, in 48 instead of 123 s of CPU (`signoff sim` runs of scratch
+copies of the deck). The coarse comparator bench keeps 0.2 ns and `1e-4` (doc/failures.md).
 
 ## Error-and-noise model
 
@@ -286,7 +288,7 @@ Every input is driven by an `inv_2` and every output carries 10 fF. The flow rep
 at both corners (`ss_100C_1v60` and `ff_n40C_1v95`) with a hold margin of 0.1 ns, on a die of
 60 um by 60 um, with `OR_SEED = 1` and 2 threads.
 
-| figure | limit | CI run of 961fe49 |
+| figure | limit | CI run of 613721a |
 | --- | --- | --- |
 | route_violations | 0 | 0 |
 | setup_slack_slow_ns | at least 0 | 9.149 |
@@ -313,38 +315,44 @@ thirds of the CPU time.
 
 The faults are `[[fault]]` entries, so `signoff run` applies each patch to a copy and checks that
 the row or check fails there. The figures are those of the faulty copies in the CI run of
-commit 961fe49.
+commit 613721a.
 
 ## Run time
 
-The CI run above took 1850 s (30.8 minutes) of wall time on 8 cores and 198.6 minutes of CPU
+The CI run above took 1018 s (17.0 minutes) of wall time on 8 cores and 108.1 minutes of CPU
 in all (user and system time of `.ci/run` and everything it started), against the 30 minutes
-and 200 CPU minutes that keep it inside two hours on a machine with 2 cores. The wall time is
-over by 0.8 minutes and the CPU time is under by less than the spread between runs, so the
-budget is listed in `signoff/pending`. Three runs on clean clones this far:
+and 200 CPU minutes that keep it inside two hours on a machine with 2 cores.
 
-| commit | configurations | converter `reltol` | CPU minutes | wall minutes | result |
-| --- | --- | --- | --- | --- | --- |
-| fb2adcb | both at once | 1e-3 | 287.1 | 44.8 | failed (start-up at ss_cold, since fixed) |
-| 87aa579 | one after the other | 3e-3 | 218.9 | 33.2 | passed, `SIGNOFF OPEN` |
-| 961fe49 | one after the other | 3e-3 | 198.6 | 30.8 | passed, `SIGNOFF OPEN` |
+The CPU time depends on the machine. The converter benches print the CPU time of each ngspice
+run, and a staircase period at tt cost 5.1 s in this run against about 8.8 s in the runs of
+961fe49 and before, which ran on a slower machine. The same benches therefore take about 1.7
+times as long there, which put the run of 961fe49 at 198.6 CPU minutes and 30.8 minutes, at
+the edge of the budget. On such a machine the coarse comparator bench and the staircase are
+the first places to cut. Runs on clean clones this far:
 
-The second and third runs differ in the design only by the VCMH reservoir, so most of the 20
-minutes between them is the spread of the machine. Running the two configurations at once put
-twice as many simulations as cores on the machine, which raised the CPU time of each
-converter period from about 10 to about 14 s. The converter benches print the CPU time of
-each ngspice run; summed over the corners in the last run:
+| commit | machine | configurations | converter `reltol` | CPU minutes | wall minutes | result |
+| --- | --- | --- | --- | --- | --- | --- |
+| fb2adcb | slower | both at once | 1e-3 | 287.1 | 44.8 | failed (start-up at ss_cold, since fixed) |
+| 87aa579 | slower | one after the other | 3e-3 | 218.9 | 33.2 | passed, `SIGNOFF OPEN` |
+| 961fe49 | slower | one after the other | 3e-3 | 198.6 | 30.8 | passed, `SIGNOFF OPEN` |
+| f724bd4 | this one | one after the other | 3e-3 | 112.7 | 18.7 | passed, `SIGNOFF OPEN` |
+| 613721a | this one | one after the other | 3e-3 | 108.1 | 17.0 | passed, `SIGNOFF OPEN` |
+
+Running the two configurations at once put twice as many simulations as cores on the machine,
+which raised the CPU time of each converter period from about 10 to about 14 s. In the run of
+613721a the converter benches printed these CPU times, summed over the corners:
 
 | runs | CPU seconds |
 | --- | --- |
-| staircase, five corners | 2895 |
-| far-code runs, five corners | 1078 |
-| agreement staircase, tt | 544 |
-| amplifier settling runs before each converter run | 347 |
-| model block runs, five corners | 597 |
-| model block runs under the planted fine pair fault | 536 |
+| staircase, five corners, with their settling runs | 1822 |
+| far-code runs, five corners, with their settling runs | 752 |
+| agreement staircase at tt, with its settling run | 375 |
+| model block runs, five corners | 282 |
+| model block runs under the planted fine pair fault | 307 |
 
-These add up to 100 of the 199 CPU minutes. The rest is spent in the block benches, which do
-not print their time: the coarse comparator bench (about 8 minutes a corner), the
-comparators' and amplifier's mismatch runs, the amplifier benches in both configurations, the
-encoder flow (about 5.5 minutes), the start-up fault, and the build.
+These add up to 59 of the 108 CPU minutes. The block benches do not print their time, but each
+of their ngspice runs uses one core, so the time from a run's folder being made to its log's
+last write is close to its CPU time: about 1003 s for the coarse comparator bench over the five
+corners, 322 and 284 s for the coarse and fine comparators' 200 mismatch runs each, 163 and
+125 s for the amplifier start-up in the two configurations, and 113 s for the amplifier's 100
+offset runs. The encoder flow, the build and the other planted faults take the rest.

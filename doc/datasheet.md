@@ -55,13 +55,13 @@ Each period is 50 ns. The clock generator derives every phase from CK1 and CK2.
 | PH1E falls, top plates released (sampling instant) | 25.0 |
 | PH1 falls, bottom plates released | 25.3 |
 | PH2 rises, coarse capacitors move to their threshold taps | 25.8 |
-| STC rises, coarse decision | 27.2 |
+| STC rises, coarse decision | 27.6 |
 | reference gates closed, residues settle | about 28 |
 
 The times are those that the `clk_phases` bench printed at tt in the CI run of commit
-961fe49 (schematic), counted from the rise of STF and rounded to 0.1 ns. STC follows PH2 by
-0.9 to 2.0 ns over the corners, so the kick of the coarse capacitors on the taps has fallen to
-at most 0.16 LSB at the strobe. The fine strobe is a pulse that ends 3.7 to 7.7 ns after it
+613721a (schematic), counted from the rise of STF and rounded to 0.1 ns. STC follows PH2 by
+1.15 to 2.54 ns over the corners, so the kick of the coarse capacitors on the taps has fallen
+to at most 0.20 LSB at the strobe. The fine strobe is a pulse that ends 3.7 to 7.7 ns after it
 starts over the five corners, so every fine comparator is back in reset well before its top
 plates are released.
 
@@ -71,7 +71,7 @@ of a sample appears 75 ns after its sampling instant.
 
 ## Performance
 
-Every figure below comes from one run, `.ci/run` on a clean clone of commit 961fe49, which
+Every figure below comes from one run, `.ci/run` on a clean clone of commit 613721a, which
 ran `signoff run` whole on `signoff/resamp.toml` and then `signoff/urbis.toml` at the five
 corners. The view column says what each bench simulated:
 
@@ -96,10 +96,10 @@ and the converter benches' logs.
 | staircase falling steps | 0 | 0 | 0 | 0 | 0 | 0 | schematic |
 | far-code and over-range error (LSB) | at most 1 | 0 | 0 | 0 | 0 | 0 | schematic |
 | analog power (mW) | at most 7.5 | 3.713 |  |  |  |  | schematic |
-| DNL, 95th-percentile instance of 200 (LSB) | at most 0.6 | 0.3106 | 0.2898 | 0.3007 | 0.3474 | 0.4139 | model |
-| SNDR at 9.9 MHz, 5th-percentile instance (dB) | at least 35.5 | 36.67 | 36.71 | 36.75 | 36.56 | 36.35 | model |
-| DNL at 40 MS/s, stretch (LSB) | at most 0.6 | 0.3125 | 0.296 | 0.3027 | 0.3496 | 0.4293 | model |
-| INL, 95th-percentile instance, stretch (LSB) | at most 0.5 | 0.3072 | 0.2872 | 0.2891 | 0.3472 | 0.4136 | model |
+| DNL, 95th-percentile instance of 200 (LSB) | at most 0.6 | 0.3106 | 0.2913 | 0.3007 | 0.3441 | 0.4208 | model |
+| SNDR at 9.9 MHz, 5th-percentile instance (dB) | at least 35.5 | 36.66 | 36.69 | 36.73 | 36.54 | 36.32 | model |
+| DNL at 40 MS/s, stretch (LSB) | at most 0.6 | 0.3104 | 0.2931 | 0.3025 | 0.3504 | 0.4193 | model |
+| INL, 95th-percentile instance, stretch (LSB) | at most 0.5 | 0.3172 | 0.29 | 0.2965 | 0.3422 | 0.4165 | model |
 | model against transistors, largest code difference | at most 1 | 0 |  |  |  |  | model and schematic |
 | model against transistors, samples one code apart | at most 6 | 0 |  |  |  |  | model and schematic |
 | amplifier settling, rising step (%) | at most 1 | 0.009668 | 0.001886 | 0.02771 | 0.01194 | 0.03832 | extracted |
@@ -118,15 +118,15 @@ and the converter benches' logs.
 | amplifier start-up (cycles) | at most 100 | 14 | 12 | 19 | 13 | 12 | schematic |
 | VCMH buffer phase margin (deg) | at least 55 | 90.43 | 90.87 | 91.05 | 90.04 | 90.16 | schematic |
 | fine comparator offset sigma, 40 samples (mV) | at most 5 | 3.51 | 3.291 | 3.296 | 3.825 | 4.797 | schematic |
-| amplifier residual offset sigma, 20 samples (mV) | at most 0.5 | 0.5542 | 0.4593 | 0.4127 | 0.7546 | 0.6784 | schematic |
+| amplifier residual offset sigma, 20 samples (mV) | at most 0.5 | 0.598 | 0.4971 | 0.4934 | 0.7081 | 0.6881 | schematic |
 | coarse comparator offset sigma, 40 samples (mV) | at most 4 | 3.375 | 3.175 | 3.38 | 3.562 | 3.793 | schematic |
-| coarse threshold shift at the strobe (LSB) | at most 0.4 | 0.139 | 0.1176 | 0.09996 | 0.1605 | 0.1455 | schematic |
+| coarse threshold shift at the strobe (LSB) | at most 0.4 | 0.1541 | 0.1208 | 0.104 | 0.2029 | 0.1673 | schematic |
 | coarse errors after a far sample | 0 | 0 | 0 | 0 | 0 | 0 | schematic |
 | coarse errors 0.5 LSB from a threshold | 0 | 0 | 0 | 0 | 0 | 0 | schematic |
-| coarse decision time (ns) | at most 1 | 0.3602 | 0.4955 | 0.5517 | 0.2409 | 0.3177 | schematic |
+| coarse decision time (ns) | at most 1 | 0.3593 | 0.4963 | 0.5512 | 0.2389 | 0.3162 | schematic |
 | input and reference gate resistance (Ohm) | at most 500 | 175.2 | 300.7 | 423.3 | 98.54 | 164.6 | schematic |
-| PH1 to PH2 non-overlap, shortest (ns) | at least 0.3 | 0.5851 | 0.8495 | 0.8112 | 0.4197 | 0.4704 | schematic |
-| PH1 to PH2 non-overlap, longest (ns) | at most 1.0 | 0.5856 | 0.8541 | 0.8156 | 0.4231 | 0.472 | schematic |
+| PH1 to PH2 non-overlap, shortest (ns) | at least 0.3 | 0.5852 | 0.8495 | 0.8112 | 0.4223 | 0.4704 | schematic |
+| PH1 to PH2 non-overlap, longest (ns) | at most 1.0 | 0.589 | 0.8593 | 0.8202 | 0.4231 | 0.4747 | schematic |
 | fine strobe width (ns) | at least 3 | 5.317 | 7.506 | 7.662 | 3.68 | 4.365 | schematic |
 | fine strobe end to plate release (ns) | at least 10 | 19.66 | 17.43 | 17.3 | 21.29 | 20.62 | schematic |
 | encoder bench failures | 0 | 0 |  |  |  |  | logic |
@@ -140,10 +140,10 @@ and the converter benches' logs.
 
 Every binding row is met at every corner. The staircase and the far-code and over-range
 samples convert to their ideal codes at all five corners, with every amplifier's common mode
-between -6.3 and +6.9 mV from VCMH at the first judged step. The one row that is missed is the
-project's own budget for the amplifier's residual offset, on the schematic with 20 samples: 0.55,
-0.75 and 0.68 mV at tt, ff_cold and ff_hot against 0.5 mV. The model's own runs on the drawn
-amplifier (8 seeds) read 0.30 to 0.47 mV, and the DNL and SNDR above already carry them. The
+between -6.4 and +7.0 mV from VCMH at the first judged step. The one row that is missed is the
+project's own budget for the amplifier's residual offset, on the schematic with 20 samples: 0.60,
+0.71 and 0.69 mV at tt, ff_cold and ff_hot against 0.5 mV. The model's own runs on the drawn
+amplifier (8 seeds) read 0.40 to 0.54 mV, and the DNL and SNDR above already carry them. The
 DNL at 40 MS/s and the INL are stretch rows, which are printed and gate nothing.
 
 The model's codes agree with the transistors' on every step of the staircase at tt. Power is
@@ -163,7 +163,7 @@ preamplifier, and `sampling_noise_mv` from kT/C of the measured sampling units.
 | `gain` | 3.207 | 3.287 | 3.158 | 3.158 | 3.05 |
 | `settle_pct` | 0.009668 | 0.001886 | 0.02771 | 0.01194 | 0.03832 |
 | `settle_40msps_pct` | 2.203 | 2.24 | 5.852 | 0.6657 | 2.506 |
-| `resamp_offset_mv` | 0.3896 | 0.3335 | 0.3002 | 0.4658 | 0.4377 |
+| `resamp_offset_mv` | 0.4753 | 0.405 | 0.4011 | 0.5446 | 0.5325 |
 | `cap_sigma_pct` | 0.1319 | 0.1287 | 0.1287 | 0.1353 | 0.1353 |
 | `fine_offset_mv` | 3.593 | 3.332 | 3.355 | 3.948 | 4.606 |
 | `coarse_offset_mv` | 3.774 | 3.598 | 3.785 | 3.938 | 4.063 |
@@ -176,19 +176,19 @@ preamplifier, and `sampling_noise_mv` from kT/C of the measured sampling units.
 ![64-step staircase at tt](plots/stair_tt.png)
 
 The staircase is drawn by `tools/plot_stair.py` from the step table that `adc_stair` printed at
-tt in the CI run of commit 961fe49.
+tt in the CI run of commit 613721a.
 
 ![DNL and INL of the 95th-percentile instances](plots/model_dnl_inl.png)
 
 ![spectrum of the 5th-percentile SNDR instance](plots/model_spectrum.png)
 
 The DNL, INL and spectrum are drawn by `doc/plots/model_plots.py` from the parameters that the
-`model` bench wrote at ff_hot, the corner of the highest DNL, in the CI run of commit 961fe49.
+`model` bench wrote at ff_hot, the corner of the highest DNL, in the CI run of commit 613721a.
 
 ![residue amplifier step](plots/resamp_step.png)
 
 The step is drawn by `tools/plot_step.py` from the output that `resamp_step` wrote on the
-extracted amplifier at tt in `signoff/resamp.toml`, in the CI run of commit 961fe49. The
+extracted amplifier at tt in `signoff/resamp.toml`, in the CI run of commit 613721a. The
 dotted line marks the end of the 20 ns settling window.
 
 ![residue amplifier layout](plots/resamp_layout.png)
