@@ -22,7 +22,7 @@ corner is named, and are not repeated in CI; the README gives the signed-off fig
 - **Extracted amplifier in the converter.** With the drawn amplifier in the whole converter, scratch runs put every amplifier's common mode 25 mV below VCMH at the end of auto-zero at tt and 9.5 mV below at ss_cold, against the 10 mV that the converter benches require, although every code was right. The extracted amplifier alone reads -11.4 mV at tt in resamp_start, against -2.9 mV for the schematic, and the fine strobe's reset kick adds to it in the converter. The switched-capacitor CMFB turns any stray charge q on CTRL into an offset of about q over one refresh unit (30 fF), so a few tenths of a femtofarad of clock coupling already give millivolts. The converter and the amplifier rows of signoff/urbis.toml therefore still use the schematic with its estimated wire loads, and the extracted rows are judged in signoff/resamp.toml. A larger refresh capacitor and a CMFB reference that settles inside the phase are the next steps (open).
 - **Converter common mode at ss_hot (open).** With the fine strobe ending early in phase 1, the comparators' reset kick lands on VCMH through the held top plates and lifts it by about 30 mV at ss_hot. The buffer brings it back only to about 6 mV above its settled value by the end of auto-zero, so every amplifier's common mode reads 11.5 to 11.6 mV below VCMH there, beyond the converter benches' 10 mV bound (CI run, converter benches at ss_hot). At the other corners it reads -8.8 to +3.6 mV. A faster sinking path in the VCMH buffer, or a strobe that ends while the plates still float, is the next step.
 - **Offset bench with the reference gate on the wrong phase.** The offset bench drove the gate's inverter with WIN high in the amplify phase, so the reference gate opened at the start of amplify, its channel charge pulled both bottom plates about 200 mV down, and they floated. A nominal run showed the amplifier inputs 114 mV lower in amplify than in auto-zero, and capacitor mismatch turned that step into offset (1% on one feedback unit moved the offset by 0.32 mV). WIN is now low in amplify, as in the step and start-up benches. The earlier offset figures (0.41 to 0.75 mV over the corners, and the model's 0.30 to 0.47 mV) came from that bench.
-- **Residual offset 0.60 mV at tt and 0.71 mV at ff_cold.** With the corrected bench and W = 4 um auto-zero switches the offset missed its 0.5 mV (`signoff sim` runs, 20 samples). A 5 mV shift on one gate of a nominal run moved the input-referred offset by 0.27 mV for the auto-zero switch, 0.31 mV for the input pair, 0.08 mV for the VBP load and 0.04 mV for the CTRL load at ff_cold, but the switch has by far the larger mismatch. Three changes were tried. Half-width dummy switches on PH1E made it worse (0.70 and 0.96 mV on the old bench) because they turn on before the switch turns off and add their own mismatch. Loads of L = 2 um halved the pair's share but did not move the sigma on the old bench. Narrower switches did: at W = 2 um the offset read 0.43 mV at tt and 0.53 mV at ff_cold, and at W = 1 um 0.31, 0.25, 0.25, 0.38 and 0.36 mV at tt, ss_cold, ss_hot, ff_cold and ff_hot. At tt the auto-zero loop kept 74 deg of differential margin. The narrower switch also puts less charge on the amplifier inputs at the end of auto-zero, and the drawn amplifier's amplify-phase common mode rose by 3 to 6 mV, so resamp_start on the extraction read 150 cycles at ss_cold (+13.1 mV against 10 mV) in the CI run of a09b74c, where the 4 um switch had read +9.8 mV. With the refresh MIMs of that extraction scaled to twice their area the start-up still read +10.8 mV at ss_cold (scratch runs of the CI decks). A shift of the load replica moves every corner alike. Without the larger refresh MIM, the 3 mV that ss_cold needs would leave the converter benches 0.2 mV inside their bound at ss_hot (-6.8 mV there with the 1 um switch), and with it the margin at both ends would be about 1 mV. The switch is therefore back at 4/0.35 um and the offset row stays open until the common mode's spread over the corners shrinks. Scratch copies of the schematic start-up deck that also print VBP and CTRL show where ss_cold's excess comes from: there the amplify-phase common mode reads +7.8 mV while CTRL sits only 2.6 mV below VBP, so about 10 mV comes from switch charge in the CMFB, against -3.3 to +2.3 mV at the other four corners. The refresh transmission gates on CTRL have the least overdrive at ss_cold (CTRL at 0.70 V with a 1.62 V supply, in the start-up bench), so they are the next place to look (open).
+- **Residual offset 0.60 mV at tt and 0.71 mV at ff_cold.** With the corrected bench and W = 4 um auto-zero switches the offset missed its 0.5 mV (`signoff sim` runs, 20 samples). A 5 mV shift on one gate of a nominal run moved the input-referred offset by 0.27 mV for the auto-zero switch, 0.31 mV for the input pair, 0.08 mV for the VBP load and 0.04 mV for the CTRL load at ff_cold, but the switch has by far the larger mismatch. Three changes were tried. Half-width dummy switches on PH1E made it worse (0.70 and 0.96 mV on the old bench) because they turn on before the switch turns off and add their own mismatch. Loads of L = 2 um halved the pair's share but did not move the sigma on the old bench. Narrower switches did: at W = 2 um the offset read 0.43 mV at tt and 0.53 mV at ff_cold, and at W = 1 um 0.31, 0.25, 0.25, 0.38 and 0.36 mV at tt, ss_cold, ss_hot, ff_cold and ff_hot. At tt the auto-zero loop kept 74 deg of differential margin. The narrower switch also puts less charge on the amplifier inputs at the end of auto-zero, and the drawn amplifier's amplify-phase common mode rose by 3 to 6 mV, so resamp_start on the extraction read 150 cycles at ss_cold (+13.1 mV against 10 mV) in the CI run of a09b74c, where the 4 um switch had read +9.8 mV. With the refresh MIMs of that extraction scaled to twice their area the start-up still read +10.8 mV at ss_cold (scratch runs of the CI decks). A shift of the load replica moves every corner alike. Without the larger refresh MIM, the 3 mV that ss_cold needs would leave the converter benches 0.2 mV inside their bound at ss_hot (-6.8 mV there with the 1 um switch), and with it the margin at both ends would be about 1 mV. The switch is therefore back at 4/0.35 um and the offset row stays open until the common mode's spread over the corners shrinks. Scratch copies of the schematic start-up deck that also print VBP and CTRL show where ss_cold's excess comes from: there the amplify-phase common mode reads +7.8 mV while CTRL sits only 2.6 mV below VBP, so about 10 mV comes from switch charge in the CMFB, against -3.3 to +2.3 mV at the other four corners. The refresh transmission gates on CTRL have the least overdrive at ss_cold (CTRL at 0.70 V with a 1.62 V supply, in the start-up bench). With the 1 um switch, their NMOS at 0.42 um and at 2 um instead of 1 um moved every corner up or down together (ss_cold +14.8 and +10.1 mV on the extraction, and the auto-zero common mode down to -31 mV at ff_cold with 2 um) without closing the gap between ss_cold and the other corners, so the CMFB needs a reference or a switch that holds its charge balance at ss_cold (open).
 
 ## Comparators
 - **Fine offset 4.9 mV.** The latch NMOS added 0.4 mV per mV of its own mismatch. Latch NMOS of 4/0.5 um and a narrower tail gave 3.7 mV.
