@@ -464,7 +464,7 @@ C {lab_pin.sym} 2420 2350 0 0 {name=l302 lab=VSS}
 C {lab_pin.sym} 2380 2320 0 0 {name=l303 lab=ph2_core}
 C {lab_pin.sym} 2420 2320 0 0 {name=l304 lab=VSS}
 T {stcdly1: Wn=0.5 Wp=1 L=0.6
-long channel, 1.0 ns in six stages} 2600 2160 0 0 0.2 0.2 {}
+long channel, six stages put STC 1.7 ns after PH2 at tt} 2600 2160 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_01v8.sym} 3000 2200 0 0 {name=Mstcdly2p W=1 L=0.6 nf=1 mult=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 nrd=0.29 nrs=0.29 sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 3020 2230 0 0 {name=l305 lab=stcdly_2}
 C {lab_pin.sym} 3020 2170 0 0 {name=l306 lab=VDD}

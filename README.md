@@ -104,7 +104,8 @@ residual offset on the schematic (0.71 mV at ff_cold against 0.5 mV). Narrower a
 switches meet it, but they lift the drawn amplifier's common mode past the start-up bench's
 bound at ss_cold (doc/failures.md). The converter benches and the amplifier rows of
 `signoff/urbis.toml` simulate the schematic amplifier, because the drawn one puts the
-converter's common mode 20.2 mV below VCMH at tt in a scratch run, beyond the 10 mV that the
+converter's common mode 20.2 mV below VCMH at tt (a scratch far-code run of commit 613721a with
+the extraction swapped in for the schematic), beyond the 10 mV that the
 converter benches hold. The drawn amplifier's rows are judged in `signoff/resamp.toml`, and the
 model simulates its extraction. Everything open is listed with its figure and reason in
 `signoff/pending`, which `make test` prints.

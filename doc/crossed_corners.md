@@ -98,7 +98,8 @@ is set by CTRL against VBP from the load replica, and its spread over temperatur
 is the amplifier's open item in doc/failures.md. The case is listed in `signoff/pending`.
 
 Every other case is met. Two cases that failed in earlier runs are mended. The coarse threshold
-shift at ff_rc_high read 1.09 LSB with STC 0.69 ns after PH2 and 0.46 LSB with 0.9 ns, and reads
+shift at ff_rc_high read 1.09 LSB with STC 0.69 ns after PH2 (`signoff sim` of cmp_coarse on
+commit ce6c92d) and 0.46 LSB with 0.9 ns (`signoff run` of this file on commit 925fd46), and reads
 0.19 LSB with the present delay chain (L = 0.6 um). The coarse comparator offset read 4.19 and
-4.40 mV at ff_hot_low_vdd and ss_rc_low from 10 samples, and reads 3.90 and 3.86 mV there from
-40 samples.
+4.40 mV at ff_hot_low_vdd and ss_rc_low from 10 samples (`signoff sim` on commit 6915155), and
+reads 3.90 and 3.86 mV there from 40 samples. All of these are schematic figures.
