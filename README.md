@@ -259,6 +259,8 @@ without the estimated wire loads, and the amplifier rows on its extraction.
 
 ![residue amplifier layout](doc/plots/resamp_layout.png)
 
+The picture shows the drawing of commit 613721a, redrawn by `make layout-plot`.
+
 ## Encoder flow
 
 The encoder is taken from `rtl/urbis_enc.sv` to GDS by the stock OpenROAD flow on sky130hd.

@@ -194,4 +194,5 @@ dotted line marks the end of the 20 ns settling window.
 ![residue amplifier layout](plots/resamp_layout.png)
 
 The layout picture is made by `layout/plot.py` (`make layout-plot`) from the GDS that
-`layout/resamp.tcl` writes.
+`layout/resamp.tcl` writes, here the drawing of commit 613721a, which its CI run found DRC clean
+and LVS matched at 21,742 um2.
