@@ -341,7 +341,7 @@ the first places to cut. Runs on clean clones this far:
 | f724bd4 | this one | one after the other | 3e-3 | 112.7 | 18.7 | passed, `SIGNOFF OPEN` |
 | 613721a | this one | one after the other | 3e-3 | 108.1 | 17.0 | passed, `SIGNOFF OPEN` |
 | 2d99499 | this one | one after the other | 3e-3 | 96.4 | 15.0 | passed, `SIGNOFF OPEN`, the same figures as 613721a |
-| 8bdc171 | this one, shared | one after the other | 3e-3 | 142.6 | 35.4 | passed, `SIGNOFF OPEN`, the same figures as 613721a; for its first 27 minutes a stopped run still held the other 8 simulations, so its times are not budget figures |
+| 8bdc171 | this one, shared | one after the other | 3e-3 | 142.6 | 35.4 | passed, `SIGNOFF OPEN`, the same figures as 613721a; for its first 28 minutes an earlier run that had not stopped ran 8 more simulations on the same cores, so its times are not budget figures |
 
 Running the two configurations at once put twice as many simulations as cores on the machine,
 which raised the CPU time of each converter period from about 10 to about 14 s. In the run of
