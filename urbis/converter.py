@@ -90,9 +90,21 @@ def transient_lines(stop, saved, table, uic=False):
     ]
 
 
-def deck(title, header, netlist, core, inputs_lsb, initial=None, save_inner=(), reltol=RELTOL):
-    """Whole-converter deck for a list of inputs, one per period."""
-    stop = (len(inputs_lsb) + CODE_LATENCY_PERIODS) * PERIOD
+def held_input_lines(inputs_lsb):
+    """Input sources that hold each sample for one period."""
+    return [
+        f"vinp inp_s 0 pwl({input_pwl(inputs_lsb, 'p')})",
+        f"vinn inn_s 0 pwl({input_pwl(inputs_lsb, 'n')})",
+    ]
+
+
+def deck(title, header, netlist, core, inputs_lsb, initial=None, save_inner=(), reltol=RELTOL,
+         input_lines=None, periods=None):
+    """Whole-converter deck for a list of inputs, one per period, or for other input sources."""
+    if input_lines is None:
+        input_lines = held_input_lines(inputs_lsb)
+        periods = len(inputs_lsb)
+    stop = (periods + CODE_LATENCY_PERIODS) * PERIOD
     lines = [
         title,
         f".include {header}",
@@ -117,9 +129,8 @@ def deck(title, header, netlist, core, inputs_lsb, initial=None, save_inner=(), 
         "rck2 ck2_s ck2 50",
         "",
         "* input through 50 Ohm",
-        f"vinp inp_s 0 pwl({input_pwl(inputs_lsb, 'p')})",
+        *input_lines,
         "rinp inp_s inp 50",
-        f"vinn inn_s 0 pwl({input_pwl(inputs_lsb, 'n')})",
         "rinn inn_s inn 50",
         "",
         "* converter",
@@ -288,16 +299,20 @@ def settled_state(waves, cycles=SETTLE_CYCLES):
     return initial, vcmh
 
 
-def signoff_conversions(label, warmup, judged, cm_limit=10e-3):
-    """Run warm-up and judged inputs at the signoff corner; return the judged codes and power."""
-    root = PROJECT
+def signoff_setting():
+    """Header, netlist, run folder, corner and supply of the signoff run."""
     header = os.environ.get("SIGNOFF_HEADER")
     netlist = os.environ.get("SIGNOFF_NETLIST")
     if not header or not netlist or "SIGNOFF_VDD" not in os.environ:
         raise MeasureError("SIGNOFF_HEADER, SIGNOFF_NETLIST and SIGNOFF_VDD must be set")
-    folder = Path(os.environ.get("SIGNOFF_DIR", root / "build" / label))
-    corner = os.environ.get("SIGNOFF_CORNER", "tt")
-    vdd = float(os.environ["SIGNOFF_VDD"])
+    return header, netlist, os.environ.get("SIGNOFF_CORNER", "tt"), float(os.environ["SIGNOFF_VDD"])
+
+
+def settled_converter_run(label, first_judged, periods=None, inputs=None, input_lines=None,
+                          save_inner=(), reltol=RELTOL, cm_limit=10e-3, folder=None):
+    """Settle the amplifiers, run the converter and check its start; return the waves."""
+    header, netlist, corner, vdd = signoff_setting()
+    folder = Path(folder or os.environ.get("SIGNOFF_DIR", PROJECT / "build" / label))
 
     # settle the amplifiers at this corner
     run_ngspice(settle_deck(f"URBIS amplifier settling at {corner}", header, netlist), folder, "settle")
@@ -306,19 +321,26 @@ def signoff_conversions(label, warmup, judged, cm_limit=10e-3):
           + " ".join(f"{initial[f'xcore.xamp{amp}.ctrl']:.4f}" for amp in range(4)) + " V")
 
     # run the converter
-    inputs = list(warmup) + list(judged)
-    text = deck(f"URBIS {label} at {corner}", header, netlist, root / "spice" / "urbis_core.spice",
-                inputs, initial=initial)
+    text = deck(f"URBIS {label} at {corner}", header, netlist, PROJECT / "spice" / "urbis_core.spice",
+                inputs or [], initial=initial, save_inner=save_inner, reltol=reltol,
+                input_lines=input_lines, periods=periods)
     run_ngspice(text, folder, label)
     waves = read_waves(folder / "wave.txt")
 
     # check the start before judging
-    first = len(warmup)
-    cm = common_mode_errors(waves, first)
+    cm = common_mode_errors(waves, first_judged)
     print("amplifier common mode at the first judged step (mV): "
           + " ".join(f"{1e3 * value:+.2f}" for value in cm))
     if max(abs(value) for value in cm) > cm_limit:
         raise MeasureError("an amplifier common mode is more than 10 mV from VCMH at the first judged step")
+    return waves, vdd, cm
+
+
+def signoff_conversions(label, warmup, judged, cm_limit=10e-3):
+    """Run warm-up and judged inputs at the signoff corner; return the judged codes and power."""
+    inputs = list(warmup) + list(judged)
+    first = len(warmup)
+    waves, vdd, cm = settled_converter_run(label, first, inputs=inputs, cm_limit=cm_limit)
     judged_codes = codes(waves, vdd, len(inputs))[first:]
     undecoded = [index for index, code in enumerate(judged_codes) if code is None]
     if undecoded:
