@@ -267,9 +267,10 @@ make test
 ```
 
 Both create a Python environment in `build/venv` from `requirements.txt`. `.ci/run` installs
-the system packages it needs and then calls `make test`. `make crossed` runs the blocks at the
-crossed corners (doc/crossed_corners.md), and `make layout-plot` redraws the layout picture;
-neither is part of CI.
+the system packages it needs, measures the calibrated period with `make calibrate` and then
+calls `make test`. `make crossed` runs the blocks at the crossed corners
+(doc/crossed_corners.md), and `make layout-plot` redraws the layout picture; neither is part
+of CI.
 
 ## Layout of the repository
 
@@ -285,7 +286,7 @@ neither is part of CI.
 | `tests/` | unit tests of the figures, the encoder co-simulation and the flow reports; `tests/faults/` holds the planted faults |
 | `signoff/` | sign-off configurations, the locked limits and the open items; `signoff/crossed/` is outside CI |
 | `doc/` | datasheet, model guide, design review, design failures and the crossed corners; `doc/plots/` holds the plots and the model's plot script |
-| `tools/` | the staircase and step plot scripts and the results and crossed-corner table scripts |
+| `tools/` | the staircase and step plot scripts, the results and crossed-corner table scripts, and the frozen calibration deck in `tools/calibration/` |
 
 The leaf schematics, the core netlist, the coarse comparator bench and the clock lists of the
 amplifier step bench were first drafted with small scripts that are not kept; they are edited
@@ -400,6 +401,17 @@ on clean clones this far:
 | 7542aa7 | this one | one after the other | 3e-3 | 99.4 | 15.9 | passed, `SIGNOFF PASS` for both configurations, with the drawn amplifier in every converter bench |
 | fcb23e3 | this one | one after the other | 3e-3 | 93.4 | 15.0 | passed, `SIGNOFF PASS` for both, every figure the same as 7542aa7 (the commits between change documents, tests and the crossed corners only); tools run with no HOME set |
 | 97aa160 | this one | one after the other | 3e-3 | 90.8 | 14.8 | passed, `SIGNOFF PASS` for both, every figure the same as 7542aa7; clean clone with nothing beside it, so the lock check was not applicable |
+
+CPU seconds can only be compared between runs on the same machine, so `.ci/run` also counts
+them in calibrated periods. A calibrated period is the CPU time of one period of the
+calibration deck in `tools/calibration/`, ten periods of the whole converter at tt on the
+schematic netlists, which `make calibrate` runs on one thread at the start of the same CI run.
+The deck and its netlists are frozen, so the unit follows the machine and not the design. The
+last lines of `.ci/run` give the calibrated period, then the wall time and the CPU time of
+`.ci/run` and everything it started, each in seconds and divided by the calibrated period, on
+lines of the form `CI CPU: S s, P calibrated periods`. Three runs of `make calibrate` on this
+machine, while other simulations shared it, measured 12.85, 13.04 and 13.39 s a period.
+`tools/calibration/README.md` describes the deck and how it was made.
 
 In the run of 7542aa7 the benches of `signoff/urbis.toml` took about these CPU times, summed
 over the corners. The converter and model benches print theirs. For the block benches the time
