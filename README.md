@@ -409,8 +409,9 @@ schematic netlists, which `make calibrate` runs on one thread at the start of th
 The deck and its netlists are frozen, so the unit follows the machine and not the design. The
 last lines of `.ci/run` give the calibrated period, then the wall time and the CPU time of
 `.ci/run` and everything it started, each in seconds and divided by the calibrated period, on
-lines of the form `CI CPU: S s, P calibrated periods`. Three runs of `make calibrate` on this
-machine, while other simulations shared it, measured 12.85, 13.04 and 13.39 s a period.
+lines of the form `CI CPU: S s, P calibrated periods`. Three runs of `make calibrate` at commit
+cd8ae52 on this machine, while other simulations shared it, measured 12.85, 13.04 and 13.39 s
+a period.
 `tools/calibration/README.md` describes the deck and how it was made.
 
 In the run of 7542aa7 the benches of `signoff/urbis.toml` took about these CPU times, summed
