@@ -24,9 +24,10 @@ COARSE_BITS = 7
 FINE_BITS = 16
 CODE_BITS = 6
 
-# The whole converter runs at a looser tolerance than the kit-wide 1e-4, which cuts its cost
-# by more than half; codes and residues matched at each step (README, converter benches).
-RELTOL = 3e-3
+# The whole converter runs at reltol=1e-3. Against 1e-4 its sine runs kept every code, and the
+# residue lines at the fine strobe stayed within 0.01 LSB at the input, where 3e-3 moved them
+# by up to 0.03 LSB.
+RELTOL = 1e-3
 
 # The amplifiers settle in a short run of their own before each conversion run, because a
 # switched-capacitor CMFB has no DC path and needs tens of cycles to recover from a bad start.

@@ -98,6 +98,7 @@ an entry names `signoff sim` runs, they were run as scratch copies of the far-co
 start-up file that `signoff` writes. That deck unchanged took 5950 time points, 1696 rejected
 ones and 31419 Newton iterations, with the same codes as the bench. The machine was shared with
 other runs, so the CPU seconds of one deck scatter by about 20 % and the counts decide.
+- **Converter decks at `reltol=3e-3`.** The continuous-sine deck of commit b52ae9e (`signoff sim` of `adc_sine`, whose decks were then rerun by hand with only the tolerance changed, from the same start values) was run at `3e-3`, `1e-3` and `1e-4` at ss_cold, ff_cold and ff_hot. Every code was the same in all three. Against `1e-4`, the residue lines at the fine strobe moved by up to 0.010, 0.029 and 0.026 LSB at the input at `3e-3`, and by up to 0.005, 0.010 and 0.006 LSB at `1e-3`, at ss_cold, ff_cold and ff_hot, taken through each run's own gain (3.45 to 3.67). The 0.02 LSB that a near-threshold decision can afford rules out `3e-3`, so the converter decks run at `1e-3`. The conversion runs took 457, 530 and 409 s of CPU at `3e-3`, 573, 596 and 496 s at `1e-3`, and 1213, 1201 and 1044 s at `1e-4`, on a shared machine. `set xtrtol=7` with `1e-3` at ff_cold (507 s) kept the codes but put one residue line 0.88 V away at a fine strobe, so it was not kept.
 - **Truncation tolerance ignored.** `trtol` of 1 and 20 gave exactly the same run as the deck without it, as did `itl4=40` and the code-model input steps `convstep` and `convabsstep` of 10. ngspice sets `trtol` to 1 for the whole circuit whenever it holds an XSPICE device, and only `set xtrtol` overrides that, so the encoder's bridges put the converter decks at `trtol=1`. The same deck without the encoder and its bridges took 2882 time points.
 - **`xtrtol` of 2, 3 and 7.** With `set xtrtol=2` and the 2 ns step limit the staircase at tt kept its 64 codes in 32 % fewer time points (10515 against 15504) and 209 s of CPU against 309 s, and the far-code runs at tt, ss_hot, ss_cold and ff_cold kept theirs. At ss_cold, though, two residues in each of the periods of 7.5 and 56.5 LSB differed by 0.9 V from the bench, because a coarse decision 0.5 LSB from T1 went the other way, while a reference run at `reltol=1e-3` matched the bench within 0.05 mV. The staircase at ss_cold then read 8, 19 and 49 at 10.5, 20.5 and 50.5 LSB, with one falling step, and at ss_hot a largest error of 1 LSB (`signoff sim` runs of commit 8b03f02, since reverted). At 3 (3907 time points at tt) residues in several periods differed by 0.9 V for the same reason, and at 7 (2946 time points, without the start-up file of `signoff`) 13 of the 22 far-code samples at tt were wrong, the first 60.5 LSB reading 49. The decks stay at 1.
 - **Gear integration.** `method=gear` took 8569 time points and 187 s of CPU against 151 s, with the same codes.
