@@ -4,8 +4,10 @@ Design review
 The plan was reviewed before design by reviewers who worked concrete cases through it by hand.
 A second reading of the plan added case S1, and the converter runs added S2 and S3. Cases D1 to
 D8 come from a reading of the landed design: its leaf schematics, its model, and the drawn
-amplifier run inside the converter. Each case below held for the plan or the design and was
-fixed there, except D7. The last column names the bench or run that covers it in this project.
+amplifier run inside the converter. Cases E12 and E13 come from a later reading of the converter
+on its drawn amplifier and from transistor runs with a continuous input. Each case below held
+for the plan or the design and was fixed there, except those whose fix column says otherwise.
+The last column names the bench or run that covers it in this project.
 
 The fixes of D1 to D6 change sizes, the replica in the bias block, the refresh units' place in
 the layout and the fine comparator, and keep the plan's architecture (a switched-capacitor CMFB
@@ -184,3 +186,15 @@ with a load replica, top plates reset to VCMH), so the plan was not reviewed aga
        with the values that the given sigmas imply. Each mutation named in the case was applied
        to a scratch copy and failed at least one of them.
      - ``tests/test_model_monte_carlo.py``
+   * - E12
+     - The converter decks ran at ``reltol=3e-3``, which had been compared with tighter
+       tolerances only at tt and ss_hot on older designs, on residues read 20 ns after the gates
+       close. On the continuous-sine deck, ``3e-3`` moved the residue lines at the fine strobe
+       by up to 0.010, 0.029 and 0.026 LSB at the input against ``1e-4`` at ss_cold, ff_cold
+       and ff_hot, more than the 0.02 LSB that a near-threshold decision can afford.
+     - moderate
+     - The converter decks run at ``1e-3``, which kept every code and stayed within 0.005 to
+       0.010 LSB of ``1e-4`` at the same corners, for about 1.2 times the CPU of ``3e-3``
+       (``1e-4`` costs 2.6 times).
+     - The comparison runs in ``doc/failures.md`` (converter decks at ``reltol=3e-3``);
+       ``adc_stair``, ``adc_jump``, ``agree`` and ``adc_sine`` at ``1e-3``
