@@ -148,15 +148,16 @@ corner and on the same netlists, and starts the converter's CMFB nodes, outputs 
 nodes there. Two warm-up conversions follow, and the bench judges nothing unless every
 amplifier's output common mode is within 10 mV of VCMH at the first judged step.
 
-The converter decks run at `reltol=3e-3`, while every other bench keeps the kit-wide `1e-4`.
-The staircase at tt was first run at `1e-4` and `1e-3` on the circuits of commit 0d164c2
-(scratch copies of the bench deck, 71 periods): the 64 codes were identical, the largest
-difference between the residues at the end of amplify was 0.054 mV against a residue LSB of
-62 mV, and the run took 12.7 minutes of CPU at `1e-3` against 25.7 at `1e-4`. Ten-period
-converter runs at tt and ss_hot (two warm-up conversions, then 12.5, 60.5, 20.5, 44.5, 7.5 and
-56.5 LSB) then compared `1e-3` with `3e-3`: every code was the same, the residues at the end
-of amplify differed by at most 0.04 mV, the common mode at the first judged step by at most
-0.3 mV, and the CPU time fell from 119 to 92 s at tt and from 103 to 75 s at ss_hot.
+`adc_sine` converts a continuous sine in the same way (see below), and `agree` runs the
+staircase at tt for the model comparison.
+
+The converter decks run at `reltol=1e-3`, while every other bench keeps the kit-wide `1e-4`.
+The continuous-sine deck of commit b52ae9e was run at `3e-3`, `1e-3` and `1e-4` at ss_cold, ff_cold and ff_hot,
+each from the same start values. Every code was the same in all three. Against `1e-4`, the
+residue lines at the fine strobe moved by up to 0.029 LSB at the input at `3e-3`, which the
+decks used before, and by up to 0.010 LSB at `1e-3`. A near-threshold decision can afford
+0.02 LSB, so `1e-3` was kept. It costs about 1.2 times the CPU of `3e-3`, and `1e-4` about 2.6
+times (doc/failures.md).
 
 Note that ngspice lowers `trtol` from 7 to 1 for a circuit with XSPICE devices, so the
 encoder's bridges put the conversion run at `trtol=1`, and that a `trtol` of 2 already cost
@@ -181,6 +182,33 @@ phase, and the figure is the mean of the last four periods, whose slope must sta
 bench runs at a 0.25 ns step limit: against 0.1 ns, four mismatch samples at tt read the same
 offsets within 0.2 uV and common modes within 0.18 mV, and a 22-period version of the deck took
 4.95 s of CPU against 8.7 s (scratch copies of the deck on the schematic of commit e9c8e5d).
+
+## Continuous input
+
+The held staircase gives the circuit most of a phase to recover after each step, so `adc_sine`
+drives the converter with a continuous sine through the bench's 50 Ohm. It runs at -0.5 dBFS
+and 9.375 MHz, 15 cycles in 32 samples, so the samples fall on 32 evenly spaced phases of the
+sine, its zero crossings and peaks included. One settling run and one transient at each corner
+give every figure:
+
+| figure | limit | how it is taken |
+| --- | --- | --- |
+| `sampling_instant_ns` | -1 to 1 ns | the shift of the sampling instants, against the fall of PH1E, that fits code + 0.5 to the input by least squares |
+| `centre_error_max_lsb` | at most 1 LSB | the largest distance of a code's centre from the input at the fitted instant |
+| `resolved_error_max_lsb` | at most 0.25 LSB | the input at which adjacent residues cross zero at the rise of STF, each residue taken as its change since PH1E fell, against the input at the fitted instant |
+| `correction_max_lsb` | at most 0.8 LSB | how far that residue-resolved input lies outside the segment of the coarse code |
+| `sndr_loss_db` | at most 0.5 dB | the SNDR of the 32 codes below that of an ideal 6-bit quantizer fed the same input samples |
+
+The ideal is taken from v(REFT) - v(REFB) at the core's pins in the same run, because the
+10 Ohm into the 4 kOhm string shortens the span by about 0.5%. The 0.8 LSB of correction is
+what the 2 LSB range leaves after three sigma of coarse offset and the tap transient at the
+strobe. A 32-sample record can beat the ideal quantizer on the same samples, so the SNDR loss
+can be negative. The bench prints every sample with its input, code, coarse code,
+residue-resolved input and correction:
+
+```
+signoff sim signoff/urbis.toml adc_sine --corner tt
+```
 
 ## Error-and-noise model
 
