@@ -182,6 +182,84 @@ bench runs at a 0.25 ns step limit: against 0.1 ns, four mismatch samples at tt 
 offsets within 0.2 uV and common modes within 0.18 mV, and a 22-period version of the deck took
 4.95 s of CPU against 8.7 s (scratch copies of the deck on the schematic of commit e9c8e5d).
 
+## Amplifier tracking bench
+
+`resamp_track` (`benches/resamp_track.py`, figures in `urbis/tracking.py`) measures when the
+residue amplifiers and a coarse comparator take their sample of a moving input. It builds the
+converter's front end around the four drawn amplifiers: the phase generator driven by CK1 and
+CK2, the bias block, the ladder with all seven coarse comparators, and the fine comparators'
+top plates (`benches/resamp_load_plates.inc`), with the sixteen comparators' PH1E inverters and
+strobe gates as loads. In the amplify phase each amplifier's bottom plates take the level that
+the converter would give it for that sample, from a source through 10 Ohm, the ladder's
+Thevenin resistance and a reference gate, which a copy of the reference gates' NAND and driver
+opens on STC. The window therefore opens about one coarse decision earlier than in the
+converter.
+
+The input is a sine of 9.375 MHz (15 cycles in 32 periods) at -0.5 dBFS about 0.40 V, through
+50 Ohm per side, so PH1E falls at every phase of the sine over 32 periods, peaks and zero
+crossings included. A short first run finds PH1E's fall at the corner, and the sine's phase
+puts the third release exactly on a zero crossing. The input stands still until the first
+release, which gives the still-input reference, and one moving sample follows as warm-up. A
+second run holds the sine's value at each sampling instant for one period, stepped 2 ns after
+STF as the staircase does.
+
+The stored error of a sample is the input that a still-input auto-zero would have left as the
+same charge on the summing nodes, less the sine at PH1E's fall, in LSB at the converter input.
+The bench reads the summing nodes, the outputs and the bottom plates differentially once PH1EB
+has reached 3/4 of the supply, so the auto-zero switches are off, and takes them against the
+first release. The summing node's and the feedback unit's capacitance, as ratios to the
+sampling units, are fitted for each amplifier from the charge that every sample keeps from
+release to the end of amplify in both runs. On the extraction they read 1.76 to 1.93 and
+0.264 to 0.275 over the corners. As a check, the change of each output at the end of amplify
+from the held run to the moving run is taken back through the held run's transfer (a cubic),
+and it must match the difference of the two runs' charge errors within 0.25 LSB, or the run
+fails.
+
+The errors of the four amplifiers are fitted together as e = -tau s + r by least squares, with
+s the sine's slope at PH1E's fall in LSB/ns, so a positive tau is a sample older than PH1E's
+fall. The coarse comparator of threshold 24 LSB is read as the average of its differential top
+plates over the 0.5 ns before STC, on their taps, and the held run's transfer refers its
+change to the input. A delay difference moves the residues' sample against the coarse code by
+delay_diff_ns times the slope, at most 1.78 LSB/ns for this sine, out of the 2 LSB correction
+range.
+
+| figure | meaning |
+| --- | --- |
+| delay_ns | tau of the four amplifiers |
+| remainder_lsb | largest magnitude of r over the four amplifiers |
+| coarse_delay_ns | tau of the coarse comparator |
+| coarse_remainder_lsb | largest magnitude of the coarse comparator's r |
+| delay_diff_ns | delay_ns less coarse_delay_ns |
+| coarse_gap_lsb | largest difference between an amplifier's stored error and the coarse comparator's on the same sample |
+| held_error_lsb | largest charge error of the held run, the staircase's own tracking error |
+| check_gap_lsb | largest difference between the amplify-phase and the charge errors |
+
+The figures below come from `signoff sim` runs of the bench at each corner on the present
+design, with the drawn amplifier extracted. The CPU time is that of the three ngspice runs
+together.
+
+| corner | delay_ns | remainder_lsb | coarse_delay_ns | coarse_remainder_lsb | delay_diff_ns | coarse_gap_lsb | held_error_lsb | check_gap_lsb | CPU (s) |
+| --- | --- | --- | --- | --- | --- | --- | --- | --- | --- |
+| tt | 0.6022 | 0.1687 | 0.7292 | 0.0720 | -0.1270 | 0.3343 | 0.0043 | 0.0119 | 354 |
+| ss_cold | 0.9556 | 0.2886 | 1.1032 | 0.1554 | -0.1476 | 0.5237 | 0.0219 | 0.0243 | 358 |
+| ss_hot | 1.0484 | 0.3764 | 1.1461 | 0.1513 | -0.0977 | 0.5586 | 0.1664 | 0.0991 | 363 |
+| ff_cold | 0.3604 | 0.0708 | 0.4753 | 0.0387 | -0.1149 | 0.2538 | 0.0025 | 0.0154 | 446 |
+| ff_hot | 0.4827 | 0.1257 | 0.5959 | 0.0505 | -0.1132 | 0.2708 | 0.0019 | 0.0176 | 360 |
+
+At every corner the amplifiers' sample leads the coarse comparator's, by 0.10 to 0.15 ns. Both
+paths lag PH1E's fall about 1.6 times as much at ss as at tt, and 0.6 to 0.8 times as much at
+ff. The remainder is largest where the sine turns and takes the sign of the input, as a term
+in the input's curvature would, so at ss_hot the amplifiers store about 1.2% more than a pure
+delay would there. The coarse comparator stores less than a pure delay there, so the two
+samples differ most where the sine turns, by up to 0.56 LSB at ss_hot, while the delay
+difference alone gives 0.17 to 0.26 LSB at the zero crossings. PH1EB inside the amplifier passes half the supply 0.16 to 0.30 ns after
+PH1E at the clock generator, and PH1 passes it 0.09 to 0.27 ns later still.
+
+The bench runs at `reltol=1e-3` with a 0.5 ns step limit, checked against `1e-4` and 0.1 ns as
+noted in the bench. Each of its three ngspice runs simulates about 610 transistors (200 in the
+four extracted amplifiers, 231 in the coarse comparators and 94 in the phase generator) at
+about four time points a nanosecond.
+
 ## Error-and-noise model
 
 `urbis/model.py` converts inputs through the converter's equations: the held input, each
@@ -281,7 +359,7 @@ neither is part of CI.
 | `rtl/` | the encoder and its co-simulation wrapper |
 | `flow/` | the encoder's flow configuration, constraints and timing script |
 | `benches/` | ngspice testbenches, the converter, model and agreement bench scripts, the encoder testbenches and flow script |
-| `urbis/` | the error-and-noise model, the model's block runs and the converter benches' deck writer and figures |
+| `urbis/` | the error-and-noise model, the model's block runs, the converter benches' deck writer and figures, and the tracking bench's figures |
 | `tests/` | unit tests of the figures, the encoder co-simulation and the flow reports; `tests/faults/` holds the planted faults |
 | `signoff/` | sign-off configurations, the locked limits and the open items; `signoff/crossed/` is outside CI |
 | `doc/` | datasheet, model guide, design review, design failures and the crossed corners; `doc/plots/` holds the plots and the model's plot script |

@@ -23,6 +23,7 @@ corner is named, and are not repeated in CI; the README gives the signed-off fig
 - **Converter common mode at ss_hot (open).** With the fine strobe ending early in phase 1, the comparators' reset kick lands on VCMH through the held top plates and lifts it by about 30 mV at ss_hot. The buffer brings it back only to about 6 mV above its settled value by the end of auto-zero, so every amplifier's common mode reads 11.5 to 11.6 mV below VCMH there, beyond the converter benches' 10 mV bound (CI run, converter benches at ss_hot). At the other corners it reads -8.8 to +3.6 mV. A faster sinking path in the VCMH buffer, or a strobe that ends while the plates still float, is the next step.
 - **Offset bench with the reference gate on the wrong phase.** The offset bench drove the gate's inverter with WIN high in the amplify phase, so the reference gate opened at the start of amplify, its channel charge pulled both bottom plates about 200 mV down, and they floated. A nominal run showed the amplifier inputs 114 mV lower in amplify than in auto-zero, and capacitor mismatch turned that step into offset (1% on one feedback unit moved the offset by 0.32 mV). WIN is now low in amplify, as in the step and start-up benches. The earlier offset figures (0.41 to 0.75 mV over the corners, and the model's 0.30 to 0.47 mV) came from that bench.
 - **Residual offset 0.60 mV at tt and 0.71 mV at ff_cold.** With the corrected bench and W = 4 um auto-zero switches the offset missed its 0.5 mV (`signoff sim` runs, 20 samples). A 5 mV shift on one gate of a nominal run moved the input-referred offset by 0.27 mV for the auto-zero switch, 0.31 mV for the input pair, 0.08 mV for the VBP load and 0.04 mV for the CTRL load at ff_cold, but the switch has by far the larger mismatch. Three changes were tried. Half-width dummy switches on PH1E made it worse (0.70 and 0.96 mV on the old bench) because they turn on before the switch turns off and add their own mismatch. Loads of L = 2 um halved the pair's share but did not move the sigma on the old bench. Narrower switches did: at W = 2 um the offset read 0.43 mV at tt and 0.53 mV at ff_cold, and at W = 1 um 0.31, 0.25, 0.25, 0.38 and 0.36 mV at tt, ss_cold, ss_hot, ff_cold and ff_hot. At tt the auto-zero loop kept 74 deg of differential margin. The narrower switch also puts less charge on the amplifier inputs at the end of auto-zero, and the drawn amplifier's amplify-phase common mode rose by 3 to 6 mV, so resamp_start on the extraction read 150 cycles at ss_cold (+13.1 mV against 10 mV) in the CI run of a09b74c, where the 4 um switch had read +9.8 mV. With the refresh MIMs of that extraction scaled to twice their area the start-up still read +10.8 mV at ss_cold (scratch runs of the CI decks). A shift of the load replica moves every corner alike. Without the larger refresh MIM, the 3 mV that ss_cold needs would leave the converter benches 0.2 mV inside their bound at ss_hot (-6.8 mV there with the 1 um switch), and with it the margin at both ends would be about 1 mV. The switch is therefore back at 4/0.35 um and the offset row stays open until the common mode's spread over the corners shrinks. Scratch copies of the schematic start-up deck that also print VBP and CTRL show where ss_cold's excess comes from: there the amplify-phase common mode reads +7.8 mV while CTRL sits only 2.6 mV below VBP, so about 10 mV comes from switch charge in the CMFB, against -3.3 to +2.3 mV at the other four corners. The refresh transmission gates on CTRL have the least overdrive at ss_cold (CTRL at 0.70 V with a 1.62 V supply, in the start-up bench). With the 1 um switch, their NMOS at 0.42 um and at 2 um instead of 1 um moved every corner up or down together (ss_cold +14.8 and +10.1 mV on the extraction, and the auto-zero common mode down to -31 mV at ff_cold with 2 um) without closing the gap between ss_cold and the other corners, so the CMFB needs a reference or a switch that holds its charge balance at ss_cold (open).
+- **Residue amplifiers' sample of a moving input (open).** With the 9.375 MHz sine of `resamp_track`, the four drawn amplifiers' sample lags PH1E's fall by 0.60 ns at tt and 1.05 ns at ss_hot, and departs from a pure delay by up to 0.17 and 0.38 LSB where the sine turns, while the coarse comparator's sample lags by 0.73 and 1.15 ns. The residues therefore lead the coarse code by 0.10 to 0.15 ns at every corner, 0.17 to 0.26 LSB of the 2 LSB correction range at the sine's zero crossing, and with the remainders an amplifier's sample and the coarse comparator's differ by up to 0.56 LSB (ss_hot). The auto-zero switches (0.6/0.35 um) carry the four sampling units' tracking current, and the amplifier's own PH1E inverter opens them 0.16 to 0.30 ns after PH1E. No change has been made yet.
 
 ## Comparators
 - **Fine offset 4.9 mV.** The latch NMOS added 0.4 mV per mV of its own mismatch. Latch NMOS of 4/0.5 um and a narrower tail gave 3.7 mV.
@@ -89,6 +90,12 @@ corner is named, and are not repeated in CI; the README gives the signed-off fig
 - **Coarse strobe too early at ff with high resistors and capacitors.** With the delay chain at L = 0.5 um the crossed corner ff_rc_high (ff, -40 C, 1.98 V, res and cap high) read a threshold shift of 0.46 LSB, because the slower ladder had not recovered from the coarse capacitors' landing when STC rose. At L = 0.6 um STC follows PH2 by 1.15 ns at ff_cold and 2.54 ns at ss_hot, and the shift read 0.19 LSB at ff_rc_high and 0.20 LSB at ff_cold (`signoff sim` runs). At ff_cold the shift on the plates grew from 0.16 to 0.20 LSB while the part through the preamplifier fell from 0.14 to 0.03 LSB. The plates are watched for 0.2 ns after STC, so the larger part is most likely the latch's own kick, which was not separated.
 - **Converter common mode at ss_hot, third attempt.** Two scratch converter runs at ss_hot split the 11.8 mV. With the fine comparators never strobed the common mode at the first judged step read -3.7 mV, and with the fine strobe running but VCMH from an ideal source it read -5.4 mV, so about 6 mV came from the wobble that the strobe's reset kick puts on VCMH. With the VCMH reservoir at 14 pF and 29 pF instead of 7 pF it read -9.1 and -6.2 mV. At 29 pF the five corners read -5.6, +6.8, -6.2, -5.3 and +3.2 mV at tt, ss_cold, ss_hot, ff_cold and ff_hot, the VCMH buffer's phase margin rose to 91 and 90 degrees at ss_hot and ff_hot, and the single amplifier of resamp_start at ss_cold did not move (12 cycles, 7.6 mV in the amplify phase). The reservoir is now 29 pF of MIM, about 14,400 um2.
 - **CI over its budget.** With the model, agreement and flow benches added, a clean-clone CI run took 287.1 CPU minutes and 44.8 minutes of wall time (commit fb2adcb), with the two sign-off configurations running at once and each converter period costing about 14 s of CPU instead of about 10. Running the configurations one after the other, the converter decks at `reltol=3e-3`, a 0.5 ns step in the amplifier step bench, eight bisection steps for the comparator offsets and fewer model seeds for the coarse and amplifier offsets brought it to 218.9 and then 198.6 CPU minutes and 33.2 and 30.8 minutes (commits 87aa579 and 961fe49). It is still listed as open.
+
+## Amplifier tracking bench
+- **Charge referred through the unit count.** With four sampling units, one feedback unit and a summing-node capacitance fitted from the held run alone, the tracking bench read a delay of 0.95 to 1.08 ns at tt against 0.60 ns from the amplify-phase outputs. The extraction puts the feedback at 0.27 of the sampling capacitance instead of 0.25, and in the held run the summing node moves in step with the output, so the fit could not tell the node's capacitance from the feedback. Both ratios are now fitted from both runs, where the tracking error moves the summing node on its own, and the two readings agree within 0.012 LSB at tt.
+- **Still reference without its bottom plate.** Referring the charge to the still sample's summing node and output alone left every error 0.063 LSB high at tt, because PH1 has started to fall when PH1EB reaches the reading level and has moved the bottom plates by about 1 mV. The still sample's bottom plates now enter the reference as well.
+- **Coarse plates read at one time point.** At a 0.5 ns step the floating coarse top plates ring by about 2 mV from step to step, and one reading before STC put the coarse remainder at 0.114 LSB against 0.071 LSB at 0.1 ns (tt). The plates are now averaged over the 0.5 ns before STC, and the two steps agree within 0.002 LSB.
+- **One coarse comparator on the input.** With only the comparator that is read, the input's 50 Ohm carried six sampling capacitors fewer than in the converter, and both delays read 46 ps less at tt. All seven are on the bench.
 
 ## Run time
 The levers below were tried on the converter benches of commit e1a5594 and not kept. Unless
