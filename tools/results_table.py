@@ -14,6 +14,11 @@ ROWS = [
     ("stair_monotonic", "staircase falling steps", "0"),
     ("jump_error", "far-code and over-range error (LSB)", "at most 1"),
     ("power", "analog power (mW)", "at most 7.5"),
+    ("sine_centre", "continuous sine, largest code-centre error (LSB)", "at most 1"),
+    ("sine_instant", "continuous sine, fitted sampling instant after PH1E (ns)", "-1 to 1"),
+    ("sine_resolved", "continuous sine, largest residue-resolved input error (LSB)", "at most 0.25"),
+    ("sine_correction", "continuous sine, largest correction used (LSB)", "at most 0.8"),
+    ("sine_sndr_loss", "continuous sine, SNDR below an ideal quantizer (dB)", "at most 0.5"),
     ("dnl", "DNL, 95th-percentile instance of 200 (LSB)", "at most 0.6"),
     ("sndr", "SNDR at 9.9 MHz, 5th-percentile instance (dB)", "at least 35.5"),
     ("dnl_40msps", "DNL at 40 MS/s, stretch (LSB)", "at most 0.6"),
@@ -31,6 +36,8 @@ ROWS = [
     ("fine_offset", "fine comparator offset sigma, 40 samples (mV)", "at most 5"),
     ("fine_offset_100", "fine comparator offset sigma, 100 samples (mV)", "at most 5"),
     ("fine_decision", "fine decision margin before PH1, 0.1 LSB (ns)", "at least 0"),
+    ("track_remainder", "amplifier tracking, stored error beyond the delay (LSB)", "at most 0.2"),
+    ("track_delay_diff", "amplifier tracking, delay less the coarse comparator's (ns)", "-0.4 to 0.4"),
     ("resamp_offset", "amplifier residual offset sigma, 20 samples (mV)", "at most 0.5"),
     ("resamp_cm", "amplifier settled common mode, mean and 3 sigma of 20 samples (mV)", "-10 to 10"),
     ("coarse_offset", "coarse comparator offset sigma, 40 samples (mV)", "at most 4"),
@@ -76,7 +83,8 @@ VIEWS = {
 DRAWN_AMPLIFIER = {
     "stair_tt_error", "stair_tt_monotonic", "stair_error", "stair_monotonic", "jump_error", "power",
     "settle_rise", "settle_fall", "pm_diff", "pm_cm", "pm_diff_autozero", "pm_cm_autozero",
-    "startup", "vcmh_pm", "resamp_offset", "resamp_cm", "switch_ron",
+    "startup", "vcmh_pm", "resamp_offset", "resamp_cm", "switch_ron", "sine_centre", "sine_instant",
+    "sine_resolved", "sine_correction", "sine_sndr_loss", "track_remainder", "track_delay_diff",
 }
 
 
