@@ -6,10 +6,10 @@
 array set size {
     MSP  {nfet_01v8_lvt 10   0.15 1  1}
     MSN  {nfet_01v8_lvt 10   0.15 1  1}
-    MAZP {pfet_01v8_lvt 0.6  0.35 1  1}
-    MAZN {pfet_01v8_lvt 0.6  0.35 1  1}
-    M1   {nfet_01v8_lvt 16   0.3  1  2}
-    M2   {nfet_01v8_lvt 16   0.3  1  2}
+    MAZP {pfet_01v8     4    0.15 1  1}
+    MAZN {pfet_01v8     4    0.15 1  1}
+    M1   {nfet_01v8_lvt 32   0.3  1  4}
+    M2   {nfet_01v8_lvt 32   0.3  1  4}
     M3   {nfet_01v8     10   0.15 1  1}
     M4   {nfet_01v8     10   0.15 1  1}
     M5   {nfet_01v8     40   1    10 1}
@@ -72,7 +72,7 @@ set rows {
     {n {M5.0}}
     {p {DL1.0 M8.0 M9.0 M9.1 M8.1 M8.2 M9.2 M9.3 M8.3 DL1.1}}
     {n {DC1.0 M3.0 M4.0 DC1.1}}
-    {n {DP1.0 M1.0 M2.0 M2.1 M1.1 DP1.1}}
+    {n {DP1.0 M1.0 M2.0 M2.1 M1.1 M1.2 M2.2 M2.3 M1.3 DP1.1}}
     {p {MAZP.0 MAZN.0}}
 }
 

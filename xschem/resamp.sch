@@ -61,24 +61,24 @@ T {feedback unit, gain of 4} 920 -50 0 0 0.2 0.2 {}
 C {sky130_fd_pr/cap_mim_m3_1.sym} 900 200 0 0 {name=CFN model=cap_mim_m3_1 W=3.7 L=3.7 MF=1 spiceprefix=X}
 C {lab_pin.sym} 900 170 0 0 {name=l41 lab=XN}
 C {lab_pin.sym} 900 230 0 0 {name=l42 lab=OUTN}
-C {sky130_fd_pr/pfet_01v8_lvt.sym} 0 300 0 0 {name=MAZP W=0.6 L=0.35 nf=1 mult=1 ad=0.174 as=0.174 pd=1.78 ps=1.78 nrd=0.4833 nrs=0.4833 sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8.sym} 0 300 0 0 {name=MAZP W=4 L=0.15 nf=1 mult=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 nrd=0.0725 nrs=0.0725 sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 20 330 0 0 {name=l43 lab=OUTP}
 C {lab_pin.sym} 20 270 0 0 {name=l44 lab=XP}
 C {lab_pin.sym} -20 300 0 0 {name=l45 lab=PH1EB}
 C {lab_pin.sym} 20 300 0 0 {name=l46 lab=VDD}
-T {auto-zero, low-Vt to conduct at VCMH, W=0.6 because the charge mismatch of the pair is most of the residual offset} 40 250 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8_lvt.sym} 200 300 0 0 {name=MAZN W=0.6 L=0.35 nf=1 mult=1 ad=0.174 as=0.174 pd=1.78 ps=1.78 nrd=0.4833 nrs=0.4833 sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
+T {auto-zero, standard Vt at L=0.15 for half the low-Vt threshold mismatch on a shorter channel; W=4 holds the summing node while the input tracks, and a wider switch lowers the settled common mode at ff_hot} 40 250 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8.sym} 200 300 0 0 {name=MAZN W=4 L=0.15 nf=1 mult=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 nrd=0.0725 nrs=0.0725 sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 220 330 0 0 {name=l47 lab=OUTN}
 C {lab_pin.sym} 220 270 0 0 {name=l48 lab=XN}
 C {lab_pin.sym} 180 300 0 0 {name=l49 lab=PH1EB}
 C {lab_pin.sym} 220 300 0 0 {name=l50 lab=VDD}
-C {sky130_fd_pr/nfet_01v8_lvt.sym} 0 600 0 0 {name=M1 W=16 L=0.3 nf=1 mult=1 ad=4.64 as=4.64 pd=32.58 ps=32.58 nrd=0.0181 nrs=0.0181 sa=0 sb=0 sd=0 model=nfet_01v8_lvt spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8_lvt.sym} 0 600 0 0 {name=M1 W=32 L=0.3 nf=1 mult=1 ad=9.28 as=9.28 pd=64.58 ps=64.58 nrd=0.009062 nrs=0.009062 sa=0 sb=0 sd=0 model=nfet_01v8_lvt spiceprefix=X}
 C {lab_pin.sym} 20 570 0 0 {name=l51 lab=DP}
 C {lab_pin.sym} 20 630 0 0 {name=l52 lab=TAIL}
 C {lab_pin.sym} -20 600 0 0 {name=l53 lab=XP}
 C {lab_pin.sym} 20 600 0 0 {name=l54 lab=VSS}
-T {input pair, W=16 L=0.3 gives about 1.4 mS at 92 uA, low-Vt for tail headroom at VCMH} 40 550 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8_lvt.sym} 200 600 0 0 {name=M2 W=16 L=0.3 nf=1 mult=1 ad=4.64 as=4.64 pd=32.58 ps=32.58 nrd=0.0181 nrs=0.0181 sa=0 sb=0 sd=0 model=nfet_01v8_lvt spiceprefix=X}
+T {input pair, W=32 L=0.3 gives about 1.7 mS at 94 uA, low-Vt for tail headroom at VCMH; the gm keeps the summing node still while the input tracks in auto-zero} 40 550 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8_lvt.sym} 200 600 0 0 {name=M2 W=32 L=0.3 nf=1 mult=1 ad=9.28 as=9.28 pd=64.58 ps=64.58 nrd=0.009062 nrs=0.009062 sa=0 sb=0 sd=0 model=nfet_01v8_lvt spiceprefix=X}
 C {lab_pin.sym} 220 570 0 0 {name=l55 lab=DN}
 C {lab_pin.sym} 220 630 0 0 {name=l56 lab=TAIL}
 C {lab_pin.sym} 180 600 0 0 {name=l57 lab=XN}
