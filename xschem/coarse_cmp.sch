@@ -51,25 +51,25 @@ C {lab_pin.sym} 1820 -30 0 0 {name=l_M17_D sig_type=std_logic lab=BN}
 C {lab_pin.sym} 1780 0 0 1 {name=l_M17_G sig_type=std_logic lab=PH2}
 C {lab_pin.sym} 1820 30 0 0 {name=l_M17_S sig_type=std_logic lab=TAPN}
 C {lab_pin.sym} 1820 0 0 1 {name=l_M17_B sig_type=std_logic lab=VSS}
-C {sky130_fd_pr/pfet_01v8_lvt.sym} 0 240 0 0 {name=M20 W=8 L=0.35 nf=1 mult=1 ad=2.32 as=2.32 pd=16.58 ps=16.58 nrd=0.03625 nrs=0.03625 sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
-T {lvt PMOS, W=8 so the plate lags a moving input by about as much as the residue amplifiers do} 40 280 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 0 240 0 0 {name=M20 W=5 L=0.35 nf=1 mult=1 ad=1.45 as=1.45 pd=10.58 ps=10.58 nrd=0.058 nrs=0.058 sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
+T {lvt PMOS, W=5 so the plate lags a moving input about as much as the residue amplifiers do, from ss_cold to ss_hot} 40 280 0 0 0.2 0.2 {}
 C {lab_pin.sym} 20 270 0 0 {name=l_M20_D sig_type=std_logic lab=TP}
 C {lab_pin.sym} -20 240 0 1 {name=l_M20_G sig_type=std_logic lab=PH1EB}
 C {lab_pin.sym} 20 210 0 0 {name=l_M20_S sig_type=std_logic lab=VCMH}
 C {lab_pin.sym} 20 240 0 1 {name=l_M20_B sig_type=std_logic lab=VDD}
-C {sky130_fd_pr/pfet_01v8_lvt.sym} 360 240 0 0 {name=M21 W=8 L=0.35 nf=1 mult=1 ad=2.32 as=2.32 pd=16.58 ps=16.58 nrd=0.03625 nrs=0.03625 sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
-T {lvt PMOS, W=8 so the plate lags a moving input by about as much as the residue amplifiers do} 400 280 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 360 240 0 0 {name=M21 W=5 L=0.35 nf=1 mult=1 ad=1.45 as=1.45 pd=10.58 ps=10.58 nrd=0.058 nrs=0.058 sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
+T {lvt PMOS, W=5 so the plate lags a moving input about as much as the residue amplifiers do, from ss_cold to ss_hot} 400 280 0 0 0.2 0.2 {}
 C {lab_pin.sym} 380 270 0 0 {name=l_M21_D sig_type=std_logic lab=TN}
 C {lab_pin.sym} 340 240 0 1 {name=l_M21_G sig_type=std_logic lab=PH1EB}
 C {lab_pin.sym} 380 210 0 0 {name=l_M21_S sig_type=std_logic lab=VCMH}
 C {lab_pin.sym} 380 240 0 1 {name=l_M21_B sig_type=std_logic lab=VDD}
-C {sky130_fd_pr/pfet_01v8.sym} 720 240 0 0 {name=M22 W=3.36 L=0.15 nf=1 mult=1 ad=0.9744 as=0.9744 pd=7.3 ps=7.3 nrd=0.08631 nrs=0.08631 sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8.sym} 720 240 0 0 {name=M22 W=2.1 L=0.15 nf=1 mult=1 ad=0.609 as=0.609 pd=4.78 ps=4.78 nrd=0.1381 nrs=0.1381 sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
 T {local complement of PH1E, sized with the reset switches so they open before PH1 releases the bottom plates} 760 280 0 0 0.2 0.2 {}
 C {lab_pin.sym} 740 270 0 0 {name=l_M22_D sig_type=std_logic lab=PH1EB}
 C {lab_pin.sym} 700 240 0 1 {name=l_M22_G sig_type=std_logic lab=PH1E}
 C {lab_pin.sym} 740 210 0 0 {name=l_M22_S sig_type=std_logic lab=VDD}
 C {lab_pin.sym} 740 240 0 1 {name=l_M22_B sig_type=std_logic lab=VDD}
-C {sky130_fd_pr/nfet_01v8.sym} 1080 240 0 0 {name=M23 W=1.68 L=0.15 nf=1 mult=1 ad=0.4872 as=0.4872 pd=3.94 ps=3.94 nrd=0.1726 nrs=0.1726 sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8.sym} 1080 240 0 0 {name=M23 W=1.05 L=0.15 nf=1 mult=1 ad=0.3045 as=0.3045 pd=2.68 ps=2.68 nrd=0.2762 nrs=0.2762 sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
 T {local complement of PH1E} 1120 280 0 0 0.2 0.2 {}
 C {lab_pin.sym} 1100 210 0 0 {name=l_M23_D sig_type=std_logic lab=PH1EB}
 C {lab_pin.sym} 1060 240 0 1 {name=l_M23_G sig_type=std_logic lab=PH1E}
