@@ -209,11 +209,12 @@ The bench reads the summing nodes, the outputs and the bottom plates differentia
 has reached 3/4 of the supply, so the auto-zero switches are off, and takes them against the
 first release. The summing node's and the feedback unit's capacitance, as ratios to the
 sampling units, are fitted for each amplifier from the charge that every sample keeps from
-release to the end of amplify in both runs. On the extraction they read 1.76 to 1.93 and
-0.264 to 0.275 over the corners. As a check, the change of each output at the end of amplify
-from the held run to the moving run is taken back through the held run's transfer (a cubic),
-and it must match the difference of the two runs' charge errors within 0.25 LSB, or the run
-fails.
+release to the end of amplify in both runs. On the extraction they read 2.05 to 2.33 and
+0.272 to 0.287 over the corners (1.76 to 1.93 and 0.264 to 0.275 with the 0.6/0.35 um
+auto-zero switches and the 16 um pair). As a check, the change of each output at the end of
+amplify from the held run to the moving run is taken back through the held run's transfer (a
+cubic), and it must match the difference of the two runs' charge errors within 0.25 LSB, or
+the run fails.
 
 The errors of the four amplifiers are fitted together as e = -tau s + r by least squares, with
 s the sine's slope at PH1E's fall in LSB/ns, so a positive tau is a sample older than PH1E's
@@ -234,26 +235,27 @@ range.
 | held_error_lsb | largest charge error of the held run, the staircase's own tracking error |
 | check_gap_lsb | largest difference between the amplify-phase and the charge errors |
 
-The figures below come from `signoff sim` runs of the bench at each corner on the present
-design, with the drawn amplifier extracted. The CPU time is that of the three ngspice runs
-together.
+The figures below come from `signoff sim` runs of the bench at each corner on commit f23a8a6,
+with the drawn amplifier extracted. The CPU time is that of the three ngspice runs together.
 
 | corner | delay_ns | remainder_lsb | coarse_delay_ns | coarse_remainder_lsb | delay_diff_ns | coarse_gap_lsb | held_error_lsb | check_gap_lsb | CPU (s) |
 | --- | --- | --- | --- | --- | --- | --- | --- | --- | --- |
-| tt | 0.6022 | 0.1687 | 0.7292 | 0.0720 | -0.1270 | 0.3343 | 0.0043 | 0.0119 | 354 |
-| ss_cold | 0.9556 | 0.2886 | 1.1032 | 0.1554 | -0.1476 | 0.5237 | 0.0219 | 0.0243 | 358 |
-| ss_hot | 1.0484 | 0.3764 | 1.1461 | 0.1513 | -0.0977 | 0.5586 | 0.1664 | 0.0991 | 363 |
-| ff_cold | 0.3604 | 0.0708 | 0.4753 | 0.0387 | -0.1149 | 0.2538 | 0.0025 | 0.0154 | 446 |
-| ff_hot | 0.4827 | 0.1257 | 0.5959 | 0.0505 | -0.1132 | 0.2708 | 0.0019 | 0.0176 | 360 |
+| tt | 0.2539 | 0.0223 | 0.3001 | 0.0169 | -0.0462 | 0.0987 | 0.0041 | 0.0063 | 312 |
+| ss_cold | 0.6131 | 0.1696 | 0.4405 | 0.0324 | 0.1726 | 0.3639 | 0.0107 | 0.0122 | 308 |
+| ss_hot | 0.3456 | 0.0398 | 0.4669 | 0.0348 | -0.1213 | 0.2400 | 0.0073 | 0.0195 | 309 |
+| ff_cold | 0.1949 | 0.0113 | 0.2032 | 0.0164 | -0.0083 | 0.0303 | 0.0061 | 0.0088 | 464 |
+| ff_hot | 0.2172 | 0.0136 | 0.2525 | 0.0168 | -0.0353 | 0.0813 | 0.0099 | 0.0110 | 338 |
 
-At every corner the amplifiers' sample leads the coarse comparator's, by 0.10 to 0.15 ns. Both
-paths lag PH1E's fall about 1.6 times as much at ss as at tt, and 0.6 to 0.8 times as much at
-ff. The remainder is largest where the sine turns and takes the sign of the input, as a term
-in the input's curvature would, so at ss_hot the amplifiers store about 1.2% more than a pure
-delay would there. The coarse comparator stores less than a pure delay there, so the two
-samples differ most where the sine turns, by up to 0.56 LSB at ss_hot, while the delay
-difference alone gives 0.17 to 0.26 LSB at the zero crossings. PH1EB inside the amplifier passes half the supply 0.16 to 0.30 ns after
-PH1E at the clock generator, and PH1 passes it 0.09 to 0.27 ns later still.
+The auto-zero switches are standard-Vt 4/0.15 um devices, which hold the summing node while the
+bottom plates track, and the coarse reset switches are 5/0.35 um, so the two paths lag PH1E's
+fall by similar amounts. The amplifiers' sample differs from the coarse comparator's by at most
+0.17 ns (ss_cold), 0.31 LSB at the sine's zero crossing, and by at most 0.36 LSB on any
+sample. ss_cold is the weak corner: the standard-Vt switch has the least overdrive there, the
+amplifiers lag 0.61 ns, and their remainder, largest where the sine turns and of the input's
+sign, reaches 0.17 LSB, that is a sample expanded by about 0.6%. With the 0.6/0.35 um low-Vt
+switches and 2/0.35 um coarse reset switches of commit ee4ad38 the amplifiers lagged 0.60 to
+1.05 ns at tt and ss_hot, their remainder reached 0.38 LSB at ss_hot, and the two samples
+differed by up to 0.56 LSB. doc/failures.md gives the attempts in between.
 
 The bench runs at `reltol=1e-3` with a 0.5 ns step limit, checked against `1e-4` and 0.1 ns as
 noted in the bench. Each of its three ngspice runs simulates about 610 transistors (200 in the
@@ -384,7 +386,7 @@ lists the amplifier simulates the extraction, the converter benches and the mode
 
 ![residue amplifier layout](doc/plots/resamp_layout.png)
 
-The picture shows the drawing of commit 7542aa7, redrawn by `make layout-plot`.
+The picture shows the drawing of commit b0995d4, redrawn by `make layout-plot`.
 
 ## Encoder flow
 

@@ -23,7 +23,49 @@ corner is named, and are not repeated in CI; the README gives the signed-off fig
 - **Converter common mode at ss_hot (open).** With the fine strobe ending early in phase 1, the comparators' reset kick lands on VCMH through the held top plates and lifts it by about 30 mV at ss_hot. The buffer brings it back only to about 6 mV above its settled value by the end of auto-zero, so every amplifier's common mode reads 11.5 to 11.6 mV below VCMH there, beyond the converter benches' 10 mV bound (CI run, converter benches at ss_hot). At the other corners it reads -8.8 to +3.6 mV. A faster sinking path in the VCMH buffer, or a strobe that ends while the plates still float, is the next step.
 - **Offset bench with the reference gate on the wrong phase.** The offset bench drove the gate's inverter with WIN high in the amplify phase, so the reference gate opened at the start of amplify, its channel charge pulled both bottom plates about 200 mV down, and they floated. A nominal run showed the amplifier inputs 114 mV lower in amplify than in auto-zero, and capacitor mismatch turned that step into offset (1% on one feedback unit moved the offset by 0.32 mV). WIN is now low in amplify, as in the step and start-up benches. The earlier offset figures (0.41 to 0.75 mV over the corners, and the model's 0.30 to 0.47 mV) came from that bench.
 - **Residual offset 0.60 mV at tt and 0.71 mV at ff_cold.** With the corrected bench and W = 4 um auto-zero switches the offset missed its 0.5 mV (`signoff sim` runs, 20 samples). A 5 mV shift on one gate of a nominal run moved the input-referred offset by 0.27 mV for the auto-zero switch, 0.31 mV for the input pair, 0.08 mV for the VBP load and 0.04 mV for the CTRL load at ff_cold, but the switch has by far the larger mismatch. Three changes were tried. Half-width dummy switches on PH1E made it worse (0.70 and 0.96 mV on the old bench) because they turn on before the switch turns off and add their own mismatch. Loads of L = 2 um halved the pair's share but did not move the sigma on the old bench. Narrower switches did: at W = 2 um the offset read 0.43 mV at tt and 0.53 mV at ff_cold, and at W = 1 um 0.31, 0.25, 0.25, 0.38 and 0.36 mV at tt, ss_cold, ss_hot, ff_cold and ff_hot. At tt the auto-zero loop kept 74 deg of differential margin. The narrower switch also puts less charge on the amplifier inputs at the end of auto-zero, and the drawn amplifier's amplify-phase common mode rose by 3 to 6 mV, so resamp_start on the extraction read 150 cycles at ss_cold (+13.1 mV against 10 mV) in the CI run of a09b74c, where the 4 um switch had read +9.8 mV. With the refresh MIMs of that extraction scaled to twice their area the start-up still read +10.8 mV at ss_cold (scratch runs of the CI decks). A shift of the load replica moves every corner alike. Without the larger refresh MIM, the 3 mV that ss_cold needs would leave the converter benches 0.2 mV inside their bound at ss_hot (-6.8 mV there with the 1 um switch), and with it the margin at both ends would be about 1 mV. The switch is therefore back at 4/0.35 um and the offset row stays open until the common mode's spread over the corners shrinks. Scratch copies of the schematic start-up deck that also print VBP and CTRL show where ss_cold's excess comes from: there the amplify-phase common mode reads +7.8 mV while CTRL sits only 2.6 mV below VBP, so about 10 mV comes from switch charge in the CMFB, against -3.3 to +2.3 mV at the other four corners. The refresh transmission gates on CTRL have the least overdrive at ss_cold (CTRL at 0.70 V with a 1.62 V supply, in the start-up bench). With the 1 um switch, their NMOS at 0.42 um and at 2 um instead of 1 um moved every corner up or down together (ss_cold +14.8 and +10.1 mV on the extraction, and the auto-zero common mode down to -31 mV at ff_cold with 2 um) without closing the gap between ss_cold and the other corners, so the CMFB needs a reference or a switch that holds its charge balance at ss_cold (open).
-- **Residue amplifiers' sample of a moving input (open).** With the 9.375 MHz sine of `resamp_track`, the four drawn amplifiers' sample lags PH1E's fall by 0.60 ns at tt and 1.05 ns at ss_hot, and departs from a pure delay by up to 0.17 and 0.38 LSB where the sine turns, while the coarse comparator's sample lags by 0.73 and 1.15 ns. The residues therefore lead the coarse code by 0.10 to 0.15 ns at every corner, 0.17 to 0.26 LSB of the 2 LSB correction range at the sine's zero crossing, and with the remainders an amplifier's sample and the coarse comparator's differ by up to 0.56 LSB (ss_hot). The auto-zero switches (0.6/0.35 um) carry the four sampling units' tracking current, and the amplifier's own PH1E inverter opens them 0.16 to 0.30 ns after PH1E. No change has been made yet.
+- **Residue amplifiers' sample of a moving input.** With the 9.375 MHz sine of `resamp_track`, the four drawn amplifiers with 0.6/0.35 um auto-zero switches lagged PH1E's fall by 0.60 ns at tt and 1.05 ns at ss_hot, and departed from a pure delay by up to 0.17 and 0.38 LSB where the sine turns, while the coarse comparator's sample lagged by 0.73 and 1.15 ns, so an amplifier's sample and the coarse comparator's differed by up to 0.56 LSB (ss_hot, `signoff sim` runs of commit ee4ad38). The auto-zero switch carries the four sampling units' tracking current into an output that the fine comparators load with about 0.9 pF, and the summing node moves with it. The five entries below are the attempts on it. The standard-Vt 4/0.15 um switch, the 32/0.3 um input pair and the 5/0.35 um coarse reset switches are kept, and the bench then reads as follows (`signoff sim` of resamp_track on commit f23a8a6, amplifier extracted).
+
+| corner | delay_ns | remainder_lsb | coarse_delay_ns | delay_diff_ns | coarse_gap_lsb |
+| --- | --- | --- | --- | --- | --- |
+| tt | 0.254 | 0.022 | 0.300 | -0.046 | 0.099 |
+| ss_cold | 0.613 | 0.170 | 0.441 | 0.173 | 0.364 |
+| ss_hot | 0.346 | 0.040 | 0.467 | -0.121 | 0.240 |
+| ff_cold | 0.195 | 0.011 | 0.203 | -0.008 | 0.030 |
+| ff_hot | 0.217 | 0.014 | 0.253 | -0.035 | 0.081 |
+
+  ss_cold is still the weak corner (open), because the standard-Vt switch has the least overdrive there (11.3 kOhm at VCMH against 2.7 kOhm at ss_hot), and a wider switch lowers the settled common mode at ff_hot beyond its bound (below).
+
+- **Tracking error against the switch width.** A scratch AC deck holds four schematic amplifiers in auto-zero with the fine top plates on their outputs and drives the input through 50 Ohm. It gives hx, the differential summing-node voltage per volt of differential input at 9.375 MHz, and the stored sample is expanded by about -1.6 Re(hx), the factor being the summing node's capacitance over the four sampling units. With the kept design it reads 0.58% at ss_cold, and 0.58% of the sine's 30 LSB amplitude is the 0.17 LSB remainder of `resamp_track` there. For pfet_01v8_lvt switches of L = 0.35 um, with their junction resistances scaled to the width, it reads:
+
+| switch | tt | ss_cold | ss_hot | ff_cold | ff_hot |
+| --- | --- | --- | --- | --- | --- |
+| lvt 0.6/0.35 um | 0.70% | 1.29% | 1.75% | 0.29% | 0.48% |
+| lvt 1/0.35 um | 0.41% | 0.74% | 1.00% | 0.17% | 0.28% |
+| lvt 2/0.35 um | 0.17% | 0.32% | 0.44% | 0.07% | 0.12% |
+| lvt 4/0.35 um | 0.06% | 0.13% | 0.16% | 0.02% | 0.03% |
+| standard 4/0.15 um | 0.07% | 0.69% | 0.15% | 0.03% | 0.02% |
+| standard 6/0.15 um | 0.03% | 0.47% | 0.07% | 0.01% | -0.01% |
+| standard 4/0.15 um, 32 um pair (kept) | 0.07% | 0.58% | 0.14% | 0.03% | 0.02% |
+
+- **Wider low-Vt switch with a slower opening edge.** A lvt 2/0.35 um switch read an offset sigma of 0.56 mV at ff_cold (`signoff sim` of resamp_offset on a scratch copy of the schematic netlist, 20 samples). A 10 mV shift on one switch's gate in a nominal run of the offset bench moved the offset by 0.31 mV with the amplifier's own PH1EB edge (55 ps from 10 to 90%), by 0.32 mV with a 0.5 um inverter PMOS (160 ps), and by 0.68 mV with a 0.42/0.5 um one (480 ps), whose PH1EB passes half the supply 150 ps after PH1 does, so the switch still conducts when the bottom plates are released. With the 160 ps edge the mismatch run read 0.58 mV. PH1 falls 0.3 ns after PH1E, while the auto-zero loop needs about 0.6 ns, so no edge that ends before PH1 is slow enough for the loop to take the channel charge back, and about 64% of it stays on the summing node at any edge speed. Not kept.
+
+- **Longer loads for more gain.** Loads of 80/2 um with a 144/2 um replica raised the gain at ff_cold from 3.800 to 3.835 but left the offset per millivolt of input-pair mismatch at 0.060 mV (nominal runs with a gate shift, standard 8/0.15 um switch). The pair's offset reaches the output mostly through the switch: it puts the two switches' sources at different voltages, and their channel charges differ by their gate capacitance times that offset, which gain does not reduce. With the 0.6 um switch the same shift gave 0.012 mV per mV for the pair and 0.010 for the switch. Not kept.
+
+- **Wider input pair.** A 32/0.3 um pair raises gm from 1.40 to 1.71 mS at tt at the same 94 uA, and halves the area term of its mismatch. With the standard 6/0.15 um switch it took the ss_cold expansion from 0.47% to 0.39%, and with the 4/0.15 um switch from 0.69% to 0.58%. The gate capacitance on the summing node grows from 23 to 44 fF, so the measured gain falls from 3.80 to 3.72 at ff_cold. Fourteen tail units instead of ten took an 8/0.15 um switch from 0.35% to 0.29% at ss_cold, but would need the load replica resized for the new current density, so the tail is unchanged. The 32 um pair is kept, drawn as four 8 um units per side.
+
+- **Standard-Vt auto-zero switch.** Its threshold mismatch coefficient is 5.86 mV um against 10.9 mV um for the low-Vt device, and it allows L = 0.15 um, so for the same on-resistance its channel-charge mismatch is two to four times smaller. At VCMH a 4/0.15 um device measures 2.2, 11.3, 2.7, 1.6 and 1.3 kOhm at tt, ss_cold, ss_hot, ff_cold and ff_hot, against 13.5, 20.5, 20.5, 9.1 and 11.2 kOhm for the lvt 0.6/0.35 um switch (nominal operating points). The wider choices failed on the common mode. With a 6/0.15 um switch and the 32 um pair the schematic read an offset of 0.25, 0.17, 0.20, 0.32 and 0.29 mV, and the extraction 0.35, 0.22, 0.27, 0.45 and 0.40 mV, but the extraction's settled common mode reached -11.6 mV at ff_hot (3 sigma of 20 samples, `signoff sim` runs on scratch copies). With the 16 um pair it read -10.9 mV there. The switch's charge lifts the summing nodes' common mode by 28 mV in the amplify phase, against 6 mV with the 0.6 um switch, and the tail current then rises by 0.6 uA from auto-zero to amplify instead of 0.15 uA, so CTRL and the output settle lower (nominal runs at ff_hot). Scratch runs of 60 mismatch samples of the schematic offset bench at ff_hot give the size of it:
+
+| design | common mode mean (mV) | common mode sigma (mV) | offset sigma (mV) |
+| --- | --- | --- | --- |
+| lvt 0.6/0.35 um switch, 16 um pair | -0.74 | 1.48 | 0.310 |
+| lvt 0.6/0.35 um switch, 32 um pair | -1.24 | 1.48 | 0.311 |
+| standard 4/0.15 um switch, 32 um pair | -2.03 | 1.70 | 0.289 |
+| standard 6/0.15 um switch, 16 um pair | -2.38 | 1.71 | 0.341 |
+| standard 6/0.15 um switch, 32 um pair | -2.71 | 1.71 | 0.339 |
+
+  The kept 4/0.15 um switch gives an offset of 0.207, 0.137, 0.159, 0.273 and 0.244 mV on the schematic and 0.202, 0.125, 0.160, 0.262 and 0.245 mV on the extraction, with the extraction's settled common mode inside -9.50 and +7.93 mV at 3 sigma (`signoff sim` of resamp_offset on commit b0995d4). The margin of 0.5 mV at ff_hot is the least of any corner.
+
+- **Coarse reset switches against the amplifiers' delay.** The coarse top plate lags a moving input by about its reset switch's resistance times the plate's capacitance, while the amplifiers' lag fell with the new switch, so the coarse sample came out 0.33 ns later than the residues' at ss_cold with 8/0.35 um reset switches (delay_diff_ns of 0.059, 0.333, 0.043, 0.055 and 0.047 at tt, ss_cold, ss_hot, ff_cold and ff_hot, `signoff sim` of resamp_track on commit daace4b). The low-Vt reset follows temperature less than the amplifiers' standard-Vt switch, so no width matches every corner. At 5 um the difference stays within 0.17 ns. The local PH1E inverter was scaled with the switch (2.1/1.05 um instead of 0.84/0.42 um), because with 8 um switches on the old inverter PH1EB reached half the supply only 22 ps before PH1 at tt and 9 ps after it at ss_cold, and the plates would then follow the bottom plates' release. With the scaled inverter it passes half the supply 87 to 114 ps after PH1E and 187 to 213 ps before PH1 (nominal runs of the coarse offset bench's clocks). The wider reset switches add their own charge mismatch to the comparator: the offset sigma read 3.49, 3.27, 3.45, 3.69 and 3.85 mV at 8 um (`signoff sim` runs of cmp_coarse_offset on a scratch copy of the netlist, 40 samples) and reads 3.45, 3.23, 3.41, 3.62 and 3.82 mV at 5 um, against 3.38, 3.18, 3.38, 3.56 and 3.79 mV at 2 um, and the threshold shift at the strobe reads 0.153, 0.120, 0.104, 0.201 and 0.166 LSB with every far-jump and half-LSB decision right (`signoff sim` of cmp_coarse_offset and cmp_coarse on commit f23a8a6).
 
 ## Comparators
 - **Fine offset 4.9 mV.** The latch NMOS added 0.4 mV per mV of its own mismatch. Latch NMOS of 4/0.5 um and a narrower tail gave 3.7 mV.

@@ -7,7 +7,7 @@ committed.
 
 ![resamp layout](../doc/plots/resamp_layout.png)
 
-The picture shows the drawing of commit 7542aa7, with the refresh units in their own array at
+The picture shows the drawing of commit b0995d4, with the refresh units in their own array at
 the bottom right. `make layout-plot` redraws it from the current script.
 
 ## Floorplan
@@ -22,7 +22,7 @@ around the PMOS rows, whose bottom side carries the row's supply rail.
 | row, top down | units | well |
 | --- | --- | --- |
 | auto-zero switches | MAZP, MAZN | n-well |
-| input pair | dummy, M1 M2 M2 M1, dummy (units of W = 8 um) | substrate |
+| input pair | dummy, M1 M2 M2 M1 M1 M2 M2 M1, dummy (units of W = 8 um) | substrate |
 | cascodes | dummy, M3 M4, dummy | substrate |
 | loads | dummy, M8 M9 M9 M8 M8 M9 M9 M8, dummy (units of W = 10 um) | n-well |
 | tail | M5, ten fingers of 4 um | substrate |
@@ -126,32 +126,31 @@ amplifier, the converter benches and the model included, simulates this extracti
 
 ## Results
 
-The CI run of commit 7542aa7 ran `signoff run signoff/resamp.toml` whole: DRC, LVS, the
-extraction, every amplifier row at the five corners and the planted fault. It ended
-`SIGNOFF PASS`. The capacitances further down come from `build/extracted/resamp.spice` of
-commit 58ced13, whose drawing differs only in the auto-zero switches, then 1 um wide and now
-0.6 um.
+`signoff run signoff/resamp.toml` on commit b0995d4 ran DRC, LVS, the extraction, every
+amplifier row at the five corners and the planted fault, and ended `SIGNOFF PASS`. That
+drawing has the standard-Vt 4/0.15 um auto-zero switches and the 32 um input pair. The
+capacitances further down come from its extraction.
 
 | check | result |
 | --- | --- |
 | DRC, KLayout deck on one thread and Magic's full rules | no errors |
 | LVS | match, 49 devices and 14 ports |
-| area | 99.9 um by 315.8 um, 31,542 um2 |
-| extracted wiring capacitance (58ced13) | 748 fF in all, 151 fF of it between VDD and VSS |
+| area | 99.9 um by 319.2 um, 31,881 um2 |
+| extracted wiring capacitance | 768 fF in all, 153 fF of it between VDD and VSS |
 
 The nets that set the amplifier's behaviour carry the following extracted capacitance, each
 total counting every coupling once.
 
 | net | total (fF) | to VSS (fF) |
 | --- | --- | --- |
-| XP, XN | 42.6, 41.4 | 16.9, 17.4 |
-| DP, DN | 15.7, 15.4 | 4.3, 3.3 |
-| OUTP, OUTN | 78.0, 71.7 | 22.1, 21.7 |
-| CTRL | 104.1 | 47.0 |
+| XP, XN | 45.9, 45.0 | 17.7, 18.4 |
+| DP, DN | 20.9, 20.9 | 5.1, 4.3 |
+| OUTP, OUTN | 79.2, 73.0 | 22.2, 21.8 |
+| CTRL | 104.4 | 47.3 |
 | CRTP, CRTN | 29.1, 29.6 | 15.6, 14.8 |
 | CRBP, CRBN | 28.2, 28.7 | 11.7, 12.1 |
 
-XP and XN couple by 5.6 fF. The schematic carries 2 fF on each inner net. CTRL couples to the
+XP and XN couple by 6.3 fF. The schematic carries 2 fF on each inner net. CTRL couples to the
 clocks by 0.54 fF (PH1), 0.35 fF (PH1E), 0.33 fF (PH1B) and 0.61 fF (PH1EB).
 
 The refresh nets couple to the signal nets as follows. The remaining couplings sit inside the
@@ -168,21 +167,29 @@ MR3 (CTRL side).
 Between the two sides, CRTP couples to CRTN by 1.57 fF, CRBP to CRTN by 1.63 fF and CRBN to
 CRTP by 0.86 fF.
 
-The amplifier rows on the extraction, from the same CI run:
+The amplifier rows on the extraction, from the same run:
 
 | row | limit | tt | ss_cold | ss_hot | ff_cold | ff_hot |
 | --- | --- | --- | --- | --- | --- | --- |
-| settle_rise (%) | at most 1 | 0.055 | 0.056 | 0.391 | 0.0046 | 0.068 |
-| settle_fall (%) | at most 1 | 0.056 | 0.055 | 0.389 | 0.0082 | 0.073 |
-| pm_diff (deg) | at least 55 | 97.0 | 98.0 | 98.1 | 96.3 | 96.6 |
-| pm_cm (deg) | at least 55 | 88.0 | 87.4 | 88.6 | 88.4 | 89.3 |
-| pm_diff_autozero (deg) | at least 55 | 71.7 | 75.7 | 73.7 | 70.6 | 71.5 |
-| pm_cm_autozero (deg) | at least 55 | 90.4 | 91.7 | 92.1 | 90.8 | 91.2 |
-| startup (cycles) | at most 100 | 7 | 8 | 8 | 6 | 7 |
+| settle_rise (%) | at most 1 | 0.034 | 0.034 | 0.271 | 0.0030 | 0.050 |
+| settle_fall (%) | at most 1 | 0.035 | 0.033 | 0.270 | 0.0058 | 0.054 |
+| pm_diff (deg) | at least 55 | 97.3 | 98.2 | 98.3 | 96.6 | 97.1 |
+| pm_cm (deg) | at least 55 | 88.0 | 87.3 | 88.4 | 88.4 | 89.3 |
+| pm_diff_autozero (deg) | at least 55 | 92.0 | 78.2 | 92.3 | 93.2 | 101.6 |
+| pm_cm_autozero (deg) | at least 55 | 88.9 | 91.7 | 90.0 | 89.6 | 89.8 |
+| startup (cycles) | at most 100 | 7 | 9 | 8 | 6 | 7 |
 
-The same run gave the drawn amplifier's offset and settled common mode in `signoff/urbis.toml`
-(README, results). In the whole converter its common mode sat -2.7 to +2.0 mV from VCMH at the
-first judged step over the five corners, where the previous drawing read -8 to -25 mV.
+`signoff sim signoff/urbis.toml resamp_offset` on the same commit gave the drawn amplifier's
+offset and settled common mode:
+
+| row | limit | tt | ss_cold | ss_hot | ff_cold | ff_hot |
+| --- | --- | --- | --- | --- | --- | --- |
+| resamp_offset (mV) | at most 0.5 | 0.202 | 0.125 | 0.160 | 0.262 | 0.245 |
+| resamp_cm, 3 sigma (mV) | -10 to 10 | -4.19 to 5.62 | -2.01 to 7.93 | -5.10 to 4.47 | -2.49 to 7.58 | -9.50 to 0.53 |
+
+The converter benches have not been run on this drawing. With the 0.6/0.35 um auto-zero
+switches of commit 7542aa7, the converter's common mode sat -2.7 to +2.0 mV from VCMH at the
+first judged step over the five corners (CI run of that commit).
 
 ## Planted fault
 
