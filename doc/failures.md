@@ -65,7 +65,7 @@ corner is named, and are not repeated in CI; the README gives the signed-off fig
 
   The kept 4/0.15 um switch gives an offset of 0.207, 0.137, 0.159, 0.273 and 0.244 mV on the schematic and 0.202, 0.125, 0.160, 0.262 and 0.245 mV on the extraction, with the extraction's settled common mode inside -9.50 and +7.93 mV at 3 sigma (`signoff sim` of resamp_offset on commit b0995d4). The margin of 0.5 mV at ff_hot is the least of any corner.
 
-- **Coarse reset switches against the amplifiers' delay.** The coarse top plate lags a moving input by about its reset switch's resistance times the plate's capacitance, while the amplifiers' lag fell with the new switch, so the coarse sample came out 0.33 ns later than the residues' at ss_cold with 8/0.35 um reset switches (delay_diff_ns of 0.059, 0.333, 0.043, 0.055 and 0.047 at tt, ss_cold, ss_hot, ff_cold and ff_hot, `signoff sim` of resamp_track on commit daace4b). The low-Vt reset follows temperature less than the amplifiers' standard-Vt switch, so no width matches every corner. At 5 um the difference stays within 0.17 ns. The local PH1E inverter was scaled with the switch (2.1/1.05 um instead of 0.84/0.42 um), because with 8 um switches on the old inverter PH1EB reached half the supply only 22 ps before PH1 at tt and 9 ps after it at ss_cold, and the plates would then follow the bottom plates' release. With the scaled inverter it passes half the supply 87 to 114 ps after PH1E and 187 to 213 ps before PH1 (nominal runs of the coarse offset bench's clocks). The wider reset switches add their own charge mismatch to the comparator: the offset sigma read 3.49, 3.27, 3.45, 3.69 and 3.85 mV at 8 um (`signoff sim` runs of cmp_coarse_offset on a scratch copy of the netlist, 40 samples) and reads 3.45, 3.23, 3.41, 3.62 and 3.82 mV at 5 um, against 3.38, 3.18, 3.38, 3.56 and 3.79 mV at 2 um, and the threshold shift at the strobe reads 0.153, 0.120, 0.104, 0.201 and 0.166 LSB with every far-jump and half-LSB decision right (`signoff sim` of cmp_coarse_offset and cmp_coarse on commit f23a8a6).
+- **Coarse reset switches against the amplifiers' delay.** The coarse top plate lags a moving input by about its reset switch's resistance times the plate's capacitance, while the amplifiers' lag fell with the new switch, so the coarse sample came out 0.33 ns later than the residues' at ss_cold with 8/0.35 um reset switches (delay_diff_ns of 0.059, 0.333, 0.043, 0.055 and 0.047 at tt, ss_cold, ss_hot, ff_cold and ff_hot, `signoff sim` of resamp_track on commit daace4b). The low-Vt reset follows temperature less than the amplifiers' standard-Vt switch, so no width matches every corner. At 5 um the difference stays within 0.17 ns. The local PH1E inverter was scaled with the switch (2.1/1.05 um instead of 0.84/0.42 um), because with 8 um switches on the old inverter PH1EB reached half the supply only 22 ps before PH1 at tt and 9 ps after it at ss_cold, and the plates would then follow the bottom plates' release. With the scaled inverter it passes half the supply 87 to 114 ps after PH1E and 187 to 213 ps before PH1 (nominal runs of the coarse offset bench's clocks). The wider reset switches add their own charge mismatch to the comparator: the offset sigma read 3.49, 3.27, 3.45, 3.69 and 3.85 mV at 8 um (`signoff sim` runs of cmp_coarse_offset on a scratch copy of the netlist, 40 samples) and reads 3.45, 3.23, 3.41, 3.62 and 3.82 mV at 5 um, against 3.38, 3.18, 3.38, 3.56 and 3.79 mV at 2 um (CI run of commit 7542aa7), and the threshold shift at the strobe reads 0.153, 0.120, 0.104, 0.201 and 0.166 LSB with every far-jump and half-LSB decision right (`signoff sim` of cmp_coarse_offset and cmp_coarse on commit f23a8a6).
 
 ## Comparators
 - **Fine offset 4.9 mV.** The latch NMOS added 0.4 mV per mV of its own mismatch. Latch NMOS of 4/0.5 um and a narrower tail gave 3.7 mV.
