@@ -23,7 +23,7 @@ corner is named, and are not repeated in CI; the README gives the signed-off fig
 - **Converter common mode at ss_hot (open).** With the fine strobe ending early in phase 1, the comparators' reset kick lands on VCMH through the held top plates and lifts it by about 30 mV at ss_hot. The buffer brings it back only to about 6 mV above its settled value by the end of auto-zero, so every amplifier's common mode reads 11.5 to 11.6 mV below VCMH there, beyond the converter benches' 10 mV bound (CI run, converter benches at ss_hot). At the other corners it reads -8.8 to +3.6 mV. A faster sinking path in the VCMH buffer, or a strobe that ends while the plates still float, is the next step.
 - **Offset bench with the reference gate on the wrong phase.** The offset bench drove the gate's inverter with WIN high in the amplify phase, so the reference gate opened at the start of amplify, its channel charge pulled both bottom plates about 200 mV down, and they floated. A nominal run showed the amplifier inputs 114 mV lower in amplify than in auto-zero, and capacitor mismatch turned that step into offset (1% on one feedback unit moved the offset by 0.32 mV). WIN is now low in amplify, as in the step and start-up benches. The earlier offset figures (0.41 to 0.75 mV over the corners, and the model's 0.30 to 0.47 mV) came from that bench.
 - **Residual offset 0.60 mV at tt and 0.71 mV at ff_cold.** With the corrected bench and W = 4 um auto-zero switches the offset missed its 0.5 mV (`signoff sim` runs, 20 samples). A 5 mV shift on one gate of a nominal run moved the input-referred offset by 0.27 mV for the auto-zero switch, 0.31 mV for the input pair, 0.08 mV for the VBP load and 0.04 mV for the CTRL load at ff_cold, but the switch has by far the larger mismatch. Three changes were tried. Half-width dummy switches on PH1E made it worse (0.70 and 0.96 mV on the old bench) because they turn on before the switch turns off and add their own mismatch. Loads of L = 2 um halved the pair's share but did not move the sigma on the old bench. Narrower switches did: at W = 2 um the offset read 0.43 mV at tt and 0.53 mV at ff_cold, and at W = 1 um 0.31, 0.25, 0.25, 0.38 and 0.36 mV at tt, ss_cold, ss_hot, ff_cold and ff_hot. At tt the auto-zero loop kept 74 deg of differential margin. The narrower switch also puts less charge on the amplifier inputs at the end of auto-zero, and the drawn amplifier's amplify-phase common mode rose by 3 to 6 mV, so resamp_start on the extraction read 150 cycles at ss_cold (+13.1 mV against 10 mV) in the CI run of a09b74c, where the 4 um switch had read +9.8 mV. With the refresh MIMs of that extraction scaled to twice their area the start-up still read +10.8 mV at ss_cold (scratch runs of the CI decks). A shift of the load replica moves every corner alike. Without the larger refresh MIM, the 3 mV that ss_cold needs would leave the converter benches 0.2 mV inside their bound at ss_hot (-6.8 mV there with the 1 um switch), and with it the margin at both ends would be about 1 mV. The switch is therefore back at 4/0.35 um and the offset row stays open until the common mode's spread over the corners shrinks. Scratch copies of the schematic start-up deck that also print VBP and CTRL show where ss_cold's excess comes from: there the amplify-phase common mode reads +7.8 mV while CTRL sits only 2.6 mV below VBP, so about 10 mV comes from switch charge in the CMFB, against -3.3 to +2.3 mV at the other four corners. The refresh transmission gates on CTRL have the least overdrive at ss_cold (CTRL at 0.70 V with a 1.62 V supply, in the start-up bench). With the 1 um switch, their NMOS at 0.42 um and at 2 um instead of 1 um moved every corner up or down together (ss_cold +14.8 and +10.1 mV on the extraction, and the auto-zero common mode down to -31 mV at ff_cold with 2 um) without closing the gap between ss_cold and the other corners, so the CMFB needs a reference or a switch that holds its charge balance at ss_cold (open).
-- **Residue amplifiers' sample of a moving input.** With the 9.375 MHz sine of `resamp_track`, the four drawn amplifiers with 0.6/0.35 um auto-zero switches lagged PH1E's fall by 0.60 ns at tt and 1.05 ns at ss_hot, and departed from a pure delay by up to 0.17 and 0.38 LSB where the sine turns, while the coarse comparator's sample lagged by 0.73 and 1.15 ns, so an amplifier's sample and the coarse comparator's differed by up to 0.56 LSB (ss_hot, `signoff sim` runs of commit ee4ad38). The auto-zero switch carries the four sampling units' tracking current into an output that the fine comparators load with about 0.9 pF, and the summing node moves with it. The five entries below are the attempts on it. The standard-Vt 4/0.15 um switch, the 32/0.3 um input pair and the 5/0.35 um coarse reset switches are kept, and the bench then reads as follows (`signoff sim` of resamp_track on commit f23a8a6, amplifier extracted).
+- **Residue amplifiers' sample of a moving input.** With the 9.375 MHz sine of `resamp_track`, the four drawn amplifiers with 0.6/0.35 um auto-zero switches lagged PH1E's fall by 0.60 ns at tt and 1.05 ns at ss_hot, and departed from a pure delay by up to 0.17 and 0.38 LSB where the sine turns, while the coarse comparator's sample lagged by 0.73 and 1.15 ns, so an amplifier's sample and the coarse comparator's differed by up to 0.56 LSB (ss_hot, `signoff sim` runs of commit ee4ad38). The auto-zero switch carries the four sampling units' tracking current into an output that the fine comparators load with about 0.9 pF, and the summing node moves with it. The entries below are the attempts on it. The standard-Vt 4/0.15 um switch, the 32/0.3 um input pair and the 5/0.35 um coarse reset switches are kept, and the bench then reads as follows (`signoff sim` of resamp_track on commit f23a8a6, amplifier extracted).
 
 | corner | delay_ns | remainder_lsb | coarse_delay_ns | delay_diff_ns | coarse_gap_lsb |
 | --- | --- | --- | --- | --- | --- |
@@ -47,7 +47,7 @@ corner is named, and are not repeated in CI; the README gives the signed-off fig
 | standard 6/0.15 um | 0.03% | 0.47% | 0.07% | 0.01% | -0.01% |
 | standard 4/0.15 um, 32 um pair (kept) | 0.07% | 0.58% | 0.14% | 0.03% | 0.02% |
 
-- **Wider low-Vt switch with a slower opening edge.** A lvt 2/0.35 um switch read an offset sigma of 0.56 mV at ff_cold (`signoff sim` of resamp_offset on a scratch copy of the schematic netlist, 20 samples). A 10 mV shift on one switch's gate in a nominal run of the offset bench moved the offset by 0.31 mV with the amplifier's own PH1EB edge (55 ps from 10 to 90%), by 0.32 mV with a 0.5 um inverter PMOS (160 ps), and by 0.68 mV with a 0.42/0.5 um one (480 ps), whose PH1EB passes half the supply 150 ps after PH1 does, so the switch still conducts when the bottom plates are released. With the 160 ps edge the mismatch run read 0.58 mV. PH1 falls 0.3 ns after PH1E, while the auto-zero loop needs about 0.6 ns, so no edge that ends before PH1 is slow enough for the loop to take the channel charge back, and about 64% of it stays on the summing node at any edge speed. Not kept.
+- **Wider low-Vt switch with a slower opening edge.** A lvt 2/0.35 um switch read an offset sigma of 0.56 mV at ff_cold (`signoff sim` of resamp_offset on a scratch copy of the schematic netlist, 20 samples). A 10 mV shift on one switch's gate in a nominal run of the offset bench moved the offset by 0.31 mV with the amplifier's own PH1EB edge (55 ps from 10 to 90%), by 0.32 mV with a 0.5 um inverter PMOS (160 ps), and by 0.68 mV with a 0.42/0.5 um one (480 ps), whose PH1EB passes half the supply 150 ps after PH1 does, so the switch still conducts when the bottom plates are released. With the 160 ps edge the mismatch run read 0.58 mV. PH1 falls 0.3 ns after PH1E, while the auto-zero loop needs about 0.6 ns, so no edge that ends before PH1 is slow enough for the loop to take the channel charge back, and about two thirds of it stays on the summing node at any edge speed, judging by the offset that a millivolt of threshold gives. Not kept.
 
 - **Longer loads for more gain.** Loads of 80/2 um with a 144/2 um replica raised the gain at ff_cold from 3.800 to 3.835 but left the offset per millivolt of input-pair mismatch at 0.060 mV (nominal runs with a gate shift, standard 8/0.15 um switch). The pair's offset reaches the output mostly through the switch: it puts the two switches' sources at different voltages, and their channel charges differ by their gate capacitance times that offset, which gain does not reduce. With the 0.6 um switch the same shift gave 0.012 mV per mV for the pair and 0.010 for the switch. Not kept.
 
