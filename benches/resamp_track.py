@@ -12,7 +12,8 @@ sys.path.insert(0, str(Path(__file__).resolve().parent.parent))
 from urbis import tracking  # noqa: E402
 from urbis.blocks import nominal_header  # noqa: E402
 from urbis.conversion import MeasureError  # noqa: E402
-from urbis.converter import LSB, PERIOD, PROJECT, REFB, REFT, VCML, bench_main, read_waves, run_ngspice  # noqa: E402
+from urbis.converter import (INPUT_EDGE, INPUT_SETTLE, LSB, PERIOD, PROJECT, VCML,  # noqa: E402
+                             bench_main, read_waves, run_ngspice, supply_lines)
 
 # t = 0 lies 10 ns into auto-zero, so the operating point has every summing node held.
 FIRST_RELEASE = 15e-9
@@ -21,8 +22,6 @@ ZERO_SAMPLE = 2
 COUNT = WARMUP + tracking.SAMPLES
 SINE_START = FIRST_RELEASE + 5e-9
 AMPLIFY_READ = 23e-9
-INPUT_SETTLE = 2e-9
-INPUT_EDGE = 1e-9
 LEVEL_STEP = 15e-9
 AMPLIFIERS = 4
 FINE_COMPARATORS = 16
@@ -114,15 +113,7 @@ def deck(title, header, netlist, input_lines, levels, stop, table, step=STEP_LIM
         f".include {PROJECT / 'benches' / 'resamp_load_plates.inc'}",
         f".option num_threads=1 klu reltol={RELTOL:g}",
         "",
-        "* supply, references through 10 Ohm, bias current with 1 MOhm",
-        "vdd vdd 0 {vdd}",
-        f"vreft reft_s 0 {REFT}",
-        "rreft reft_s reft 10",
-        f"vrefb refb_s 0 {REFB}",
-        "rrefb refb_s refb 10",
-        "vbsup bsup 0 {vdd}",
-        "ibias bsup ibias 20u",
-        "rbias bsup ibias 1meg",
+        *supply_lines(),
         "xbias ibias vbn vbc vbp vcmh vdd 0 bias",
         "",
         "* clocks through 50 Ohm into the phase generator, phase wiring as in the core",

@@ -99,6 +99,21 @@ def held_input_lines(inputs_lsb):
     ]
 
 
+def supply_lines():
+    """Supply, references through 10 Ohm and the bias current with 1 MOhm, as the bench gives them."""
+    return [
+        "* supply, references through 10 Ohm, bias current with 1 MOhm",
+        "vdd vdd 0 {vdd}",
+        f"vreft reft_s 0 {REFT}",
+        "rreft reft_s reft 10",
+        f"vrefb refb_s 0 {REFB}",
+        "rrefb refb_s refb 10",
+        "vbsup bsup 0 {vdd}",
+        "ibias bsup ibias 20u",
+        "rbias bsup ibias 1meg",
+    ]
+
+
 def deck(title, header, netlist, core, inputs_lsb, initial=None, save_inner=(), reltol=RELTOL,
          input_lines=None, periods=None):
     """Whole-converter deck for a list of inputs, one per period, or for other input sources."""
@@ -113,15 +128,7 @@ def deck(title, header, netlist, core, inputs_lsb, initial=None, save_inner=(), 
         f".include {core}",
         f".option num_threads=1 klu reltol={reltol:g}",
         "",
-        "* supply, references through 10 Ohm, bias current with 1 MOhm",
-        "vdd vdd 0 {vdd}",
-        f"vreft reft_s 0 {REFT}",
-        "rreft reft_s reft 10",
-        f"vrefb refb_s 0 {REFB}",
-        "rrefb refb_s refb 10",
-        "vbsup bsup 0 {vdd}",
-        "ibias bsup ibias 20u",
-        "rbias bsup ibias 1meg",
+        *supply_lines(),
         "",
         "* clocks through 50 Ohm, starting in the amplify phase",
         "vck1 ck1_s 0 pulse(0 {vdd} 0 100p 100p 24.9n 50n)",
