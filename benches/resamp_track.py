@@ -13,7 +13,7 @@ from urbis import tracking  # noqa: E402
 from urbis.blocks import nominal_header  # noqa: E402
 from urbis.conversion import MeasureError  # noqa: E402
 from urbis.converter import (INPUT_EDGE, INPUT_SETTLE, LSB, PERIOD, PROJECT, VCML,  # noqa: E402
-                             bench_main, read_waves, run_ngspice, supply_lines)
+                             bench_main, read_waves, run_ngspice, supply_lines, transient_lines)
 
 # t = 0 lies 10 ns into auto-zero, so the operating point has every summing node held.
 FIRST_RELEASE = 15e-9
@@ -193,20 +193,7 @@ def deck(title, header, netlist, input_lines, levels, stop, table, step=STEP_LIM
         saved += [f"v(xamp{amp}.{node})" for node in ("xp", "xn", "ph1eb")]
         saved += [f"v(r{amp}p)", f"v(r{amp}n)", f"v(cs{amp}p)", f"v(cs{amp}n)"]
     saved += [f"v(xcc{COARSE}.tp)", f"v(xcc{COARSE}.tn)"]
-    lines += [
-        "",
-        f".tran {step:.3e} {stop:.5e} 0 {step:.3e}",
-        ".save " + " ".join(saved),
-        ".control",
-        "set num_threads=1",
-        "run",
-        "set wr_singlescale",
-        "set wr_vecnames",
-        "option numdgt=8",
-        f"wrdata {table} " + " ".join(saved),
-        ".endc",
-        ".end",
-    ]
+    lines += transient_lines(stop, saved, table, tran=f".tran {step:.3e} {stop:.5e} 0 {step:.3e}")
     return "\n".join(lines) + "\n"
 
 

@@ -73,11 +73,11 @@ def encoder_lines():
     return lines
 
 
-def transient_lines(stop, saved, table, uic=False):
-    """Transient with a 1 ns step limit that writes the saved vectors to a table."""
+def transient_lines(stop, saved, table, uic=False, tran=None):
+    """Transient, with a 1 ns step limit unless given, that writes the saved vectors to a table."""
     return [
         "",
-        f".tran 1n {stop:.4e} 0 1n" + (" uic" if uic else ""),
+        tran or f".tran 1n {stop:.4e} 0 1n" + (" uic" if uic else ""),
         ".save " + " ".join(saved),
         ".control",
         "set num_threads=1",
