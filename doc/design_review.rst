@@ -12,6 +12,7 @@ The last column names the bench or run that covers it in this project.
 The fixes of D1 to D6 change sizes, the replica in the bias block, the refresh units' place in
 the layout and the fine comparator, and keep the plan's architecture (a switched-capacitor CMFB
 with a load replica, top plates reset to VCMH), so the plan was not reviewed again for them.
+The fix of E13 changes device sizes and types only, and keeps the sampling arrangement.
 
 .. list-table::
    :header-rows: 1
@@ -198,3 +199,28 @@ with a load replica, top plates reset to VCMH), so the plan was not reviewed aga
        (``1e-4`` costs 2.6 times).
      - The comparison runs in ``doc/failures.md`` (converter decks at ``reltol=3e-3``);
        ``adc_stair``, ``adc_jump``, ``agree`` and ``adc_sine`` at ``1e-3``
+   * - E13
+     - A continuous 9.375 MHz sine on transistors read the input that the residue lines resolve
+       0.28 LSB from the input at tt and 0.60 LSB at ss_hot, every error pointing away from
+       mid-scale, and some codes' centres 1.15 LSB from the input at ss_cold and ss_hot. The
+       0.6/0.35 um low-Vt auto-zero switches carried the four sampling units' tracking current
+       into outputs loaded by the fine comparators' units, so the summing node did not hold
+       while the bottom plates tracked. The amplifiers' sample departed from a pure delay by up
+       to 0.38 LSB at ss_hot and lagged PH1E's fall by 0.60 to 1.05 ns, while the coarse
+       comparators lagged 0.73 to 1.15 ns (``adc_sine`` and ``resamp_track`` on commit
+       a589296).
+     - serious
+     - Standard-Vt 4/0.15 um auto-zero switches, whose threshold mismatch is half the low-Vt
+       one, so they conduct several times better for the same charge mismatch, a 32/0.3 um
+       input pair for more transconductance in auto-zero, and 5/0.35 um coarse reset switches
+       with a stronger local inverter, so both paths lag PH1E alike. Each attempt on the way is
+       in ``doc/failures.md``. In the CI run of commit 9223606
+       every continuous-sine row is met except two at ss_cold, where the switch has the least
+       overdrive: the residue-resolved input reads 0.27 LSB and the SNDR loss 1.05 dB (open,
+       ``signoff/pending``). The tracking
+       remainder reads at most 0.17 LSB, the two paths' delays differ by -0.12 to +0.17 ns, the
+       offset reads 0.12 to 0.26 mV and the settled common mode -9.5 to +7.9 mV at 3 sigma.
+     - ``adc_sine`` at every corner (rows ``sine_centre``, ``sine_instant``, ``sine_resolved``,
+       ``sine_correction`` and ``sine_sndr_loss``); ``resamp_track`` (rows ``track_remainder``
+       and ``track_delay_diff``); ``resamp_offset`` and ``resamp_cm`` for the cost in offset
+       and common mode
