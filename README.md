@@ -38,73 +38,61 @@ MIT, 1995, sections 3.4, 4.4, 4.5 and 6.2.
 
 ## Results
 
-The figures below come from two runs of commit 7542aa7. The first is `.ci/run` on a clean
-clone, which ran `signoff run` whole on `signoff/resamp.toml` and `signoff/urbis.toml` at the
-five corners. Both ended `SIGNOFF PASS`. The second is
-`signoff sim signoff/urbis.toml adc_stair adc_jump resamp_step resamp_loop resamp_start resamp_offset --schematic`,
-which ran the same benches with the amplifier's schematic, so the drawn and the schematic
-amplifier can be compared. The view column says what a bench simulated:
+The figures below come from `.ci/run` on a clean clone of commit 9223606, which ran
+`signoff run` whole on `signoff/resamp.toml` and `signoff/urbis.toml` at the five corners.
+`signoff/resamp.toml` ended `SIGNOFF PASS` and `signoff/urbis.toml` `SIGNOFF OPEN`, with the two
+continuous-sine rows at ss_cold that `signoff/pending` lists as its only misses. The view
+column says what a bench simulated:
 
 | view | meaning |
 | --- | --- |
 | schematic | leaf cells netlisted from xschem, with estimated wire loads and junction areas |
-| schematic, amplifier extracted | the same, with the drawn residue amplifier extracted by Magic (capacitance only) in place of its schematic; CI run |
-| all schematic | the amplifier's schematic netlist too, without its estimated wire loads; the `--schematic` run |
+| schematic, amplifier extracted | the same, with the drawn residue amplifier extracted by Magic (capacitance only) in place of its schematic |
 | model | the error-and-noise model, with its parameters from block runs of the drawn amplifier and the schematic comparators at the same corner |
 | logic | the encoder RTL or its routed netlist |
 
-The amplifier rows of `signoff/resamp.toml` simulate the same extraction as `signoff/urbis.toml`
-and printed the same figures. The table is printed by `tools/results_table.py` from the runs'
-`spec/values.csv` files and the converter benches' logs. `doc/datasheet.md` gives the table
-with the model's parameters and the plots.
+The table is printed by `tools/results_table.py` from the run's `spec/values.csv` and the
+converter benches' logs. `doc/datasheet.md` gives it with the model's parameters and the plots.
 
 | row | limit | tt | ss_cold | ss_hot | ff_cold | ff_hot | view |
 | --- | --- | --- | --- | --- | --- | --- | --- |
-| staircase error at tt (LSB) | at most 1 | 0 |  |  |  |  | all schematic |
 | staircase error at tt (LSB) | at most 1 | 0 |  |  |  |  | schematic, amplifier extracted |
-| staircase falling steps at tt | 0 | 0 |  |  |  |  | all schematic |
 | staircase falling steps at tt | 0 | 0 |  |  |  |  | schematic, amplifier extracted |
-| staircase error (LSB) | at most 1 | 0 | 0 | 0 | 0 | 0 | all schematic |
 | staircase error (LSB) | at most 1 | 0 | 0 | 0 | 0 | 0 | schematic, amplifier extracted |
-| staircase falling steps | 0 | 0 | 0 | 0 | 0 | 0 | all schematic |
 | staircase falling steps | 0 | 0 | 0 | 0 | 0 | 0 | schematic, amplifier extracted |
-| far-code and over-range error (LSB) | at most 1 | 0 | 0 | 0 | 0 | 0 | all schematic |
 | far-code and over-range error (LSB) | at most 1 | 0 | 0 | 0 | 0 | 0 | schematic, amplifier extracted |
-| analog power (mW) | at most 7.5 | 4.052 |  |  |  |  | all schematic |
-| analog power (mW) | at most 7.5 | 4.095 |  |  |  |  | schematic, amplifier extracted |
-| DNL, 95th-percentile instance of 200 (LSB) | at most 0.6 | 0.2466 | 0.231 | 0.2306 | 0.2618 | 0.2916 | model |
-| SNDR at 9.9 MHz, 5th-percentile instance (dB) | at least 35.5 | 36.87 | 36.91 | 36.9 | 36.81 | 36.76 | model |
-| DNL at 40 MS/s, stretch (LSB) | at most 0.6 | 0.261 | 0.2407 | 0.2705 | 0.2704 | 0.31 | model |
-| INL, 95th-percentile instance, stretch (LSB) | at most 0.5 | 0.2551 | 0.2293 | 0.24 | 0.2729 | 0.2861 | model |
+| analog power (mW) | at most 7.5 | 4.122 |  |  |  |  | schematic, amplifier extracted |
+| continuous sine, largest code-centre error (LSB) | at most 1 | 0.5855 | 0.7641 | 0.5724 | 0.5691 | 0.5757 | schematic, amplifier extracted |
+| continuous sine, fitted sampling instant after PH1E (ns) | -1 to 1 | -0.2257 | -0.2555 | -0.2791 | -0.1405 | -0.1707 | schematic, amplifier extracted |
+| continuous sine, largest residue-resolved input error (LSB) | at most 0.25 | 0.0937 | 0.2654 | 0.0805 | 0.0906 | 0.1063 | schematic, amplifier extracted |
+| continuous sine, largest correction used (LSB) | at most 0.8 | 0 | 0 | 0 | 0 | 0 | schematic, amplifier extracted |
+| continuous sine, SNDR below an ideal quantizer (dB) | at most 0.5 | 0.028 | 1.054 | 0.37 | 0.028 | 0.028 | schematic, amplifier extracted |
+| DNL, 95th-percentile instance of 200 (LSB) | at most 0.6 | 0.2505 | 0.2368 | 0.2368 | 0.2718 | 0.3016 | model |
+| SNDR at 9.9 MHz, 5th-percentile instance (dB) | at least 35.5 | 36.87 | 36.91 | 36.9 | 36.81 | 36.75 | model |
+| DNL at 40 MS/s, stretch (LSB) | at most 0.6 | 0.27 | 0.2466 | 0.28 | 0.2806 | 0.32 | model |
+| INL, 95th-percentile instance, stretch (LSB) | at most 0.5 | 0.253 | 0.2295 | 0.2384 | 0.2782 | 0.2923 | model |
 | model against transistors, largest code difference | at most 1 | 0 |  |  |  |  | model and schematic, amplifier extracted |
 | model against transistors, samples one code apart | at most 6 | 0 |  |  |  |  | model and schematic, amplifier extracted |
-| amplifier settling, rising step (%) | at most 1 | 0.004599 | 0.005595 | 0.07456 | 4.4e-05 | 0.002028 | all schematic |
-| amplifier settling, rising step (%) | at most 1 | 0.05518 | 0.05616 | 0.3908 | 0.004601 | 0.06778 | schematic, amplifier extracted |
-| amplifier settling, falling step (%) | at most 1 | 0.003895 | 0.006019 | 0.07353 | 0.00055 | 0.002231 | all schematic |
-| amplifier settling, falling step (%) | at most 1 | 0.05609 | 0.05497 | 0.3889 | 0.008154 | 0.07258 | schematic, amplifier extracted |
-| phase margin, differential, amplify (deg) | at least 55 | 97.17 | 98.56 | 98.32 | 96.28 | 96.44 | all schematic |
-| phase margin, differential, amplify (deg) | at least 55 | 96.97 | 98.04 | 98.08 | 96.29 | 96.61 | schematic, amplifier extracted |
-| phase margin, common mode, amplify (deg) | at least 55 | 85.43 | 84.95 | 85.95 | 85.89 | 86.75 | all schematic |
-| phase margin, common mode, amplify (deg) | at least 55 | 87.97 | 87.43 | 88.59 | 88.38 | 89.29 | schematic, amplifier extracted |
-| phase margin, differential, auto-zero (deg) | at least 55 | 77.65 | 82.84 | 79.84 | 75.95 | 77.01 | all schematic |
-| phase margin, differential, auto-zero (deg) | at least 55 | 71.7 | 75.74 | 73.67 | 70.64 | 71.51 | schematic, amplifier extracted |
-| phase margin, common mode, auto-zero (deg) | at least 55 | 91.16 | 94.01 | 93.82 | 90.58 | 91.1 | all schematic |
-| phase margin, common mode, auto-zero (deg) | at least 55 | 90.41 | 91.69 | 92.08 | 90.79 | 91.15 | schematic, amplifier extracted |
-| amplifier start-up (cycles) | at most 100 | 7 | 8 | 8 | 6 | 6 | all schematic |
-| amplifier start-up (cycles) | at most 100 | 7 | 8 | 8 | 6 | 7 | schematic, amplifier extracted |
+| amplifier settling, rising step (%) | at most 1 | 0.03368 | 0.0336 | 0.2714 | 0.002965 | 0.04959 | schematic, amplifier extracted |
+| amplifier settling, falling step (%) | at most 1 | 0.03515 | 0.03281 | 0.2698 | 0.005826 | 0.0538 | schematic, amplifier extracted |
+| phase margin, differential, amplify (deg) | at least 55 | 97.26 | 98.19 | 98.3 | 96.61 | 97.05 | schematic, amplifier extracted |
+| phase margin, common mode, amplify (deg) | at least 55 | 87.97 | 87.33 | 88.4 | 88.41 | 89.32 | schematic, amplifier extracted |
+| phase margin, differential, auto-zero (deg) | at least 55 | 92 | 78.17 | 92.27 | 93.19 | 101.6 | schematic, amplifier extracted |
+| phase margin, common mode, auto-zero (deg) | at least 55 | 88.9 | 91.71 | 89.99 | 89.64 | 89.81 | schematic, amplifier extracted |
+| amplifier start-up (cycles) | at most 100 | 7 | 9 | 8 | 6 | 7 | schematic, amplifier extracted |
 | VCMH buffer phase margin (deg) | at least 55 | 90.83 | 91.48 | 91.57 | 90.36 | 90.48 | schematic, amplifier extracted |
 | fine comparator offset sigma, 40 samples (mV) | at most 5 | 3.148 | 2.938 | 2.991 | 3.331 | 3.501 | schematic |
 | fine comparator offset sigma, 100 samples (mV) | at most 5 |  |  |  |  | 3.423 | schematic |
 | fine decision margin before PH1, 0.1 LSB (ns) | at least 0 | 0.1626 | 0.308 | 0.1296 | 0.1685 | 0.0576 | schematic |
-| amplifier residual offset sigma, 20 samples (mV) | at most 0.5 | 0.2602 | 0.2087 | 0.2103 | 0.3206 | 0.3113 | all schematic |
-| amplifier residual offset sigma, 20 samples (mV) | at most 0.5 | 0.2857 | 0.2304 | 0.233 | 0.3478 | 0.3418 | schematic, amplifier extracted |
-| amplifier settled common mode, mean and 3 sigma of 20 samples (mV) | -10 to 10 | -2.378 to 6.513 | -1.654 to 7.262 | -3.123 to 5.539 | -0.2345 to 8.729 | -5.291 to 3.585 | all schematic |
-| amplifier settled common mode, mean and 3 sigma of 20 samples (mV) | -10 to 10 | -2.77 to 6.47 | -0.9291 to 8.367 | -3.189 to 5.782 | -1.003 to 8.541 | -7.045 to 2.426 | schematic, amplifier extracted |
-| coarse comparator offset sigma, 40 samples (mV) | at most 4 | 3.375 | 3.175 | 3.38 | 3.562 | 3.793 | schematic |
-| coarse threshold shift at the strobe (LSB) | at most 0.4 | 0.1541 | 0.1208 | 0.1039 | 0.2023 | 0.1674 | schematic |
+| amplifier tracking, stored error beyond the delay (LSB) | at most 0.2 | 0.0223 | 0.1696 | 0.0398 | 0.0113 | 0.0136 | schematic, amplifier extracted |
+| amplifier tracking, delay less the coarse comparator's (ns) | -0.4 to 0.4 | -0.0462 | 0.1726 | -0.1213 | -0.0083 | -0.0353 | schematic, amplifier extracted |
+| amplifier residual offset sigma, 20 samples (mV) | at most 0.5 | 0.202 | 0.1248 | 0.1604 | 0.2624 | 0.2447 | schematic, amplifier extracted |
+| amplifier settled common mode, mean and 3 sigma of 20 samples (mV) | -10 to 10 | -4.193 to 5.62 | -2.006 to 7.929 | -5.1 to 4.467 | -2.485 to 7.582 | -9.5 to 0.5256 | schematic, amplifier extracted |
+| coarse comparator offset sigma, 40 samples (mV) | at most 4 | 3.45 | 3.225 | 3.413 | 3.619 | 3.815 | schematic |
+| coarse threshold shift at the strobe (LSB) | at most 0.4 | 0.1533 | 0.1197 | 0.1038 | 0.2012 | 0.1658 | schematic |
 | coarse errors after a far sample | 0 | 0 | 0 | 0 | 0 | 0 | schematic |
 | coarse errors 0.5 LSB from a threshold | 0 | 0 | 0 | 0 | 0 | 0 | schematic |
-| coarse decision time (ns) | at most 1 | 0.359 | 0.4956 | 0.5512 | 0.2389 | 0.3161 | schematic |
+| coarse decision time (ns) | at most 1 | 0.3585 | 0.4955 | 0.5513 | 0.2386 | 0.3159 | schematic |
 | input and reference gate resistance (Ohm) | at most 500 | 175.2 | 300.7 | 423.3 | 98.54 | 164.6 | schematic, amplifier extracted |
 | PH1 to PH2 non-overlap, shortest (ns) | at least 0.3 | 0.5851 | 0.8494 | 0.8112 | 0.4223 | 0.4705 | schematic |
 | PH1 to PH2 non-overlap, longest (ns) | at most 1.0 | 0.5891 | 0.8593 | 0.8202 | 0.4231 | 0.4748 | schematic |
@@ -121,23 +109,29 @@ with the model's parameters and the plots.
 
 Every row of the specification is met at every corner, on the drawn amplifier. The staircase
 and the far-code and over-range samples convert to their ideal codes, and the model meets DNL
-and SNDR with margin (0.29 LSB and 36.76 dB at ff_hot, the worst corner). The converter
-benches judge their codes only once every amplifier's common mode is within 10 mV of VCMH at
-the first judged step. With the drawn amplifier it read -2.7 to +2.0 mV over the five corners
-in the CI run, against -3.7 to +0.9 mV for the all-schematic run. The amplifier's settled
-common mode over 20 mismatch samples, bias block included, stays within -7.0 and +8.5 mV of
-VCMH at 3 sigma.
+and SNDR with margin. The converter benches judge their codes only once every amplifier's
+common mode is within 10 mV of VCMH at the first judged step, and it read -1.8 to +1.9 mV over
+the five corners and four converter benches. The amplifier's settled common mode over 20
+mismatch samples, bias block included, stays within -9.5 and +7.9 mV of VCMH at 3 sigma, with
+ff_hot nearest its bound.
 
-The fine comparator's interpolation units are 5 um MIM (53 fF), so each residue line carries
-1.8 times the plate load of the plan's 30 fF units, and the drawn amplifier's settling error
-at ss_hot is 0.39% against 0.07% on the schematic, both well inside 1%. The fine decision
-with 0.1 LSB at the input completes 58 ps before PH1 rises at ff_hot, the least margin of any
-corner. The 160 uA load replica brings the analog power at tt to 4.09 mW.
+A continuous sine at 9.375 MHz converts with every code's centre within 0.77 LSB of the input
+at one fitted sampling instant, 0.14 to 0.28 ns before PH1E falls, and uses none of the
+correction range at any corner. At ss_cold the input that the residue lines resolve still
+lies 0.27 LSB from the input (limit 0.25), and the record's SNDR 1.05 dB below that of an ideal
+quantizer on the same samples (limit 0.5 dB). The auto-zero switches are standard-Vt devices,
+which have the least overdrive there, and the amplifiers store a sample expanded by about
+0.6 % about mid-scale. Both rows are open in `signoff/pending`.
+
+The fine comparator's interpolation units are 5 um MIM (53 fF), and the drawn amplifier's
+settling error at ss_hot is 0.27%, well inside 1%. The fine decision with 0.1 LSB at the
+input completes 58 ps before PH1 rises at ff_hot, the least margin of any corner. The analog
+power at tt is 4.12 mW.
 
 At the crossed corners, which CI does not run, the amplifier's settled common mode at
-ss_cold_high_vdd reaches +11.1 mV at 3 sigma, and every other case is met
-(doc/crossed_corners.md). What is still open is listed with its reason in `signoff/pending`,
-which `make test` prints.
+ss_cold_high_vdd reached +11.1 mV at 3 sigma before the present sizing, and every other case
+was met (doc/crossed_corners.md, not rerun on this design). What is still open is listed with
+its reason in `signoff/pending`, which `make test` prints.
 
 ## Converter benches
 
