@@ -74,73 +74,62 @@ of a sample appears 75 ns after its sampling instant.
 
 ## Performance
 
-The figures below come from two runs of commit 7542aa7: `.ci/run` on a clean clone, which ran
-`signoff run` whole on `signoff/resamp.toml` and then `signoff/urbis.toml` at the five corners
-(both `SIGNOFF PASS`), and a `signoff sim --schematic` run of the benches that instantiate the
-residue amplifier, with the amplifier's schematic in place of its extraction. The view column
-says what each bench simulated:
+The figures below come from `.ci/run` on a clean clone of commit 9223606, which ran
+`signoff run` whole on `signoff/resamp.toml` and then `signoff/urbis.toml` at the five corners.
+The view column says what each bench simulated:
 
 | view | meaning |
 | --- | --- |
 | schematic | leaf cells netlisted from xschem, with estimated wire loads and junction areas |
-| schematic, amplifier extracted | the same, with the drawn residue amplifier extracted by Magic (capacitance only); CI run |
-| all schematic | the amplifier's schematic netlist too, without its estimated wire loads; `--schematic` run |
+| schematic, amplifier extracted | the same, with the drawn residue amplifier extracted by Magic (capacitance only) |
 | model | the error-and-noise model, its parameters from block runs at the same corner |
 | model and schematic, amplifier extracted | the model's nominal instance against the transistor staircase |
 | logic | the encoder RTL in Verilator or Icarus, or its routed netlist in OpenSTA |
 
 `signoff` labels the model and logic rows with the configuration's netlists, because those are
 what it hands the benches; the view column says what the bench did with them. The table is
-printed by `tools/results_table.py` from the runs' `spec/values.csv` files and the converter
+printed by `tools/results_table.py` from the run's `spec/values.csv` and the converter
 benches' logs.
 
 | row | limit | tt | ss_cold | ss_hot | ff_cold | ff_hot | view |
 | --- | --- | --- | --- | --- | --- | --- | --- |
-| staircase error at tt (LSB) | at most 1 | 0 |  |  |  |  | all schematic |
 | staircase error at tt (LSB) | at most 1 | 0 |  |  |  |  | schematic, amplifier extracted |
-| staircase falling steps at tt | 0 | 0 |  |  |  |  | all schematic |
 | staircase falling steps at tt | 0 | 0 |  |  |  |  | schematic, amplifier extracted |
-| staircase error (LSB) | at most 1 | 0 | 0 | 0 | 0 | 0 | all schematic |
 | staircase error (LSB) | at most 1 | 0 | 0 | 0 | 0 | 0 | schematic, amplifier extracted |
-| staircase falling steps | 0 | 0 | 0 | 0 | 0 | 0 | all schematic |
 | staircase falling steps | 0 | 0 | 0 | 0 | 0 | 0 | schematic, amplifier extracted |
-| far-code and over-range error (LSB) | at most 1 | 0 | 0 | 0 | 0 | 0 | all schematic |
 | far-code and over-range error (LSB) | at most 1 | 0 | 0 | 0 | 0 | 0 | schematic, amplifier extracted |
-| analog power (mW) | at most 7.5 | 4.052 |  |  |  |  | all schematic |
-| analog power (mW) | at most 7.5 | 4.095 |  |  |  |  | schematic, amplifier extracted |
-| DNL, 95th-percentile instance of 200 (LSB) | at most 0.6 | 0.2466 | 0.231 | 0.2306 | 0.2618 | 0.2916 | model |
-| SNDR at 9.9 MHz, 5th-percentile instance (dB) | at least 35.5 | 36.87 | 36.91 | 36.9 | 36.81 | 36.76 | model |
-| DNL at 40 MS/s, stretch (LSB) | at most 0.6 | 0.261 | 0.2407 | 0.2705 | 0.2704 | 0.31 | model |
-| INL, 95th-percentile instance, stretch (LSB) | at most 0.5 | 0.2551 | 0.2293 | 0.24 | 0.2729 | 0.2861 | model |
+| analog power (mW) | at most 7.5 | 4.122 |  |  |  |  | schematic, amplifier extracted |
+| continuous sine, largest code-centre error (LSB) | at most 1 | 0.5855 | 0.7641 | 0.5724 | 0.5691 | 0.5757 | schematic, amplifier extracted |
+| continuous sine, fitted sampling instant after PH1E (ns) | -1 to 1 | -0.2257 | -0.2555 | -0.2791 | -0.1405 | -0.1707 | schematic, amplifier extracted |
+| continuous sine, largest residue-resolved input error (LSB) | at most 0.25 | 0.0937 | 0.2654 | 0.0805 | 0.0906 | 0.1063 | schematic, amplifier extracted |
+| continuous sine, largest correction used (LSB) | at most 0.8 | 0 | 0 | 0 | 0 | 0 | schematic, amplifier extracted |
+| continuous sine, SNDR below an ideal quantizer (dB) | at most 0.5 | 0.028 | 1.054 | 0.37 | 0.028 | 0.028 | schematic, amplifier extracted |
+| DNL, 95th-percentile instance of 200 (LSB) | at most 0.6 | 0.2505 | 0.2368 | 0.2368 | 0.2718 | 0.3016 | model |
+| SNDR at 9.9 MHz, 5th-percentile instance (dB) | at least 35.5 | 36.87 | 36.91 | 36.9 | 36.81 | 36.75 | model |
+| DNL at 40 MS/s, stretch (LSB) | at most 0.6 | 0.27 | 0.2466 | 0.28 | 0.2806 | 0.32 | model |
+| INL, 95th-percentile instance, stretch (LSB) | at most 0.5 | 0.253 | 0.2295 | 0.2384 | 0.2782 | 0.2923 | model |
 | model against transistors, largest code difference | at most 1 | 0 |  |  |  |  | model and schematic, amplifier extracted |
 | model against transistors, samples one code apart | at most 6 | 0 |  |  |  |  | model and schematic, amplifier extracted |
-| amplifier settling, rising step (%) | at most 1 | 0.004599 | 0.005595 | 0.07456 | 4.4e-05 | 0.002028 | all schematic |
-| amplifier settling, rising step (%) | at most 1 | 0.05518 | 0.05616 | 0.3908 | 0.004601 | 0.06778 | schematic, amplifier extracted |
-| amplifier settling, falling step (%) | at most 1 | 0.003895 | 0.006019 | 0.07353 | 0.00055 | 0.002231 | all schematic |
-| amplifier settling, falling step (%) | at most 1 | 0.05609 | 0.05497 | 0.3889 | 0.008154 | 0.07258 | schematic, amplifier extracted |
-| phase margin, differential, amplify (deg) | at least 55 | 97.17 | 98.56 | 98.32 | 96.28 | 96.44 | all schematic |
-| phase margin, differential, amplify (deg) | at least 55 | 96.97 | 98.04 | 98.08 | 96.29 | 96.61 | schematic, amplifier extracted |
-| phase margin, common mode, amplify (deg) | at least 55 | 85.43 | 84.95 | 85.95 | 85.89 | 86.75 | all schematic |
-| phase margin, common mode, amplify (deg) | at least 55 | 87.97 | 87.43 | 88.59 | 88.38 | 89.29 | schematic, amplifier extracted |
-| phase margin, differential, auto-zero (deg) | at least 55 | 77.65 | 82.84 | 79.84 | 75.95 | 77.01 | all schematic |
-| phase margin, differential, auto-zero (deg) | at least 55 | 71.7 | 75.74 | 73.67 | 70.64 | 71.51 | schematic, amplifier extracted |
-| phase margin, common mode, auto-zero (deg) | at least 55 | 91.16 | 94.01 | 93.82 | 90.58 | 91.1 | all schematic |
-| phase margin, common mode, auto-zero (deg) | at least 55 | 90.41 | 91.69 | 92.08 | 90.79 | 91.15 | schematic, amplifier extracted |
-| amplifier start-up (cycles) | at most 100 | 7 | 8 | 8 | 6 | 6 | all schematic |
-| amplifier start-up (cycles) | at most 100 | 7 | 8 | 8 | 6 | 7 | schematic, amplifier extracted |
+| amplifier settling, rising step (%) | at most 1 | 0.03368 | 0.0336 | 0.2714 | 0.002965 | 0.04959 | schematic, amplifier extracted |
+| amplifier settling, falling step (%) | at most 1 | 0.03515 | 0.03281 | 0.2698 | 0.005826 | 0.0538 | schematic, amplifier extracted |
+| phase margin, differential, amplify (deg) | at least 55 | 97.26 | 98.19 | 98.3 | 96.61 | 97.05 | schematic, amplifier extracted |
+| phase margin, common mode, amplify (deg) | at least 55 | 87.97 | 87.33 | 88.4 | 88.41 | 89.32 | schematic, amplifier extracted |
+| phase margin, differential, auto-zero (deg) | at least 55 | 92 | 78.17 | 92.27 | 93.19 | 101.6 | schematic, amplifier extracted |
+| phase margin, common mode, auto-zero (deg) | at least 55 | 88.9 | 91.71 | 89.99 | 89.64 | 89.81 | schematic, amplifier extracted |
+| amplifier start-up (cycles) | at most 100 | 7 | 9 | 8 | 6 | 7 | schematic, amplifier extracted |
 | VCMH buffer phase margin (deg) | at least 55 | 90.83 | 91.48 | 91.57 | 90.36 | 90.48 | schematic, amplifier extracted |
 | fine comparator offset sigma, 40 samples (mV) | at most 5 | 3.148 | 2.938 | 2.991 | 3.331 | 3.501 | schematic |
 | fine comparator offset sigma, 100 samples (mV) | at most 5 |  |  |  |  | 3.423 | schematic |
 | fine decision margin before PH1, 0.1 LSB (ns) | at least 0 | 0.1626 | 0.308 | 0.1296 | 0.1685 | 0.0576 | schematic |
-| amplifier residual offset sigma, 20 samples (mV) | at most 0.5 | 0.2602 | 0.2087 | 0.2103 | 0.3206 | 0.3113 | all schematic |
-| amplifier residual offset sigma, 20 samples (mV) | at most 0.5 | 0.2857 | 0.2304 | 0.233 | 0.3478 | 0.3418 | schematic, amplifier extracted |
-| amplifier settled common mode, mean and 3 sigma of 20 samples (mV) | -10 to 10 | -2.378 to 6.513 | -1.654 to 7.262 | -3.123 to 5.539 | -0.2345 to 8.729 | -5.291 to 3.585 | all schematic |
-| amplifier settled common mode, mean and 3 sigma of 20 samples (mV) | -10 to 10 | -2.77 to 6.47 | -0.9291 to 8.367 | -3.189 to 5.782 | -1.003 to 8.541 | -7.045 to 2.426 | schematic, amplifier extracted |
-| coarse comparator offset sigma, 40 samples (mV) | at most 4 | 3.375 | 3.175 | 3.38 | 3.562 | 3.793 | schematic |
-| coarse threshold shift at the strobe (LSB) | at most 0.4 | 0.1541 | 0.1208 | 0.1039 | 0.2023 | 0.1674 | schematic |
+| amplifier tracking, stored error beyond the delay (LSB) | at most 0.2 | 0.0223 | 0.1696 | 0.0398 | 0.0113 | 0.0136 | schematic, amplifier extracted |
+| amplifier tracking, delay less the coarse comparator's (ns) | -0.4 to 0.4 | -0.0462 | 0.1726 | -0.1213 | -0.0083 | -0.0353 | schematic, amplifier extracted |
+| amplifier residual offset sigma, 20 samples (mV) | at most 0.5 | 0.202 | 0.1248 | 0.1604 | 0.2624 | 0.2447 | schematic, amplifier extracted |
+| amplifier settled common mode, mean and 3 sigma of 20 samples (mV) | -10 to 10 | -4.193 to 5.62 | -2.006 to 7.929 | -5.1 to 4.467 | -2.485 to 7.582 | -9.5 to 0.5256 | schematic, amplifier extracted |
+| coarse comparator offset sigma, 40 samples (mV) | at most 4 | 3.45 | 3.225 | 3.413 | 3.619 | 3.815 | schematic |
+| coarse threshold shift at the strobe (LSB) | at most 0.4 | 0.1533 | 0.1197 | 0.1038 | 0.2012 | 0.1658 | schematic |
 | coarse errors after a far sample | 0 | 0 | 0 | 0 | 0 | 0 | schematic |
 | coarse errors 0.5 LSB from a threshold | 0 | 0 | 0 | 0 | 0 | 0 | schematic |
-| coarse decision time (ns) | at most 1 | 0.359 | 0.4956 | 0.5512 | 0.2389 | 0.3161 | schematic |
+| coarse decision time (ns) | at most 1 | 0.3585 | 0.4955 | 0.5513 | 0.2386 | 0.3159 | schematic |
 | input and reference gate resistance (Ohm) | at most 500 | 175.2 | 300.7 | 423.3 | 98.54 | 164.6 | schematic, amplifier extracted |
 | PH1 to PH2 non-overlap, shortest (ns) | at least 0.3 | 0.5851 | 0.8494 | 0.8112 | 0.4223 | 0.4705 | schematic |
 | PH1 to PH2 non-overlap, longest (ns) | at most 1.0 | 0.5891 | 0.8593 | 0.8202 | 0.4231 | 0.4748 | schematic |
@@ -155,19 +144,23 @@ benches' logs.
 | encoder setup slack, fast, 5% derate (ns) | at least 0 | 9.615 |  |  |  |  | logic |
 | encoder hold slack, fast, 5% derate (ns) | at least 0 | 0.539 |  |  |  |  | logic |
 
-Every row is met at every corner. The staircase and the far-code and over-range samples
-convert to their ideal codes at all five corners on the drawn amplifier, with every
-amplifier's common mode between -2.7 and +2.0 mV from VCMH at the first judged step (-3.7 to
-+0.9 mV with the schematic amplifier). The amplifier's residual offset is 0.23 to 0.35 mV sigma
-on the extraction, referred to the input through the gain that the same run measures, and its
-settled common mode over mismatch stays within 10 mV of VCMH at 3 sigma at every corner. The
-DNL at 40 MS/s and the INL are stretch rows, which are printed and gate nothing.
+Every row of the specification is met at every corner. The staircase and the far-code and
+over-range samples convert to their ideal codes at all five corners on the drawn amplifier,
+with every amplifier's common mode between -1.8 and +1.9 mV from VCMH at the first judged
+step. The amplifier's residual offset is 0.12 to 0.26 mV sigma on the extraction, referred to
+the input through the gain that the same run measures, and its settled common mode over
+mismatch stays within 10 mV of VCMH at 3 sigma at every corner. The DNL at 40 MS/s and the INL
+are stretch rows, which are printed and gate nothing.
+
+A continuous 9.375 MHz sine at -0.5 dBFS converts with every code's centre within 0.77 LSB of
+the input at one fitted sampling instant, 0.14 to 0.28 ns before PH1E falls. Two rows of that
+bench are not met at ss_cold: the residue-resolved input lies 0.27 LSB from the input against
+0.25, and the SNDR of the 32-sample record lies 1.05 dB below an ideal quantizer's on the same
+samples against 0.5 dB. The amplifiers store a moving input expanded by about 0.6 % there.
 
 The model's codes agree with the transistors' on every step of the staircase at tt. Power is
-4.09 mW at tt with the drawn amplifier, against the limit of 7.5 mW; the 160 uA load replica
-of the CMFB reference takes about 0.29 mW of it. The encoder's setup slack is set at both
-corners by the 10 ns bound on its asynchronous reset, and its worst path between registers has
-about 15 ns of slack at the slow corner.
+4.12 mW at tt with the drawn amplifier, against the limit of 7.5 mW. The encoder's setup slack
+is set at both corners by the 10 ns bound on its asynchronous reset.
 
 ## Model parameters
 
@@ -178,13 +171,13 @@ preamplifier, and `sampling_noise_mv` from kT/C of the measured sampling units.
 
 | parameter | tt | ss_cold | ss_hot | ff_cold | ff_hot |
 | --- | --- | --- | --- | --- | --- |
-| `gain` | 3.579 | 3.652 | 3.553 | 3.536 | 3.447 |
-| `settle_pct` | 0.05609 | 0.05616 | 0.3908 | 0.008154 | 0.07258 |
-| `settle_40msps_pct` | 6.494 | 6.601 | 13.47 | 2.72 | 7.088 |
-| `resamp_offset_mv` | 0.2742 | 0.2213 | 0.2217 | 0.3345 | 0.327 |
+| `gain` | 3.47 | 3.567 | 3.478 | 3.392 | 3.292 |
+| `settle_pct` | 0.03515 | 0.0336 | 0.2714 | 0.005826 | 0.0538 |
+| `settle_40msps_pct` | 5.508 | 5.523 | 11.88 | 2.319 | 6.298 |
+| `resamp_offset_mv` | 0.1413 | 0.08801 | 0.1051 | 0.1862 | 0.1638 |
 | `cap_sigma_pct` | 0.1319 | 0.1287 | 0.1287 | 0.1353 | 0.1353 |
 | `fine_offset_mv` | 3.168 | 2.953 | 3.014 | 3.395 | 3.605 |
-| `coarse_offset_mv` | 3.774 | 3.598 | 3.785 | 3.938 | 4.063 |
+| `coarse_offset_mv` | 3.865 | 3.64 | 3.797 | 3.999 | 4.15 |
 | `ladder_sigma_mv` | 0.3442 | 0.3463 | 0.3353 | 0.351 | 0.3402 |
 | `fine_noise_mv` | 0.3986 | 1.056 | 0.4855 | 0.4351 | 0.5152 |
 | `sampling_noise_mv` | 0.2644 | 0.2153 | 0.2814 | 0.2532 | 0.3309 |
