@@ -306,9 +306,8 @@ every other bench of `signoff/urbis.toml` that lists it.
 model's nominal instance (no mismatch, no noise) with the gain and settling of its own step
 run, and prints the largest code difference and the count of samples that differ by one.
 
-The gain that the model takes is the measured one. Over the corners the offset bench read
-3.44 to 3.66 on the drawn amplifier in the CI run of commit 7542aa7, and 3.71 to 3.87 on the
-schematic in the `--schematic` run of the same commit. A gain error common to the four amplifiers moves no zero crossing, so the codes do not
+The gain that the model takes is the measured one. Over the corners its step runs read 3.29
+to 3.57 on the drawn amplifier in the CI run of commit 9223606. A gain error common to the four amplifiers moves no zero crossing, so the codes do not
 change, and the lower gain only gives the fine comparators' offset and noise a larger weight at
 the input.
 
