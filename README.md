@@ -477,17 +477,42 @@ of commit 7542aa7.
 
 ## Run time
 
-The CI run above took 955 s (15.9 minutes) of wall time on 8 cores and 99.4 minutes of CPU in
-all (user and system time of `.ci/run` and everything it started, 5961 s), against the 30
-minutes and 200 CPU minutes that keep it inside two hours on a machine with 2 cores. On 2
-cores the same CPU time needs at least 50 minutes of wall time.
+`.ci/run` counts its CPU in calibrated periods, because CPU seconds can only be compared
+between runs on the same machine, and machines of this kind differ by up to three times. A
+calibrated period is the CPU time of one period of the calibration deck in
+`tools/calibration/`, ten periods of the whole converter at tt on the schematic netlists of
+commit 506551c, which `make calibrate` runs on one thread at the start of the same CI run. The
+deck and its netlists are frozen, so the unit follows the machine and not the design. The last
+lines of `.ci/run` give the calibrated period, then the wall time and the CPU time of
+`.ci/run` and everything it started, each in seconds and in calibrated periods.
+`tools/calibration/README.md` describes the deck and how it was made.
 
-The CPU time depends on the machine. The converter benches print the CPU time of each ngspice
-run, and a staircase period at tt cost about 4.6 s in this run (324 s for 71 periods) against
-about 8.8 s in the runs of 961fe49 and before, which ran on a slower machine, and about 10 s on
-the machine of a later review run. The same benches take up to twice as long there, which
-would put this run near 180 to 200 CPU minutes and 30 minutes of wall time on 8 cores. Runs
-on clean clones this far:
+The CI run of commit 9223606 on a clean clone, with a copy of shared/ beside it and nothing else running, took 2787 s (46.5 minutes) of wall time on 8
+cores and 18706 s of CPU (311.8 CPU minutes), that is 2084 calibrated periods of 8.975 s.
+The wall time misses the 30 minutes that CI aims at, and the CPU misses the aim of
+1000 calibrated periods, which would land within two hours on 2 cores of the slowest machine
+seen (signoff/pending). That run ended `SIGNOFF FAIL` only because two rows of `signoff/pending` no
+longer matched a failure, and they were removed in the next commit. The converter benches took these CPU times, summed over their settling
+and conversion runs and the corners:
+
+| bench | runs | CPU (s) | calibrated periods |
+| --- | --- | --- | --- |
+| `adc_stair` | 5 | 5002 | 557 |
+| `adc_jump` | 5 | 2110 | 235 |
+| `agree` | 1 | 1020 | 113 |
+| `adc_sine` | 5 | 2723 | 303 |
+| `resamp_track` (three runs a corner) | 5 | 1579 | 175 |
+
+On eight cores the CPU alone needs 39 minutes, so the 30 minutes cannot be held on this
+machine without cutting a gate, a corner or a sample. The levers tried are these. The
+amplifier's own configuration keeps DRC, LVS and the loop margins only, because the step,
+start-up and offset rows run on the same extraction in `signoff/urbis.toml`. The converter
+decks run at `reltol=1e-3` rather than `1e-4`, which would cost 2.6 times as much for residues
+within 0.01 LSB. `set xtrtol=7`, which would restore ngspice's own truncation control next to
+the encoder's XSPICE bridges, moved a residue line by 0.88 V at ff_cold and was not kept
+(doc/failures.md, where the earlier converter levers are listed too).
+
+Earlier runs on clean clones, counted in CPU minutes before the calibrated period existed:
 
 | commit | machine | configurations | converter `reltol` | CPU minutes | wall minutes | result |
 | --- | --- | --- | --- | --- | --- | --- |
@@ -501,18 +526,6 @@ on clean clones this far:
 | 7542aa7 | this one | one after the other | 3e-3 | 99.4 | 15.9 | passed, `SIGNOFF PASS` for both configurations, with the drawn amplifier in every converter bench |
 | fcb23e3 | this one | one after the other | 3e-3 | 93.4 | 15.0 | passed, `SIGNOFF PASS` for both, every figure the same as 7542aa7 (the commits between change documents, tests and the crossed corners only); tools run with no HOME set |
 | 97aa160 | this one | one after the other | 3e-3 | 90.8 | 14.8 | passed, `SIGNOFF PASS` for both, every figure the same as 7542aa7; clean clone with nothing beside it, so the lock check was not applicable |
-
-CPU seconds can only be compared between runs on the same machine, so `.ci/run` also counts
-them in calibrated periods. A calibrated period is the CPU time of one period of the
-calibration deck in `tools/calibration/`, ten periods of the whole converter at tt on the
-schematic netlists, which `make calibrate` runs on one thread at the start of the same CI run.
-The deck and its netlists are frozen, so the unit follows the machine and not the design. The
-last lines of `.ci/run` give the calibrated period, then the wall time and the CPU time of
-`.ci/run` and everything it started, each in seconds and divided by the calibrated period, on
-lines of the form `CI CPU: S s, P calibrated periods`. Three runs of `make calibrate` at commit
-cd8ae52 on this machine, while other simulations shared it, measured 12.85, 13.04 and 13.39 s
-a period.
-`tools/calibration/README.md` describes the deck and how it was made.
 
 In the run of 7542aa7 the benches of `signoff/urbis.toml` took about these CPU times, summed
 over the corners. The converter and model benches print theirs. For the block benches the time
