@@ -121,7 +121,7 @@ corner is named, and are not repeated in CI; the README gives the signed-off fig
 - **Converter start far from settled.** Setting only the CMFB control node by `.ic` left the output common mode 235 mV low, because the amplifier's common-mode gain turns a millivolt on CTRL into tens of millivolts at the output. The converter benches now also start the outputs and inputs at VCMH, with the clocks in the amplify phase.
 - **CI over its time budget.** The first CI run with every block in place took 44 minutes of wall time and 285 CPU minutes. The amplifier step bench ran with a 20 ps step limit and took about 7 minutes a run, twice over, and the coarse bench about 8.7 minutes a corner. A 0.1 ns limit in the step bench changed its figures by less than 2% (0.00787 against 0.00776% at tt) in 90 s, and a 0.2 ns limit in the coarse bench moved the threshold shift from 0.263 to 0.261 LSB at tt in 320 s. The converter benches dropped a warm-up conversion and one of the two threshold pairs per coarse threshold, and the two configurations now run at once.
 - **Slow whole-converter runs.** A 200 ps step limit gave about 20 minutes for the staircase with ideal stand-ins. The KLU solver and a 1 ns limit cut the device-load time by a third.
-- **Continuous input expanded about mid-scale.** The first continuous-sine runs (`adc_sine`, 9.375 MHz at -0.5 dBFS, 32 samples, drawn amplifier extracted, `signoff sim` of commit b52ae9e) read the input resolved by the residue lines 0.28, 0.51, 0.60, 0.14 and 0.22 LSB from the input at tt, ss_cold, ss_hot, ff_cold and ff_hot, every error pointing away from mid-scale, and at ss_cold and ss_hot some codes' centres lay 1.15 and 1.16 LSB from the input. The held staircase cannot show it, because the circuit has most of a phase to settle after each step. An AC run of four amplifiers in auto-zero (schematic, scratch deck) gives the cause. At 9.375 MHz the differential summing node moves by -0.0109 + 0.0116j volts per volt of input at ss_hot (-0.0044 + 0.0063j at tt), because the tracking current of the four sampling units flows through the 0.6 um auto-zero switch into outputs loaded by the fine comparators' units. Referred through the summing node's charge, the real part expands the sample by about 1.8 % at ss_hot, which is the 0.6 LSB at the sine's peaks. At 2 and 4 um the same runs give -0.0034 and -0.0017 for the real part at ss_hot. The coarse comparators sample about 0.4 ns earlier than the residue path (their top plates are reset through a 2/0.35 um switch), so at the zero crossings the residue-resolved input lay 0.81 to 1.10 LSB outside its coarse segment at tt and the ss corners. Open (signoff/pending).
+- **Continuous input expanded about mid-scale.** The first continuous-sine runs (`adc_sine`, 9.375 MHz at -0.5 dBFS, 32 samples, drawn amplifier extracted, `signoff sim` of commit b52ae9e) read the input resolved by the residue lines 0.28, 0.51, 0.60, 0.14 and 0.22 LSB from the input at tt, ss_cold, ss_hot, ff_cold and ff_hot, every error pointing away from mid-scale, and at ss_cold and ss_hot some codes' centres lay 1.15 and 1.16 LSB from the input. The held staircase cannot show it, because the circuit has most of a phase to settle after each step. An AC run of four amplifiers in auto-zero (schematic, scratch deck) gives the cause. At 9.375 MHz the differential summing node moves by -0.0109 + 0.0116j volts per volt of input at ss_hot (-0.0044 + 0.0063j at tt), because the tracking current of the four sampling units flows through the 0.6 um auto-zero switch into outputs loaded by the fine comparators' units. Referred through the summing node's charge, the real part expands the sample by about 1.8 % at ss_hot, which is the 0.6 LSB at the sine's peaks. At 2 and 4 um the same runs give -0.0034 and -0.0017 for the real part at ss_hot. The coarse comparators sample about 0.4 ns earlier than the residue path (their top plates are reset through a 2/0.35 um switch), so at the zero crossings the residue-resolved input lay 0.81 to 1.10 LSB outside its coarse segment at tt and the ss corners. With the standard-Vt 4/0.15 um auto-zero switches, the 32/0.3 um input pair and the 5/0.35 um coarse reset switches (the attempts are under Amplifier tracking bench and Residue amplifier and bias), the CI run of commit 9223606 read the residue-resolved input 0.08 to 0.11 LSB from the input except 0.27 LSB at ss_cold, no correction used at any corner, and every code's centre within 0.77 LSB of the input. ss_cold and its SNDR loss of 1.05 dB stay open (signoff/pending).
 
 ## Bench scripting
 - **ngspice control traps.** A `>` inside `let` is taken as a redirect, `$c.bp` is read as a variable name, vectors defined in a transient plot vanish after `destroy all`, and `min()` and `max()` take one argument. The benches use `gt` and `lt`, `{$c}`, vectors defined before the first analysis, and loops over `vecmax`.
