@@ -205,6 +205,6 @@ dotted line marks the end of the 20 ns settling window.
 ![residue amplifier layout](plots/resamp_layout.png)
 
 The layout picture is made by `layout/plot.py` (`make layout-plot`) from the GDS that
-`layout/resamp.tcl` writes, here the drawing of commit f23a8a6, which the CI run of commit
+`layout/resamp.tcl` writes, here the drawing of commit b0995d4, unchanged since, which the CI run of commit
 9223606 found DRC clean and LVS matched at 31,881 um2. The sampling, feedback and CMFB sense units
 sit in the array at the top and the CMFB refresh units in their own array at the bottom right.
