@@ -40,8 +40,10 @@ MIT, 1995, sections 3.4, 4.4, 4.5 and 6.2.
 
 The figures below come from `.ci/run` on a clean clone of commit 9223606, which ran
 `signoff run` whole on `signoff/resamp.toml` and `signoff/urbis.toml` at the five corners.
-`signoff/resamp.toml` ended `SIGNOFF PASS` and `signoff/urbis.toml` `SIGNOFF OPEN`, with the two
-continuous-sine rows at ss_cold that `signoff/pending` lists as its only misses. The view
+`signoff/resamp.toml` ended `SIGNOFF PASS`. `signoff/urbis.toml` ended `SIGNOFF FAIL` only
+because two rows of `signoff/pending` no longer matched a failure, and they were removed in the
+next commit. Its only missed rows are the two continuous-sine rows at ss_cold that
+`signoff/pending` lists. The view
 column says what a bench simulated:
 
 | view | meaning |
