@@ -8,7 +8,7 @@ MAGIC   := magic -dnull -noconsole -rcfile $(PDK_ROOT)/sky130A/libs.tech/magic/s
 KLAYOUT_PYTHON ?= $(or $(PYTHON_EXE),python3)
 export PATH := $(CURDIR)/$(VENV)/bin:$(PATH)
 
-.PHONY: all netlists layout layout-plot stair crossed calibrate test unit signoff pending clean
+.PHONY: all netlists layout layout-plot stair crossed thresholds calibrate test unit signoff pending clean
 
 all: netlists cosim layout $(VENV)/ready
 
@@ -51,6 +51,10 @@ stair: all
 # blocks at the crossed corners, outside CI
 crossed: all
 	signoff run signoff/crossed/crossed.toml -j 2
+
+# codes across every coarse threshold at every corner, outside CI
+thresholds: all
+	signoff run signoff/threshold/threshold.toml -j $(or $(JOBS),8)
 
 # CPU of one period of the frozen calibration deck, the unit of CI's run time
 calibrate: cosim $(VENV)/ready

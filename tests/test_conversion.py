@@ -3,8 +3,8 @@
 import numpy as np
 import pytest
 
-from urbis.conversion import (MeasureError, average, code_errors, decode_bits, max_code_error,
-                              nonmonotonic_steps, sample)
+from urbis.conversion import (MeasureError, average, code_errors, code_transitions, decode_bits,
+                              max_code_error, nonmonotonic_steps, sample)
 
 CENTRES = [code + 0.5 for code in range(64)]
 
@@ -81,3 +81,22 @@ def test_average_of_a_ramp_and_a_square():
     assert average(time, square, 0, 1) == pytest.approx(0.5, abs=0.02)
     with pytest.raises(MeasureError):
         average(time, time, 0.5, 2)
+
+
+def test_transitions_of_a_sweep():
+    inputs = [23.75, 23.8125, 23.875, 23.9375, 24.0, 24.0625]
+    found = code_transitions(inputs, [23, 23, 24, 24, 23, 24])
+    assert [(below, above) for _, below, above in found] == [(23, 24), (24, 23), (23, 24)]
+    assert found[0][0] == pytest.approx(23.84375)
+    assert found[1][0] == pytest.approx(23.96875)
+    assert nonmonotonic_steps([23, 23, 24, 24, 23, 24]) == 1
+
+
+def test_transitions_need_a_rising_decoded_sweep():
+    with pytest.raises(MeasureError):
+        code_transitions([24.0, 23.9], [24, 23])
+    with pytest.raises(MeasureError):
+        code_transitions([23.9, 24.0], [23, None])
+    with pytest.raises(MeasureError):
+        code_transitions([23.9, 24.0, 24.1], [23, 24])
+    assert code_transitions([23.9, 24.0], [23, 23]) == []

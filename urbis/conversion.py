@@ -63,6 +63,23 @@ def nonmonotonic_steps(codes):
     return int(np.sum(steps < 0))
 
 
+def code_transitions(inputs_lsb, codes):
+    """Code changes of a rising sweep as (midpoint between the two inputs, code below, code above)."""
+    inputs = np.asarray(inputs_lsb, dtype=float)
+    if len(codes) != inputs.size or inputs.size < 2:
+        raise MeasureError("a sweep needs two samples or more, one code each")
+    if any(code is None for code in codes):
+        raise MeasureError("a sample was not decoded")
+    if np.any(np.diff(inputs) <= 0):
+        raise MeasureError("the sweep's inputs do not rise")
+    found = []
+    for index in range(1, inputs.size):
+        if codes[index] != codes[index - 1]:
+            middle = float(inputs[index] + inputs[index - 1]) / 2
+            found.append((middle, int(codes[index - 1]), int(codes[index])))
+    return found
+
+
 def average(time, values, start, stop):
     """Time average of a waveform between two instants."""
     time = np.asarray(time, dtype=float)

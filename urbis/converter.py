@@ -316,6 +316,31 @@ def signoff_setting():
     return header, netlist, os.environ.get("SIGNOFF_CORNER", "tt"), float(os.environ["SIGNOFF_VDD"])
 
 
+def ladder_span_ratio(folder=None):
+    """Reference span at the core's pins over REFT - REFB, from an operating point of the ladder."""
+    header, netlist, corner, _ = signoff_setting()
+    folder = Path(folder or os.environ.get("SIGNOFF_DIR", PROJECT / "build" / "ladder_span"))
+    taps = " ".join(f"tap{index}" for index in range(1, 36))
+    lines = [
+        f"URBIS ladder span at {corner}",
+        f".include {header}",
+        f".include {netlist}",
+        ".option num_threads=1",
+        *supply_lines()[1:7],
+        f"xlad reft refb {taps} 0 ladder",
+        ".control",
+        "op",
+        "print v(reft)-v(refb)",
+        ".endc",
+        ".end",
+    ]
+    log = run_ngspice("\n".join(lines) + "\n", folder, "span")
+    for line in log.splitlines():
+        if line.strip().startswith("v(reft)-v(refb) ="):
+            return float(line.split("=")[1]) / (REFT - REFB)
+    raise MeasureError("the ladder's operating point printed no span")
+
+
 def settled_converter_run(label, first_judged, periods=None, inputs=None, input_lines=None,
                           save_inner=(), reltol=RELTOL, cm_limit=10e-3, folder=None):
     """Settle the amplifiers, run the converter and check its start; return the waves."""
