@@ -77,22 +77,57 @@ C {lab_pin.sym} 1820 210 0 0 {name=l_M23_D sig_type=std_logic lab=PH1EB}
 C {lab_pin.sym} 1780 240 0 1 {name=l_M23_G sig_type=std_logic lab=PH1E}
 C {lab_pin.sym} 1820 270 0 0 {name=l_M23_S sig_type=std_logic lab=VSS}
 C {lab_pin.sym} 1820 240 0 1 {name=l_M23_B sig_type=std_logic lab=VSS}
+C {sky130_fd_pr/nfet_01v8.sym} 2160 0 0 0 {name=M50 W=12 L=0.7 nf=1 mult=1 ad=3.48 as=3.48 pd=24.58 ps=24.58 nrd=0.0242 nrs=0.0242 sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+T {static pair, so the plates see no channel charge switched at the strobe; its 8.4 um2 sets the offset, where 12/0.5 matched worse and 16/0.5 kicked harder} 2200 40 0 0 0.2 0.2 {}
+C {lab_pin.sym} 2180 -30 0 0 {name=l_M50_D sig_type=std_logic lab=AP}
+C {lab_pin.sym} 2140 0 0 1 {name=l_M50_G sig_type=std_logic lab=TP}
+C {lab_pin.sym} 2180 30 0 0 {name=l_M50_S sig_type=std_logic lab=PT}
+C {lab_pin.sym} 2180 0 0 1 {name=l_M50_B sig_type=std_logic lab=VSS}
+C {sky130_fd_pr/nfet_01v8.sym} 2520 0 0 0 {name=M51 W=12 L=0.7 nf=1 mult=1 ad=3.48 as=3.48 pd=24.58 ps=24.58 nrd=0.0242 nrs=0.0242 sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+T {static pair, so the plates see no channel charge switched at the strobe; its 8.4 um2 sets the offset, where 12/0.5 matched worse and 16/0.5 kicked harder} 2560 40 0 0 0.2 0.2 {}
+C {lab_pin.sym} 2540 -30 0 0 {name=l_M51_D sig_type=std_logic lab=AN}
+C {lab_pin.sym} 2500 0 0 1 {name=l_M51_G sig_type=std_logic lab=TN}
+C {lab_pin.sym} 2540 30 0 0 {name=l_M51_S sig_type=std_logic lab=PT}
+C {lab_pin.sym} 2540 0 0 1 {name=l_M51_B sig_type=std_logic lab=VSS}
+C {sky130_fd_pr/res_high_po.sym} 2880 0 0 0 {name=R1 W=1.41 L=90 model=res_high_po spiceprefix=X mult=1}
+T {about 21 kOhm for a gain of 2.6 to 4.3; the outputs sit 0.13 to 0.23 V below VDD, which keeps the latch pair's overdrive low} 2920 40 0 0 0.2 0.2 {}
+C {lab_pin.sym} 2880 -30 0 1 {name=l_R1_P sig_type=std_logic lab=VDD}
+C {lab_pin.sym} 2880 30 0 1 {name=l_R1_M sig_type=std_logic lab=AP}
+C {lab_pin.sym} 2860 0 0 1 {name=l_R1_B sig_type=std_logic lab=VSS}
+C {sky130_fd_pr/res_high_po.sym} 3240 0 0 0 {name=R2 W=1.41 L=90 model=res_high_po spiceprefix=X mult=1}
+T {about 21 kOhm for a gain of 2.6 to 4.3; the outputs sit 0.13 to 0.23 V below VDD, which keeps the latch pair's overdrive low} 3280 40 0 0 0.2 0.2 {}
+C {lab_pin.sym} 3240 -30 0 1 {name=l_R2_P sig_type=std_logic lab=VDD}
+C {lab_pin.sym} 3240 30 0 1 {name=l_R2_M sig_type=std_logic lab=AN}
+C {lab_pin.sym} 3220 0 0 1 {name=l_R2_B sig_type=std_logic lab=VSS}
+C {sky130_fd_pr/res_high_po.sym} 3600 0 0 0 {name=R3 W=1.41 L=130 model=res_high_po spiceprefix=X mult=1}
+T {same resistor as the loads, so the output common mode follows the tail across corners; 11 to 24 uA} 3640 40 0 0 0.2 0.2 {}
+C {lab_pin.sym} 3600 -30 0 1 {name=l_R3_P sig_type=std_logic lab=PT}
+C {lab_pin.sym} 3600 30 0 1 {name=l_R3_M sig_type=std_logic lab=VSS}
+C {lab_pin.sym} 3580 0 0 1 {name=l_R3_B sig_type=std_logic lab=VSS}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 2160 240 0 0 {name=CL1 model=cap_mim_m3_1 W=6 L=6 MF=1 spiceprefix=X}
+T {holds AP and AN through the latch pair's turn-on, which pulled them down by up to 0.7 V without it and kicked the plates through M50 and M51; time constant at most 3.1 ns} 2200 280 0 0 0.2 0.2 {}
+C {lab_pin.sym} 2160 210 0 1 {name=l_CL1_c0 sig_type=std_logic lab=AP}
+C {lab_pin.sym} 2160 270 0 1 {name=l_CL1_c1 sig_type=std_logic lab=VSS}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 2520 240 0 0 {name=CL2 model=cap_mim_m3_1 W=6 L=6 MF=1 spiceprefix=X}
+T {holds AP and AN through the latch pair's turn-on, which pulled them down by up to 0.7 V without it and kicked the plates through M50 and M51; time constant at most 3.1 ns} 2560 280 0 0 0.2 0.2 {}
+C {lab_pin.sym} 2520 210 0 1 {name=l_CL2_c0 sig_type=std_logic lab=AN}
+C {lab_pin.sym} 2520 270 0 1 {name=l_CL2_c1 sig_type=std_logic lab=VSS}
 C {sky130_fd_pr/nfet_01v8.sym} 0 480 0 0 {name=M0 W=7 L=0.8 nf=1 mult=1 ad=2.03 as=2.03 pd=14.58 ps=14.58 nrd=0.04143 nrs=0.04143 sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
-T {long tail limits the pair overdrive at ff_hot, where VCMH is 1.35 V; wide enough to decide 0.1 LSB before PH1 at ss_hot} 40 520 0 0 0.2 0.2 {}
+T {long tail limits the pair overdrive at ff_cold, where the preamplifier outputs sit at 1.78 V; wide enough to decide 0.1 LSB before PH1 at every corner} 40 520 0 0 0.2 0.2 {}
 C {lab_pin.sym} 20 450 0 0 {name=l_M0_D sig_type=std_logic lab=TAIL}
 C {lab_pin.sym} -20 480 0 1 {name=l_M0_G sig_type=std_logic lab=STF}
 C {lab_pin.sym} 20 510 0 0 {name=l_M0_S sig_type=std_logic lab=VSS}
 C {lab_pin.sym} 20 480 0 1 {name=l_M0_B sig_type=std_logic lab=VSS}
-C {sky130_fd_pr/nfet_01v8.sym} 360 480 0 0 {name=M1 W=12 L=0.5 nf=1 mult=1 ad=3.48 as=3.48 pd=24.58 ps=24.58 nrd=0.0242 nrs=0.0242 sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
-T {6 um2 for about 2.1 mV pair sigma; L below 0.5 um matched far worse} 400 520 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} 360 480 0 0 {name=M1 W=6 L=0.5 nf=1 mult=1 ad=1.74 as=1.74 pd=12.58 ps=12.58 nrd=0.0483 nrs=0.0483 sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+T {3 um2: its offset is divided by the preamplifier gain, and a narrow pair draws less gate charge from AP and AN at the strobe} 400 520 0 0 0.2 0.2 {}
 C {lab_pin.sym} 380 450 0 0 {name=l_M1_D sig_type=std_logic lab=DP}
-C {lab_pin.sym} 340 480 0 1 {name=l_M1_G sig_type=std_logic lab=TP}
+C {lab_pin.sym} 340 480 0 1 {name=l_M1_G sig_type=std_logic lab=AN}
 C {lab_pin.sym} 380 510 0 0 {name=l_M1_S sig_type=std_logic lab=TAIL}
 C {lab_pin.sym} 380 480 0 1 {name=l_M1_B sig_type=std_logic lab=VSS}
-C {sky130_fd_pr/nfet_01v8.sym} 720 480 0 0 {name=M2 W=12 L=0.5 nf=1 mult=1 ad=3.48 as=3.48 pd=24.58 ps=24.58 nrd=0.0242 nrs=0.0242 sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
-T {6 um2 for about 2.1 mV pair sigma; L below 0.5 um matched far worse} 760 520 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} 720 480 0 0 {name=M2 W=6 L=0.5 nf=1 mult=1 ad=1.74 as=1.74 pd=12.58 ps=12.58 nrd=0.0483 nrs=0.0483 sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+T {3 um2: its offset is divided by the preamplifier gain, and a narrow pair draws less gate charge from AP and AN at the strobe} 760 520 0 0 0.2 0.2 {}
 C {lab_pin.sym} 740 450 0 0 {name=l_M2_D sig_type=std_logic lab=DN}
-C {lab_pin.sym} 700 480 0 1 {name=l_M2_G sig_type=std_logic lab=TN}
+C {lab_pin.sym} 700 480 0 1 {name=l_M2_G sig_type=std_logic lab=AP}
 C {lab_pin.sym} 740 510 0 0 {name=l_M2_S sig_type=std_logic lab=TAIL}
 C {lab_pin.sym} 740 480 0 1 {name=l_M2_B sig_type=std_logic lab=VSS}
 C {sky130_fd_pr/nfet_01v8.sym} 1080 480 0 0 {name=M3 W=4.2 L=0.35 nf=1 mult=1 ad=1.218 as=1.218 pd=8.98 ps=8.98 nrd=0.06905 nrs=0.06905 sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
@@ -251,17 +286,27 @@ C {lab_pin.sym} 1080 1710 0 1 {name=l_Cw_MQ_m sig_type=std_logic lab=VSS}
 C {capa.sym} 1440 1680 0 0 {name=Cw_MQB m=1 value=2f footprint=1206 device="ceramic capacitor"}
 C {lab_pin.sym} 1440 1650 0 1 {name=l_Cw_MQB_p sig_type=std_logic lab=MQB}
 C {lab_pin.sym} 1440 1710 0 1 {name=l_Cw_MQB_m sig_type=std_logic lab=VSS}
+C {capa.sym} 1800 1680 0 0 {name=Cw_AP m=1 value=2f footprint=1206 device="ceramic capacitor"}
+C {lab_pin.sym} 1800 1650 0 1 {name=l_Cw_AP_p sig_type=std_logic lab=AP}
+C {lab_pin.sym} 1800 1710 0 1 {name=l_Cw_AP_m sig_type=std_logic lab=VSS}
+C {capa.sym} 0 1920 0 0 {name=Cw_AN m=1 value=2f footprint=1206 device="ceramic capacitor"}
+C {lab_pin.sym} 0 1890 0 1 {name=l_Cw_AN_p sig_type=std_logic lab=AN}
+C {lab_pin.sym} 0 1950 0 1 {name=l_Cw_AN_m sig_type=std_logic lab=VSS}
+C {capa.sym} 360 1920 0 0 {name=Cw_PT m=1 value=2f footprint=1206 device="ceramic capacitor"}
+C {lab_pin.sym} 360 1890 0 1 {name=l_Cw_PT_p sig_type=std_logic lab=PT}
+C {lab_pin.sym} 360 1950 0 1 {name=l_Cw_PT_m sig_type=std_logic lab=VSS}
+T {The preamplifier runs continuously, so its pair draws no channel charge from the top plates at the strobe.
+With the StrongARM pair on the plates, that charge followed each comparator's own input and reached the
+shared residue lines through the 53 fF units, which moved a transition by about 0.25 LSB between coarse counts.} 0 2400 0 0 0.3 0.3 {}
 T {PH1 has no load inside this cell. It stays a port so that the core wires every fine comparator alike.} 0 2160 0 0 0.3 0.3 {}
 C {sky130_fd_pr/cap_mim_m3_1.sym} 4000 480 0 0 {name=CK1 model=cap_mim_m3_1 W=2 L=2 MF=1 spiceprefix=X}
-T {kick cancel: TP to DN, a little above the gate-drain charge of M1 in regeneration} 4040 520 0 0 0.2 0.2 {}
-C {lab_pin.sym} 4000 450 0 0 {name=l_CK1_T sig_type=std_logic lab=TP}
+T {kick cancel: AN to DN, against the gate-drain charge of M1 in regeneration} 4040 520 0 0 0.2 0.2 {}
+C {lab_pin.sym} 4000 450 0 0 {name=l_CK1_T sig_type=std_logic lab=AN}
 C {lab_pin.sym} 4000 510 0 0 {name=l_CK1_B sig_type=std_logic lab=DN}
 C {sky130_fd_pr/cap_mim_m3_1.sym} 4400 480 0 0 {name=CK2 model=cap_mim_m3_1 W=2 L=2 MF=1 spiceprefix=X}
-T {kick cancel: TN to DP, a little above the gate-drain charge of M2 in regeneration} 4440 520 0 0 0.2 0.2 {}
-C {lab_pin.sym} 4400 450 0 0 {name=l_CK2_T sig_type=std_logic lab=TN}
+T {kick cancel: AP to DP, against the gate-drain charge of M2 in regeneration} 4440 520 0 0 0.2 0.2 {}
+C {lab_pin.sym} 4400 450 0 0 {name=l_CK2_T sig_type=std_logic lab=AP}
 C {lab_pin.sym} 4400 510 0 0 {name=l_CK2_B sig_type=std_logic lab=DP}
-T {The cross caps cancel most of the differential kick that a deciding comparator puts on the
-residue lines it shares with its neighbours. Without them, with the 7/0.8 um tail, the strong
-decisions near every coarse threshold flipped a neighbour with 0.5 LSB at its input, and with
-1.5 um caps the same still happened at 7.5 and 56.5 LSB at ff_cold and ff_hot. On 6 um units
-they also lowered the offset at ff_hot (3.14 mV with 2 um caps, 3.58 mV without).} 4000 300 0 0 0.2 0.2 {}
+T {The cross caps cancel most of the differential charge that the latch pair draws from AP and AN
+as DP and DN split. Without them the offset at tt rose by 11% and the kick on the plates by a
+third. Units of 1.2 and 2.5 um kicked the plates more at some corners.} 4000 300 0 0 0.2 0.2 {}
