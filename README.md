@@ -469,7 +469,7 @@ its antenna check finds no violation after routing. The per-stage timing summari
 | --- | --- | --- |
 | `tests/faults/resamp_cmfb_swap.patch` | VBP and VCMH swapped on the CMFB precharge switches, in schematic and layout | `startup` on the extraction, which reads 150 cycles, the whole run, at every corner |
 | `tests/faults/resamp_unit_swap.patch` | one sampling unit of the array wired to the other side | LVS of `signoff/resamp.toml` |
-| `tests/faults/fine_pair_width.patch` | the fine comparator's input pair drawn at W = 1.2 um instead of 12 um | `dnl` through the `model` bench: 0.71 to 0.83 LSB over the corners |
+| `tests/faults/fine_pair_length.patch` | the fine comparator's preamplifier pair drawn at L = 7 um instead of 0.7 um | `dnl` through the `model` bench: 0.71 to 0.83 LSB over the corners |
 | `tests/faults/enc_rotation.patch` | the encoder's fine thermometer rotated one position too far | `enc_bench`, which counts 2212 failed cycles of 3162 |
 
 The faults are `[[fault]]` entries, so `signoff run` applies each patch to a copy and checks that
