@@ -5,7 +5,10 @@ The plan was reviewed before design by reviewers who worked concrete cases throu
 A second reading of the plan added case S1, and the converter runs added S2 and S3. Cases D1 to
 D8 come from a reading of the landed design: its leaf schematics, its model, and the drawn
 amplifier run inside the converter. Cases E12 and E13 come from a later reading of the converter
-on its drawn amplifier and from transistor runs with a continuous input. Each case below held
+on its drawn amplifier and from transistor runs with a continuous input. Case E14 comes from the
+coarse-threshold sweeps, and cases E15 to E17 from a review of its fix, which adds a static
+preamplifier to every fine comparator, by a reviewer who had only the specification and the plan
+with that change. Each case below held
 for the plan or the design and was fixed there, except those whose fix column says otherwise.
 The last column names the bench or run that covers it in this project.
 
@@ -13,6 +16,7 @@ The fixes of D1 to D6 change sizes, the replica in the bias block, the refresh u
 the layout and the fine comparator, and keep the plan's architecture (a switched-capacitor CMFB
 with a load replica, top plates reset to VCMH), so the plan was not reviewed again for them.
 The fix of E13 changes device sizes and types only, and keeps the sampling arrangement.
+The fix of E14 adds devices to the fine comparator, so it was reviewed as a change to the plan.
 
 .. list-table::
    :header-rows: 1
@@ -224,3 +228,33 @@ The fix of E13 changes device sizes and types only, and keeps the sampling arran
        ``sine_correction`` and ``sine_sndr_loss``); ``resamp_track`` (rows ``track_remainder``
        and ``track_delay_diff``); ``resamp_offset`` and ``resamp_cm`` for the cost in offset
        and common mode
+   * - E14
+     - Inputs stepped by 1/16 LSB fell one code at coarse thresholds at ss_cold and ss_hot.
+       Each StrongARM pair's turn-on drew input-following charge from the residue lines.
+     - serious
+     - A static preamplifier before each latch.
+     - ``adc_threshold`` (``make thresholds``)
+   * - E15
+     - The preamplifier pair and its larger gate load on the plates add offset, and its gain
+       (1.85 at ss_hot in the reviewer's runs) leaves the latch's offset, which doubles at the
+       higher input common mode, in the sum, so the plan's 4.2 mV estimate no longer holds.
+     - moderate
+     - The offset is measured rather than carried over: a 12/0.7 um pair, 21 kOhm loads and a
+       6/0.5 um latch pair read 2.9 to 3.1 mV from 40 samples.
+     - ``fine_offset`` at every corner and ``fine_offset_100`` at ff_hot
+   * - E16
+     - The change's bias figures were wrong. With the source at 0.51 V the pair's Vgs is
+       0.72 V, so a 34 kOhm tail carries 15 uA at tt, not 20 uA, and 9.9 to 21.5 uA over the
+       corners, with the lowest gain at ss_hot.
+     - minor
+     - The figures are taken from the built comparator (11 to 24 uA, gain 2.6 to 4.3) and the
+       power from the staircase.
+     - ``adc_stair`` (row ``power``)
+   * - E17
+     - The kick stays small only with loads of about 16 kOhm. At 32 kOhm and a 750 mV input,
+       the largest a plate sees, a comparator drew 1.3 to 3.5 fC again, and the change was
+       shown only up to 300 mV.
+     - minor
+     - 21 kOhm loads with 6 um hold capacitors on the outputs, and the kick checked up to
+       750 mV: at most 0.20 fC at any corner.
+     - scratch kick runs of one comparator at the five corners (doc/failures.md)

@@ -38,7 +38,7 @@ so its gain error moves no zero crossing.
 | `coarse_cmp` | 120 fF sampling capacitor per side, static preamplifier of about 100 uA, StrongARM, dual-rail P and N, SR latch |
 | `refsw` | 36 low-Vt NMOS reference gates, nine self-timed windows from the coarse outputs |
 | `resamp` | cascoded low-Vt NMOS pair, standard-Vt 40/1 um PMOS loads driven by CTRL, switched-capacitor CMFB with two sense and four refresh units per side, 4 + 1 MIM units per side; drawn in Magic, 99.9 um by 315.8 um, the refresh units in an array of their own |
-| `fine_cmp` | four 53 fF MIM units per side, PMOS top-plate reset, StrongARM with a 7/0.8 um tail and cross-coupled kick-cancel units, SR latch |
+| `fine_cmp` | four 53 fF MIM units per side, PMOS top-plate reset, static preamplifier (12/0.7 um pair, 21 kOhm loads, 11 to 24 uA) so the strobe draws no charge from the residue lines, StrongARM with a 7/0.8 um tail and cross-coupled kick-cancel units, SR latch |
 | `clkgen` | cross-coupled NOR phase generator with inverter delays, fine strobe as a 4.0 to 8.3 ns pulse, coarse strobe 1.15 to 2.5 ns after PH2 |
 | `urbis_enc` | SystemVerilog: circular thermometer decode, leap-frog correction, time alignment; routed on sky130hd in 60 um by 60 um |
 
