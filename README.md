@@ -205,6 +205,52 @@ residue-resolved input and correction:
 ```
 signoff sim signoff/urbis.toml adc_sine --corner tt
 ```
+
+## Coarse-threshold sweeps
+
+A code centre leaves every fine comparator at least half an LSB from its threshold, so the
+staircase cannot show a transition that moves with the coarse decision. `adc_threshold`
+(`benches/adc_threshold.py`) steps the held input by 1/16 LSB over one LSB centred on a coarse
+threshold, 17 samples after two warm-up conversions at the first point, with the whole
+converter on transistors, the drawn amplifier extracted and the encoder through d_cosim, at
+`reltol=1e-4`. The points are placed on the reference span at the core's pins, which an
+operating point of the ladder at the corner predicts, and the printed inputs use the span read
+in the run (the two agree within 0.01 %). The bench prints every sample's coarse count and
+code and every code change with its position. The row `threshold_monotonic` allows no falling
+step.
+
+`signoff/threshold/threshold.toml` runs the bench at the five corners and at each of the seven
+thresholds. The 35 runs took 8775 s of CPU and 25 minutes of wall time on 6 cores, about 250 s
+each, which CI cannot pay for, so they run as a make target outside CI. `JOBS` sets the cores
+(8 by default), and `tools/threshold_table.py` prints the table below from the run folder:
+
+```
+make thresholds JOBS=8
+python3 tools/threshold_table.py build/signoff/threshold
+```
+
+Each cell gives the code changes of one sweep in LSB from the threshold, and a falling one is
+marked. The figures come from `make thresholds JOBS=6` on commit 9cf6ad0. Every sweep changed
+code once, between the two samples on either side of the threshold, so each transition lies
+within 1/16 LSB of its threshold at every corner, and no code fell:
+
+| threshold (LSB) | tt | ss_cold | ss_hot | ff_cold | ff_hot |
+| --- | --- | --- | --- | --- | --- |
+| 8 | -0.032 | +0.030 | -0.032 | -0.033 | -0.033 |
+| 16 | -0.032 | +0.031 | +0.031 | -0.032 | -0.032 |
+| 24 | -0.032 | +0.031 | +0.031 | -0.032 | -0.032 |
+| 32 | -0.031 | +0.031 | +0.031 | -0.031 | -0.031 |
+| 40 | -0.031 | -0.031 | -0.031 | -0.031 | -0.031 |
+| 48 | -0.031 | -0.031 | -0.031 | -0.030 | -0.030 |
+| 56 | -0.030 | -0.030 | +0.032 | -0.030 | -0.030 |
+
+A transition moved by the coarse decision shows as a code that falls where the coarse count
+changes, or as a transition far from its threshold. On commit 07deade, before the fine
+comparators had their preamplifiers, eight of the 35 sweeps fell by one code at ss_cold and
+ss_hot (doc/failures.md). Steps of 1/16 LSB cannot resolve a smaller dependence. Scratch runs
+at ss_cold with the coarse count held at either value over the sweep put the transition at 24 LSB
+0.02 to 0.04 LSB apart for the two counts, against 0.25 LSB before the preamplifiers.
+
 ## Amplifier tracking bench
 
 `resamp_track` (`benches/resamp_track.py`, figures in `urbis/tracking.py`) measures when the
