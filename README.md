@@ -417,8 +417,8 @@ make test
 Both create a Python environment in `build/venv` from `requirements.txt`. `.ci/run` installs
 the system packages it needs, measures the calibrated period with `make calibrate` and then
 calls `make test`. `make crossed` runs the blocks at the crossed corners
-(doc/crossed_corners.md), and `make layout-plot` redraws the layout picture; neither is part
-of CI.
+(doc/crossed_corners.md), `make thresholds` runs the coarse-threshold sweeps, and
+`make layout-plot` redraws the layout picture. None of the three is part of CI.
 
 ## Layout of the repository
 
@@ -432,9 +432,9 @@ of CI.
 | `benches/` | ngspice testbenches, the converter, model and agreement bench scripts, the encoder testbenches and flow script |
 | `urbis/` | the error-and-noise model, the model's block runs, the converter benches' deck writer and figures, and the tracking bench's figures |
 | `tests/` | unit tests of the figures, the encoder co-simulation and the flow reports; `tests/faults/` holds the planted faults |
-| `signoff/` | sign-off configurations, the locked limits and the open items; `signoff/crossed/` is outside CI |
+| `signoff/` | sign-off configurations, the locked limits and the open items; `signoff/crossed/` and `signoff/threshold/` are outside CI |
 | `doc/` | datasheet, model guide, design review, design failures and the crossed corners; `doc/plots/` holds the plots and the model's plot script |
-| `tools/` | the staircase and step plot scripts, the results and crossed-corner table scripts, and the frozen calibration deck in `tools/calibration/` |
+| `tools/` | the staircase and step plot scripts, the results, crossed-corner and threshold table scripts, and the frozen calibration deck in `tools/calibration/` |
 
 The leaf schematics, the core netlist, the coarse comparator bench and the clock lists of the
 amplifier step bench were first drafted with small scripts that are not kept; they are edited
