@@ -38,11 +38,10 @@ MIT, 1995, sections 3.4, 4.4, 4.5 and 6.2.
 
 ## Results
 
-The figures below come from `.ci/run` on a clean clone of commit 9223606, which ran
+The figures below come from `.ci/run` on a clean clone of commit c63390f, which ran
 `signoff run` whole on `signoff/resamp.toml` and `signoff/urbis.toml` at the five corners.
-`signoff/resamp.toml` ended `SIGNOFF PASS`. `signoff/urbis.toml` ended `SIGNOFF FAIL` only
-because two rows of `signoff/pending` no longer matched a failure, and they were removed in the
-next commit. Its only missed rows are the two continuous-sine rows at ss_cold that
+`signoff/resamp.toml` ended `SIGNOFF PASS` and `signoff/urbis.toml` ended `SIGNOFF OPEN`. Its
+only missed row is the continuous sine's residue-resolved input at ss_cold, which
 `signoff/pending` lists. The view
 column says what a bench simulated:
 
@@ -63,33 +62,33 @@ converter benches' logs. `doc/datasheet.md` gives it with the model's parameters
 | staircase error (LSB) | at most 1 | 0 | 0 | 0 | 0 | 0 | schematic, amplifier extracted |
 | staircase falling steps | 0 | 0 | 0 | 0 | 0 | 0 | schematic, amplifier extracted |
 | far-code and over-range error (LSB) | at most 1 | 0 | 0 | 0 | 0 | 0 | schematic, amplifier extracted |
-| analog power (mW) | at most 7.5 | 4.122 |  |  |  |  | schematic, amplifier extracted |
-| continuous sine, largest code-centre error (LSB) | at most 1 | 0.5855 | 0.7641 | 0.5724 | 0.5691 | 0.5757 | schematic, amplifier extracted |
-| continuous sine, fitted sampling instant after PH1E (ns) | -1 to 1 | -0.2257 | -0.2555 | -0.2791 | -0.1405 | -0.1707 | schematic, amplifier extracted |
-| continuous sine, largest residue-resolved input error (LSB) | at most 0.25 | 0.0937 | 0.2654 | 0.0805 | 0.0906 | 0.1063 | schematic, amplifier extracted |
+| analog power (mW) | at most 7.5 | 4.598 |  |  |  |  | schematic, amplifier extracted |
+| continuous sine, largest code-centre error (LSB) | at most 1 | 0.4443 | 0.7867 | 0.4615 | 0.4875 | 0.4933 | schematic, amplifier extracted |
+| continuous sine, fitted sampling instant after PH1E (ns) | -1 to 1 | -0.2073 | -0.3186 | -0.3218 | -0.1864 | -0.2165 | schematic, amplifier extracted |
+| continuous sine, largest residue-resolved input error (LSB) | at most 0.25 | 0.039 | 0.2992 | 0.1171 | 0.0479 | 0.0474 | schematic, amplifier extracted |
 | continuous sine, largest correction used (LSB) | at most 0.8 | 0 | 0 | 0 | 0 | 0 | schematic, amplifier extracted |
-| continuous sine, SNDR below an ideal quantizer (dB) | at most 0.5 | 0.028 | 1.054 | 0.37 | 0.028 | 0.028 | schematic, amplifier extracted |
-| DNL, 95th-percentile instance of 200 (LSB) | at most 0.6 | 0.2505 | 0.2368 | 0.2368 | 0.2718 | 0.3016 | model |
-| SNDR at 9.9 MHz, 5th-percentile instance (dB) | at least 35.5 | 36.87 | 36.91 | 36.9 | 36.81 | 36.75 | model |
-| DNL at 40 MS/s, stretch (LSB) | at most 0.6 | 0.27 | 0.2466 | 0.28 | 0.2806 | 0.32 | model |
-| INL, 95th-percentile instance, stretch (LSB) | at most 0.5 | 0.253 | 0.2295 | 0.2384 | 0.2782 | 0.2923 | model |
+| continuous sine, SNDR below an ideal quantizer (dB) | at most 0.5 | 0 | -0.296 | 0 | 0 | 0 | schematic, amplifier extracted |
+| DNL, 95th-percentile instance of 200 (LSB) | at most 0.6 | 0.2206 | 0.2173 | 0.2368 | 0.2296 | 0.2495 | model |
+| SNDR at 9.9 MHz, 5th-percentile instance (dB) | at least 35.5 | 36.92 | 36.94 | 36.9 | 36.92 | 36.86 | model |
+| DNL at 40 MS/s, stretch (LSB) | at most 0.6 | 0.2398 | 0.2305 | 0.28 | 0.2328 | 0.2696 | model |
+| INL, 95th-percentile instance, stretch (LSB) | at most 0.5 | 0.2224 | 0.2132 | 0.2366 | 0.2302 | 0.2471 | model |
 | model against transistors, largest code difference | at most 1 | 0 |  |  |  |  | model and schematic, amplifier extracted |
 | model against transistors, samples one code apart | at most 6 | 0 |  |  |  |  | model and schematic, amplifier extracted |
-| amplifier settling, rising step (%) | at most 1 | 0.03368 | 0.0336 | 0.2714 | 0.002965 | 0.04959 | schematic, amplifier extracted |
-| amplifier settling, falling step (%) | at most 1 | 0.03515 | 0.03281 | 0.2698 | 0.005826 | 0.0538 | schematic, amplifier extracted |
-| phase margin, differential, amplify (deg) | at least 55 | 97.26 | 98.19 | 98.3 | 96.61 | 97.05 | schematic, amplifier extracted |
-| phase margin, common mode, amplify (deg) | at least 55 | 87.97 | 87.33 | 88.4 | 88.41 | 89.32 | schematic, amplifier extracted |
-| phase margin, differential, auto-zero (deg) | at least 55 | 92 | 78.17 | 92.27 | 93.19 | 101.6 | schematic, amplifier extracted |
-| phase margin, common mode, auto-zero (deg) | at least 55 | 88.9 | 91.71 | 89.99 | 89.64 | 89.81 | schematic, amplifier extracted |
+| amplifier settling, rising step (%) | at most 1 | 0.07642 | 0.06539 | 0.4297 | 0.01133 | 0.12 | schematic, amplifier extracted |
+| amplifier settling, falling step (%) | at most 1 | 0.078 | 0.06461 | 0.4281 | 0.01431 | 0.1246 | schematic, amplifier extracted |
+| phase margin, differential, amplify (deg) | at least 55 | 99.26 | 99.83 | 99.52 | 99.38 | 99.06 | schematic, amplifier extracted |
+| phase margin, common mode, amplify (deg) | at least 55 | 87.16 | 85.94 | 87.07 | 87.99 | 88.91 | schematic, amplifier extracted |
+| phase margin, differential, auto-zero (deg) | at least 55 | 88.71 | 75.68 | 89.41 | 90.22 | 99.21 | schematic, amplifier extracted |
+| phase margin, common mode, auto-zero (deg) | at least 55 | 88.95 | 91.84 | 90.09 | 89.67 | 89.84 | schematic, amplifier extracted |
 | amplifier start-up (cycles) | at most 100 | 7 | 9 | 8 | 6 | 7 | schematic, amplifier extracted |
 | VCMH buffer phase margin (deg) | at least 55 | 90.83 | 91.48 | 91.57 | 90.36 | 90.48 | schematic, amplifier extracted |
-| fine comparator offset sigma, 40 samples (mV) | at most 5 | 3.148 | 2.938 | 2.991 | 3.331 | 3.501 | schematic |
-| fine comparator offset sigma, 100 samples (mV) | at most 5 |  |  |  |  | 3.423 | schematic |
-| fine decision margin before PH1, 0.1 LSB (ns) | at least 0 | 0.1626 | 0.308 | 0.1296 | 0.1685 | 0.0576 | schematic |
-| amplifier tracking, stored error beyond the delay (LSB) | at most 0.2 | 0.0223 | 0.1696 | 0.0398 | 0.0113 | 0.0136 | schematic, amplifier extracted |
-| amplifier tracking, delay less the coarse comparator's (ns) | -0.4 to 0.4 | -0.0462 | 0.1726 | -0.1213 | -0.0083 | -0.0353 | schematic, amplifier extracted |
-| amplifier residual offset sigma, 20 samples (mV) | at most 0.5 | 0.202 | 0.1248 | 0.1604 | 0.2624 | 0.2447 | schematic, amplifier extracted |
-| amplifier settled common mode, mean and 3 sigma of 20 samples (mV) | -10 to 10 | -4.193 to 5.62 | -2.006 to 7.929 | -5.1 to 4.467 | -2.485 to 7.582 | -9.5 to 0.5256 | schematic, amplifier extracted |
+| fine comparator offset sigma, 40 samples (mV) | at most 5 | 2.911 | 2.931 | 3.082 | 2.954 | 3.064 | schematic |
+| fine comparator offset sigma, 100 samples (mV) | at most 5 |  |  |  |  | 2.681 | schematic |
+| fine decision margin before PH1, 0.1 LSB (ns) | at least 0 | 0.303 | 0.5431 | 0.3477 | 0.2607 | 0.1564 | schematic |
+| amplifier tracking, stored error beyond the delay (LSB) | at most 0.2 | 0.0222 | 0.1692 | 0.0402 | 0.0113 | 0.0136 | schematic, amplifier extracted |
+| amplifier tracking, delay less the coarse comparator's (ns) | -0.4 to 0.4 | -0.0462 | 0.1724 | -0.1216 | -0.0086 | -0.0342 | schematic, amplifier extracted |
+| amplifier residual offset sigma, 20 samples (mV) | at most 0.5 | 0.2053 | 0.1266 | 0.1623 | 0.2675 | 0.2483 | schematic, amplifier extracted |
+| amplifier settled common mode, mean and 3 sigma of 20 samples (mV) | -10 to 10 | -4.197 to 5.616 | -2.004 to 7.928 | -5.103 to 4.463 | -2.506 to 7.592 | -9.509 to 0.5123 | schematic, amplifier extracted |
 | coarse comparator offset sigma, 40 samples (mV) | at most 4 | 3.45 | 3.225 | 3.413 | 3.619 | 3.815 | schematic |
 | coarse threshold shift at the strobe (LSB) | at most 0.4 | 0.1533 | 0.1197 | 0.1038 | 0.2012 | 0.1658 | schematic |
 | coarse errors after a far sample | 0 | 0 | 0 | 0 | 0 | 0 | schematic |
@@ -112,23 +111,28 @@ converter benches' logs. `doc/datasheet.md` gives it with the model's parameters
 Every row of the specification is met at every corner, on the drawn amplifier. The staircase
 and the far-code and over-range samples convert to their ideal codes, and the model meets DNL
 and SNDR with margin. The converter benches judge their codes only once every amplifier's
-common mode is within 10 mV of VCMH at the first judged step, and it read -1.8 to +1.9 mV over
-the five corners and four converter benches. The amplifier's settled common mode over 20
-mismatch samples, bias block included, stays within -9.5 and +7.9 mV of VCMH at 3 sigma, with
-ff_hot nearest its bound.
+common mode is within 10 mV of VCMH at the first judged step, and it read +1.7 to +7.5 mV over
+the five corners and four converter benches. The largest figures are at ss_cold, where the
+converter's common mode is still settling from its start (+2.3 mV from the tenth period on, in
+the staircase). The amplifier's settled common mode over 20 mismatch samples, bias block
+included, stays within -9.5 and +7.9 mV of VCMH at 3 sigma, with ff_hot nearest its bound.
 
-A continuous sine at 9.375 MHz converts with every code's centre within 0.77 LSB of the input
-at one fitted sampling instant, 0.14 to 0.28 ns before PH1E falls, and uses none of the
-correction range at any corner. At ss_cold the input that the residue lines resolve still
-lies 0.27 LSB from the input (limit 0.25), and the record's SNDR 1.05 dB below that of an ideal
-quantizer on the same samples (limit 0.5 dB). The auto-zero switches are standard-Vt devices,
-which have the least overdrive there, and the amplifiers store a sample expanded by about
-0.6 % about mid-scale. Both rows are open in `signoff/pending`.
+A continuous sine at 9.375 MHz converts with every code's centre within 0.79 LSB of the input
+at one fitted sampling instant, 0.19 to 0.32 ns before PH1E falls, and uses none of the
+correction range at any corner. Its 32 codes are those of an ideal quantizer on the same
+samples at tt, ss_hot, ff_cold and ff_hot, and at ss_cold their SNDR lies 0.30 dB above the
+ideal quantizer's. At ss_cold the input that the residue lines resolve still lies 0.30 LSB from
+the input (limit 0.25), open in `signoff/pending`. The auto-zero switches are standard-Vt
+devices, which have the least overdrive there, and the amplifiers store a sample expanded by
+about 0.6 % about mid-scale.
 
-The fine comparator's interpolation units are 5 um MIM (53 fF), and the drawn amplifier's
-settling error at ss_hot is 0.27%, well inside 1%. The fine decision with 0.1 LSB at the
-input completes 58 ps before PH1 rises at ff_hot, the least margin of any corner. The analog
-power at tt is 4.12 mW.
+Each fine comparator has a static preamplifier between its interpolation top plates and its
+StrongARM, so the strobe draws no input-dependent charge from the residue lines and a fine
+transition no longer moves with the coarse decision (Coarse-threshold sweeps, below). Its
+interpolation units are 5 um MIM (53 fF), and the drawn amplifier's settling error at ss_hot
+is 0.43%, well inside 1%. The fine decision with 0.1 LSB at the input completes 0.16 ns before
+PH1 rises at ff_hot, the least margin of any corner. The analog power at tt is 4.60 mW, 0.48 mW
+more than before the preamplifiers (4.12 mW in the CI run of commit 9223606).
 
 At the crossed corners, which CI does not run, the amplifier's settled common mode at
 ss_cold_high_vdd reached +11.1 mV at 3 sigma before the present sizing, and every other case
@@ -355,9 +359,9 @@ model's nominal instance (no mismatch, no noise) with the gain and settling of i
 run, and prints the largest code difference and the count of samples that differ by one.
 
 The gain that the model takes is the measured one. Over the corners its step runs read 3.29
-to 3.57 on the drawn amplifier in the CI run of commit 9223606. A gain error common to the four amplifiers moves no zero crossing, so the codes do not
-change, and the lower gain only gives the fine comparators' offset and noise a larger weight at
-the input.
+to 3.57 on the drawn amplifier in the CI run of commit c63390f. A gain error common to the
+four amplifiers moves no zero crossing, so the codes do not change, and the lower gain only
+gives the fine comparators' offset and noise a larger weight at the input.
 
 ## Encoder benches
 
@@ -515,13 +519,13 @@ its antenna check finds no violation after routing. The per-stage timing summari
 | --- | --- | --- |
 | `tests/faults/resamp_cmfb_swap.patch` | VBP and VCMH swapped on the CMFB precharge switches, in schematic and layout | `startup` on the extraction, which reads 150 cycles, the whole run, at every corner |
 | `tests/faults/resamp_unit_swap.patch` | one sampling unit of the array wired to the other side | LVS of `signoff/resamp.toml` |
-| `tests/faults/fine_pair_length.patch` | the fine comparator's preamplifier pair drawn at L = 7 um instead of 0.7 um | `dnl` through the `model` bench: 0.71 to 0.83 LSB over the corners |
+| `tests/faults/fine_pair_length.patch` | the fine comparator's preamplifier pair drawn at L = 7 um instead of 0.7 um | `dnl` through the `model` bench: 0.62 to 0.98 LSB over the corners |
 | `tests/faults/enc_rotation.patch` | the encoder's fine thermometer rotated one position too far | `enc_bench`, which counts 2212 failed cycles of 3162 |
 
 The faults are `[[fault]]` entries, so `signoff run` applies each patch to a copy and checks that
 the row or check fails there. The CMFB fault's build redraws the layout (`make -B layout`), so
 its copy simulates the faulty drawing. The figures are those of the faulty copies in the CI run
-of commit 7542aa7.
+of commit c63390f.
 
 ## Run time
 
@@ -535,30 +539,39 @@ lines of `.ci/run` give the calibrated period, then the wall time and the CPU ti
 `.ci/run` and everything it started, each in seconds and in calibrated periods.
 `tools/calibration/README.md` describes the deck and how it was made.
 
-The CI run of commit 9223606 on a clean clone, with a copy of shared/ beside it and nothing else running, took 2787 s (46.5 minutes) of wall time on 8
-cores and 18706 s of CPU (311.8 CPU minutes), that is 2084 calibrated periods of 8.975 s.
-The wall time misses the 30 minutes that CI aims at, and the CPU misses the aim of
-1000 calibrated periods, which would land within two hours on 2 cores of the slowest machine
-seen (signoff/pending). That run ended `SIGNOFF FAIL` only because two rows of `signoff/pending` no
-longer matched a failure, and they were removed in the next commit. The converter benches took these CPU times, summed over their settling
-and conversion runs and the corners:
+The CI run of commit c63390f on a clean clone, with a copy of shared/ beside it, an empty
+HOME and nothing else running, took 1205 s (20.1 minutes) of wall time on 8 cores and 7631 s
+of CPU (127.2 CPU minutes), that is 384 and 2434 calibrated periods of 3.135 s. This machine
+ran the calibration deck 2.9 times as fast as the one of the CI run of commit 9223606, whose
+calibrated period was 8.975 s, so the wall time holds the 30 minutes here. On that slower
+machine 30 minutes are 200 calibrated periods, so the wall time is still about twice too long
+there, and the CPU misses the aim of 1000 calibrated periods, which would land within two hours
+on 2 cores of the slowest machine seen (signoff/pending). The converter benches took these CPU
+times, summed over their settling and conversion runs and the corners:
 
-| bench | runs | CPU (s) | calibrated periods |
-| --- | --- | --- | --- |
-| `adc_stair` | 5 | 5002 | 557 |
-| `adc_jump` | 5 | 2110 | 235 |
-| `agree` | 1 | 1020 | 113 |
-| `adc_sine` | 5 | 2723 | 303 |
-| `resamp_track` (three runs a corner) | 5 | 1579 | 175 |
+| bench | runs | CPU (s) | calibrated periods | calibrated periods at 9223606 |
+| --- | --- | --- | --- | --- |
+| `adc_stair` | 5 | 1812 | 578 | 557 |
+| `adc_jump` | 5 | 836 | 267 | 235 |
+| `agree` | 1 | 400 | 128 | 113 |
+| `adc_sine` | 5 | 1101 | 351 | 303 |
+| `resamp_track` (three runs a corner) | 5 | 511 | 163 | 175 |
 
-On eight cores the CPU alone needs 39 minutes, so the 30 minutes cannot be held on this
-machine without cutting a gate, a corner or a sample. The levers tried are these. The
-amplifier's own configuration keeps DRC, LVS and the loop margins only, because the step,
+The whole run grew from 2084 to 2434 calibrated periods against the run of commit 9223606. The
+converter benches took 104 of them, because each fine comparator now has a static
+preamplifier, and the rest is spread over the block benches, the model's block runs and the
+planted faults, which were not timed one by one. The coarse-threshold sweeps are not part of
+CI (Coarse-threshold sweeps, above).
+
+On eight cores of the slower machine the CPU alone needs about 40 minutes, so the 30 minutes
+cannot be held there without cutting a gate, a corner or a sample. The levers tried are these.
+The amplifier's own configuration keeps DRC, LVS and the loop margins only, because the step,
 start-up and offset rows run on the same extraction in `signoff/urbis.toml`. The converter
 decks run at `reltol=1e-3` rather than `1e-4`, which would cost 2.6 times as much for residues
 within 0.01 LSB. `set xtrtol=7`, which would restore ngspice's own truncation control next to
 the encoder's XSPICE bridges, moved a residue line by 0.88 V at ff_cold and was not kept
-(doc/failures.md, where the earlier converter levers are listed too).
+(doc/failures.md, where the earlier converter levers are listed too). The CI run of commit
+9223606 took 2787 s of wall time and 18706 s of CPU there.
 
 Earlier runs on clean clones, counted in CPU minutes before the calibrated period existed:
 

@@ -49,7 +49,7 @@ Each period is 50 ns. The clock generator derives every phase from CK1 and CK2.
 | event | time (ns), tt |
 | --- | --- |
 | STF rises, fine comparators decide the previous sample | 0 |
-| fine decision complete, Q or QB at 90% of VDD, 0.1 LSB input | 0.9 |
+| fine decision complete, Q or QB at 90% of VDD, 0.1 LSB input | 0.8 |
 | PH2 and STC fall, coarse comparators reset, every reference gate opens | 0.5 and 0.5 |
 | PH1 rises, amplifiers auto-zero, bottom plates track, top plates reset | 1.0 |
 | STF falls, fine comparators reset while their top plates are held | 5.8 |
@@ -59,10 +59,10 @@ Each period is 50 ns. The clock generator derives every phase from CK1 and CK2.
 | STC rises, coarse decision | 27.7 |
 | reference gates closed, residues settle | about 28 |
 
-The times are those that the `clk_phases` and `fine_decision` benches printed at tt in
-`signoff sim` runs of commit 9cddfef (schematic), counted from the rise of STF and rounded to
-0.1 ns. A fine decision of 0.1 LSB ends 0.06 to 0.31 ns before PH1 rises over the five
-corners (the same in the CI run of commit 7542aa7). STC follows PH2 by 1.15 to 2.54 ns over
+The times are those that the `clk_phases` bench printed at tt in `signoff sim` runs of commit
+9cddfef and the `fine_decision` bench in the CI run of commit c63390f (schematic), counted from
+the rise of STF and rounded to 0.1 ns. A fine decision of 0.1 LSB ends 0.16 to 0.54 ns before
+PH1 rises over the five corners in that run. STC follows PH2 by 1.15 to 2.54 ns over
 the corners, so the kick of the coarse capacitors on the taps has fallen
 to at most 0.20 LSB at the strobe. The fine strobe is a pulse that ends 4.0 to 8.3 ns after it
 starts over the five corners, so every fine comparator is back in reset well before its top
@@ -74,7 +74,7 @@ of a sample appears 75 ns after its sampling instant.
 
 ## Performance
 
-The figures below come from `.ci/run` on a clean clone of commit 9223606, which ran
+The figures below come from `.ci/run` on a clean clone of commit c63390f, which ran
 `signoff run` whole on `signoff/resamp.toml` and then `signoff/urbis.toml` at the five corners.
 The view column says what each bench simulated:
 
@@ -98,33 +98,33 @@ benches' logs.
 | staircase error (LSB) | at most 1 | 0 | 0 | 0 | 0 | 0 | schematic, amplifier extracted |
 | staircase falling steps | 0 | 0 | 0 | 0 | 0 | 0 | schematic, amplifier extracted |
 | far-code and over-range error (LSB) | at most 1 | 0 | 0 | 0 | 0 | 0 | schematic, amplifier extracted |
-| analog power (mW) | at most 7.5 | 4.122 |  |  |  |  | schematic, amplifier extracted |
-| continuous sine, largest code-centre error (LSB) | at most 1 | 0.5855 | 0.7641 | 0.5724 | 0.5691 | 0.5757 | schematic, amplifier extracted |
-| continuous sine, fitted sampling instant after PH1E (ns) | -1 to 1 | -0.2257 | -0.2555 | -0.2791 | -0.1405 | -0.1707 | schematic, amplifier extracted |
-| continuous sine, largest residue-resolved input error (LSB) | at most 0.25 | 0.0937 | 0.2654 | 0.0805 | 0.0906 | 0.1063 | schematic, amplifier extracted |
+| analog power (mW) | at most 7.5 | 4.598 |  |  |  |  | schematic, amplifier extracted |
+| continuous sine, largest code-centre error (LSB) | at most 1 | 0.4443 | 0.7867 | 0.4615 | 0.4875 | 0.4933 | schematic, amplifier extracted |
+| continuous sine, fitted sampling instant after PH1E (ns) | -1 to 1 | -0.2073 | -0.3186 | -0.3218 | -0.1864 | -0.2165 | schematic, amplifier extracted |
+| continuous sine, largest residue-resolved input error (LSB) | at most 0.25 | 0.039 | 0.2992 | 0.1171 | 0.0479 | 0.0474 | schematic, amplifier extracted |
 | continuous sine, largest correction used (LSB) | at most 0.8 | 0 | 0 | 0 | 0 | 0 | schematic, amplifier extracted |
-| continuous sine, SNDR below an ideal quantizer (dB) | at most 0.5 | 0.028 | 1.054 | 0.37 | 0.028 | 0.028 | schematic, amplifier extracted |
-| DNL, 95th-percentile instance of 200 (LSB) | at most 0.6 | 0.2505 | 0.2368 | 0.2368 | 0.2718 | 0.3016 | model |
-| SNDR at 9.9 MHz, 5th-percentile instance (dB) | at least 35.5 | 36.87 | 36.91 | 36.9 | 36.81 | 36.75 | model |
-| DNL at 40 MS/s, stretch (LSB) | at most 0.6 | 0.27 | 0.2466 | 0.28 | 0.2806 | 0.32 | model |
-| INL, 95th-percentile instance, stretch (LSB) | at most 0.5 | 0.253 | 0.2295 | 0.2384 | 0.2782 | 0.2923 | model |
+| continuous sine, SNDR below an ideal quantizer (dB) | at most 0.5 | 0 | -0.296 | 0 | 0 | 0 | schematic, amplifier extracted |
+| DNL, 95th-percentile instance of 200 (LSB) | at most 0.6 | 0.2206 | 0.2173 | 0.2368 | 0.2296 | 0.2495 | model |
+| SNDR at 9.9 MHz, 5th-percentile instance (dB) | at least 35.5 | 36.92 | 36.94 | 36.9 | 36.92 | 36.86 | model |
+| DNL at 40 MS/s, stretch (LSB) | at most 0.6 | 0.2398 | 0.2305 | 0.28 | 0.2328 | 0.2696 | model |
+| INL, 95th-percentile instance, stretch (LSB) | at most 0.5 | 0.2224 | 0.2132 | 0.2366 | 0.2302 | 0.2471 | model |
 | model against transistors, largest code difference | at most 1 | 0 |  |  |  |  | model and schematic, amplifier extracted |
 | model against transistors, samples one code apart | at most 6 | 0 |  |  |  |  | model and schematic, amplifier extracted |
-| amplifier settling, rising step (%) | at most 1 | 0.03368 | 0.0336 | 0.2714 | 0.002965 | 0.04959 | schematic, amplifier extracted |
-| amplifier settling, falling step (%) | at most 1 | 0.03515 | 0.03281 | 0.2698 | 0.005826 | 0.0538 | schematic, amplifier extracted |
-| phase margin, differential, amplify (deg) | at least 55 | 97.26 | 98.19 | 98.3 | 96.61 | 97.05 | schematic, amplifier extracted |
-| phase margin, common mode, amplify (deg) | at least 55 | 87.97 | 87.33 | 88.4 | 88.41 | 89.32 | schematic, amplifier extracted |
-| phase margin, differential, auto-zero (deg) | at least 55 | 92 | 78.17 | 92.27 | 93.19 | 101.6 | schematic, amplifier extracted |
-| phase margin, common mode, auto-zero (deg) | at least 55 | 88.9 | 91.71 | 89.99 | 89.64 | 89.81 | schematic, amplifier extracted |
+| amplifier settling, rising step (%) | at most 1 | 0.07642 | 0.06539 | 0.4297 | 0.01133 | 0.12 | schematic, amplifier extracted |
+| amplifier settling, falling step (%) | at most 1 | 0.078 | 0.06461 | 0.4281 | 0.01431 | 0.1246 | schematic, amplifier extracted |
+| phase margin, differential, amplify (deg) | at least 55 | 99.26 | 99.83 | 99.52 | 99.38 | 99.06 | schematic, amplifier extracted |
+| phase margin, common mode, amplify (deg) | at least 55 | 87.16 | 85.94 | 87.07 | 87.99 | 88.91 | schematic, amplifier extracted |
+| phase margin, differential, auto-zero (deg) | at least 55 | 88.71 | 75.68 | 89.41 | 90.22 | 99.21 | schematic, amplifier extracted |
+| phase margin, common mode, auto-zero (deg) | at least 55 | 88.95 | 91.84 | 90.09 | 89.67 | 89.84 | schematic, amplifier extracted |
 | amplifier start-up (cycles) | at most 100 | 7 | 9 | 8 | 6 | 7 | schematic, amplifier extracted |
 | VCMH buffer phase margin (deg) | at least 55 | 90.83 | 91.48 | 91.57 | 90.36 | 90.48 | schematic, amplifier extracted |
-| fine comparator offset sigma, 40 samples (mV) | at most 5 | 3.148 | 2.938 | 2.991 | 3.331 | 3.501 | schematic |
-| fine comparator offset sigma, 100 samples (mV) | at most 5 |  |  |  |  | 3.423 | schematic |
-| fine decision margin before PH1, 0.1 LSB (ns) | at least 0 | 0.1626 | 0.308 | 0.1296 | 0.1685 | 0.0576 | schematic |
-| amplifier tracking, stored error beyond the delay (LSB) | at most 0.2 | 0.0223 | 0.1696 | 0.0398 | 0.0113 | 0.0136 | schematic, amplifier extracted |
-| amplifier tracking, delay less the coarse comparator's (ns) | -0.4 to 0.4 | -0.0462 | 0.1726 | -0.1213 | -0.0083 | -0.0353 | schematic, amplifier extracted |
-| amplifier residual offset sigma, 20 samples (mV) | at most 0.5 | 0.202 | 0.1248 | 0.1604 | 0.2624 | 0.2447 | schematic, amplifier extracted |
-| amplifier settled common mode, mean and 3 sigma of 20 samples (mV) | -10 to 10 | -4.193 to 5.62 | -2.006 to 7.929 | -5.1 to 4.467 | -2.485 to 7.582 | -9.5 to 0.5256 | schematic, amplifier extracted |
+| fine comparator offset sigma, 40 samples (mV) | at most 5 | 2.911 | 2.931 | 3.082 | 2.954 | 3.064 | schematic |
+| fine comparator offset sigma, 100 samples (mV) | at most 5 |  |  |  |  | 2.681 | schematic |
+| fine decision margin before PH1, 0.1 LSB (ns) | at least 0 | 0.303 | 0.5431 | 0.3477 | 0.2607 | 0.1564 | schematic |
+| amplifier tracking, stored error beyond the delay (LSB) | at most 0.2 | 0.0222 | 0.1692 | 0.0402 | 0.0113 | 0.0136 | schematic, amplifier extracted |
+| amplifier tracking, delay less the coarse comparator's (ns) | -0.4 to 0.4 | -0.0462 | 0.1724 | -0.1216 | -0.0086 | -0.0342 | schematic, amplifier extracted |
+| amplifier residual offset sigma, 20 samples (mV) | at most 0.5 | 0.2053 | 0.1266 | 0.1623 | 0.2675 | 0.2483 | schematic, amplifier extracted |
+| amplifier settled common mode, mean and 3 sigma of 20 samples (mV) | -10 to 10 | -4.197 to 5.616 | -2.004 to 7.928 | -5.103 to 4.463 | -2.506 to 7.592 | -9.509 to 0.5123 | schematic, amplifier extracted |
 | coarse comparator offset sigma, 40 samples (mV) | at most 4 | 3.45 | 3.225 | 3.413 | 3.619 | 3.815 | schematic |
 | coarse threshold shift at the strobe (LSB) | at most 0.4 | 0.1533 | 0.1197 | 0.1038 | 0.2012 | 0.1658 | schematic |
 | coarse errors after a far sample | 0 | 0 | 0 | 0 | 0 | 0 | schematic |
@@ -146,20 +146,25 @@ benches' logs.
 
 Every row of the specification is met at every corner. The staircase and the far-code and
 over-range samples convert to their ideal codes at all five corners on the drawn amplifier,
-with every amplifier's common mode between -1.8 and +1.9 mV from VCMH at the first judged
-step. The amplifier's residual offset is 0.12 to 0.26 mV sigma on the extraction, referred to
+with every amplifier's common mode between +1.7 and +7.5 mV from VCMH at the first judged
+step. The amplifier's residual offset is 0.13 to 0.27 mV sigma on the extraction, referred to
 the input through the gain that the same run measures, and its settled common mode over
 mismatch stays within 10 mV of VCMH at 3 sigma at every corner. The DNL at 40 MS/s and the INL
 are stretch rows, which are printed and gate nothing.
 
-A continuous 9.375 MHz sine at -0.5 dBFS converts with every code's centre within 0.77 LSB of
-the input at one fitted sampling instant, 0.14 to 0.28 ns before PH1E falls. Two rows of that
-bench are not met at ss_cold: the residue-resolved input lies 0.27 LSB from the input against
-0.25, and the SNDR of the 32-sample record lies 1.05 dB below an ideal quantizer's on the same
-samples against 0.5 dB. The amplifiers store a moving input expanded by about 0.6 % there.
+Input stepped by 1/16 LSB over one LSB centred on each of the seven coarse thresholds changes
+code once, within 1/16 LSB of the threshold, at every corner, with no falling step (`make
+thresholds`, outside CI, on commit 9cf6ad0).
+
+A continuous 9.375 MHz sine at -0.5 dBFS converts with every code's centre within 0.79 LSB of
+the input at one fitted sampling instant, 0.19 to 0.32 ns before PH1E falls. One row of that
+bench is not met at ss_cold: the residue-resolved input lies 0.30 LSB from the input against
+0.25. The amplifiers store a moving input expanded by about 0.6 % there. The 32 codes are an
+ideal quantizer's at the other four corners, and at ss_cold their SNDR lies 0.30 dB above the
+ideal quantizer's on the same samples.
 
 The model's codes agree with the transistors' on every step of the staircase at tt. Power is
-4.12 mW at tt with the drawn amplifier, against the limit of 7.5 mW. The encoder's setup slack
+4.60 mW at tt with the drawn amplifier, against the limit of 7.5 mW. The encoder's setup slack
 is set at both corners by the 10 ns bound on its asynchronous reset.
 
 ## Model parameters
@@ -172,14 +177,14 @@ preamplifier, and `sampling_noise_mv` from kT/C of the measured sampling units.
 | parameter | tt | ss_cold | ss_hot | ff_cold | ff_hot |
 | --- | --- | --- | --- | --- | --- |
 | `gain` | 3.47 | 3.567 | 3.478 | 3.392 | 3.292 |
-| `settle_pct` | 0.03515 | 0.0336 | 0.2714 | 0.005826 | 0.0538 |
-| `settle_40msps_pct` | 5.508 | 5.523 | 11.88 | 2.319 | 6.298 |
-| `resamp_offset_mv` | 0.1413 | 0.08801 | 0.1051 | 0.1862 | 0.1638 |
+| `settle_pct` | 0.078 | 0.06539 | 0.4297 | 0.01431 | 0.1246 |
+| `settle_40msps_pct` | 7.271 | 6.827 | 13.77 | 3.69 | 8.589 |
+| `resamp_offset_mv` | 0.1474 | 0.09152 | 0.1097 | 0.195 | 0.1706 |
 | `cap_sigma_pct` | 0.1319 | 0.1287 | 0.1287 | 0.1353 | 0.1353 |
-| `fine_offset_mv` | 3.168 | 2.953 | 3.014 | 3.395 | 3.605 |
+| `fine_offset_mv` | 2.775 | 2.786 | 2.983 | 2.758 | 2.894 |
 | `coarse_offset_mv` | 3.865 | 3.64 | 3.797 | 3.999 | 4.15 |
 | `ladder_sigma_mv` | 0.3442 | 0.3463 | 0.3353 | 0.351 | 0.3402 |
-| `fine_noise_mv` | 0.3986 | 1.056 | 0.4855 | 0.4351 | 0.5152 |
+| `fine_noise_mv` | 0.7589 | 0.663 | 0.3619 | 0.5326 | 1.054 |
 | `sampling_noise_mv` | 0.2644 | 0.2153 | 0.2814 | 0.2532 | 0.3309 |
 
 ## Plots
