@@ -240,15 +240,15 @@ The fix of E14 adds devices to the fine comparator, so it was reviewed as a chan
        higher input common mode, in the sum, so the plan's 4.2 mV estimate no longer holds.
      - moderate
      - The offset is measured rather than carried over: a 12/0.7 um pair, 21 kOhm loads and a
-       6/0.5 um latch pair read 2.9 to 3.1 mV from 40 samples.
+       6/0.5 um latch pair read 2.9 to 3.1 mV from 40 samples (CI run of commit c63390f).
      - ``fine_offset`` at every corner and ``fine_offset_100`` at ff_hot
    * - E16
      - The change's bias figures were wrong. With the source at 0.51 V the pair's Vgs is
        0.72 V, so a 34 kOhm tail carries 15 uA at tt, not 20 uA, and 9.9 to 21.5 uA over the
        corners, with the lowest gain at ss_hot.
      - minor
-     - The figures are taken from the built comparator (11 to 24 uA, gain 2.6 to 4.3) and the
-       power from the staircase.
+     - The figures are taken from the built comparator (11 to 24 uA and a gain of 2.6 to 4.3 in
+       scratch operating-point runs at the five corners) and the power from the staircase.
      - ``adc_stair`` (row ``power``)
    * - E17
      - The kick stays small only with loads of about 16 kOhm. At 32 kOhm and a 750 mV input,
