@@ -234,7 +234,8 @@ python3 tools/threshold_table.py build/signoff/threshold
 ```
 
 Each cell gives the code changes of one sweep in LSB from the threshold, and a falling one is
-marked. The figures come from `make thresholds JOBS=6` on commit 9cf6ad0. Every sweep changed
+marked. The figures come from `make thresholds JOBS=6` on commit 9cf6ad0 (schematic, amplifier
+extracted). Every sweep changed
 code once, between the two samples on either side of the threshold, so each transition lies
 within 1/16 LSB of its threshold at every corner, and no code fell:
 
@@ -251,9 +252,10 @@ within 1/16 LSB of its threshold at every corner, and no code fell:
 A transition moved by the coarse decision shows as a code that falls where the coarse count
 changes, or as a transition far from its threshold. On commit 07deade, before the fine
 comparators had their preamplifiers, eight of the 35 sweeps fell by one code at ss_cold and
-ss_hot (doc/failures.md). Steps of 1/16 LSB cannot resolve a smaller dependence. Scratch runs
-at ss_cold with the coarse count held at either value over the sweep put the transition at 24 LSB
-0.02 to 0.04 LSB apart for the two counts, against 0.25 LSB before the preamplifiers.
+ss_hot (doc/failures.md). Steps of 1/16 LSB cannot resolve a smaller dependence. Scratch copies
+of the deck at ss_cold (schematic, amplifier extracted, the comparator of commit 1ce862c) with
+the coarse count held at either value over the sweep put the transition at 24 LSB 0.02 to
+0.04 LSB apart for the two counts, against 0.25 LSB before the preamplifiers.
 
 ## Amplifier tracking bench
 

@@ -154,7 +154,7 @@ are stretch rows, which are printed and gate nothing.
 
 Input stepped by 1/16 LSB over one LSB centred on each of the seven coarse thresholds changes
 code once, within 1/16 LSB of the threshold, at every corner, with no falling step (`make
-thresholds`, outside CI, on commit 9cf6ad0).
+thresholds`, outside CI, on commit 9cf6ad0, schematic with the amplifier extracted).
 
 A continuous 9.375 MHz sine at -0.5 dBFS converts with every code's centre within 0.79 LSB of
 the input at one fitted sampling instant, 0.19 to 0.32 ns before PH1E falls. One row of that

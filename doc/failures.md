@@ -93,7 +93,8 @@ corner is named, and are not repeated in CI; the README gives the signed-off fig
 - **Strobe slowed by the stronger tails.** Sixteen 7/0.8 um tails put about 0.8 pF on STF, and with the old 14/6 um driver the margin to PH1 fell to -0.04 ns at ff_hot (scratch fine_decision run). The driver and its NAND were doubled, and the NAND now takes CK1 straight, two inverters sooner.
 - **ENCCLK lead shrank.** With STF two stages sooner, ENCCLK led it by only 2 ps at ss_cold (`signoff sim` of clk_phases). Its predriver now takes CK1 straight too and both its inverters were widened, which gave 58 to 101 ps over the corners.
 - **Fine transitions that followed the coarse code.** `make thresholds` on commit 07deade (the input stepped by 1/16 LSB over one LSB centred on each coarse threshold, drawn amplifier extracted, `reltol=1e-4`) found one falling step at 8, 16, 24 and 32 LSB at ss_cold and at 16, 24, 32 and 56 LSB at ss_hot, and none at tt, ff_cold and ff_hot. At 24 LSB and ss_cold the code read 23 up to 23.81 LSB, 24 from 23.87, 23 again at 24.00 and 24.06 once the coarse count had turned from 2 to 3, and 24 from 24.12. Scratch copies of that deck at 1/32 LSB steps, with coarse comparator 3's tap moved 4.65 mV up or down by a source in series so that the count stayed 2 or 3 over the whole sweep, put the transition of xfc6, which decides code 24 for either count, at 23.83 LSB with the count at 2 and at 24.08 LSB with it at 3. With the other fifteen fine comparators held in reset it lay between 23.97 and 24.00 for both counts, and delaying the fall of PH2 and STC by 1.5 ns changed no decision. At the rise of STF every StrongARM input pair turned on and drew a channel charge that followed its own input from its floating top plates, and so through the 53 fF units from the residue lines: 2.5 fC at 100 mV and 7.5 fC at 300 mV in a scratch run of one comparator on stiff inputs at ss_cold. The residue lines moved by 10 to 27 mV within 0.4 ns of the strobe, with signs set by the residues and so by the coarse code, and the deciding comparator's own plates by about 10 mV (0.3 LSB). The cross caps cancel the regeneration kick, not this one. A static preamplifier now sits between the plates and the latch, as in the coarse comparator, and draws at most 0.20 fC for any input up to 750 mV, the largest a plate sees (scratch kick runs at the five corners). The same scratch decks then put xfc6's transition between 23.97 and 23.98 LSB with the count held at 2 and between 24.00 and 24.01 LSB with it held at 3, so about 0.03 LSB of the dependence remains. `make thresholds` on commit 9cf6ad0 then read one code change at every threshold and corner, within 1/16 LSB of the threshold, and no falling step.
-- **Preamplifier sizing.** A first cut with a 12/0.5 um pair, 16 kOhm loads and the 12/0.5 um latch pair left 0.36 to 0.38 fC of kick at ff_cold and ff_hot, because the latch pair's turn-on pulled the preamplifier outputs down by about 0.65 V and that reached the plates through the preamplifier's gate-drain capacitance. Larger cross caps (2.2 to 3 um) left 0.33 to 0.36 fC. A cascode with its gate at VDD stopped shielding once the dip took the output below its source (0.20 to 0.25 fC). A smaller latch pair alone read 0.27 to 0.33 fC with more offset, and 100 to 120 um loads without hold capacitors 0.47 to 0.53 fC. 10 um hold capacitors cut the kick to 0.10 fC but gave a 6 to 8 ns output time constant, too slow to forget the residue transient before the strobe. The 12/0.7 um pair, 21 kOhm loads, 6 um hold capacitors and a 6/0.5 um latch pair read 2.91 to 3.08 mV of offset sigma and at most 0.18 fC (`signoff sim` runs of fine_offset, 40 samples, and scratch kick runs at the five corners). Pairs of 12/0.5, 16/0.5, 8/0.5, 10/0.8 and 12/1.0 um traded offset (2.70 to 3.25 mV at tt) against kick (0.14 to 0.24 fC) and plate load (30 to 73 fF), and 12/0.7 um was kept. A width slip on the pair (W = 1.2 um) raised the offset only to 7.6 mV, because the small pair also loads the plates less, so the planted slip is on its length.
+- **Preamplifier sizing.** A first cut with a 12/0.5 um pair, 16 kOhm loads and the 12/0.5 um latch pair left 0.36 to 0.38 fC of kick at ff_cold and ff_hot, because the latch pair's turn-on pulled the preamplifier outputs down by about 0.65 V and that reached the plates through the preamplifier's gate-drain capacitance. Larger cross caps (2.2 to 3 um) left 0.33 to 0.36 fC. A cascode with its gate at VDD stopped shielding once the dip took the output below its source (0.20 to 0.25 fC). A smaller latch pair alone read 0.27 to 0.33 fC with more offset, and 100 to 120 um loads without hold capacitors 0.47 to 0.53 fC. 10 um hold capacitors cut the kick to 0.10 fC but gave a 6 to 8 ns output time constant, too slow to forget the residue transient before the strobe. The 12/0.7 um pair, 21 kOhm loads, 6 um hold capacitors and a 6/0.5 um latch pair read 2.91 to 3.08 mV of offset sigma and at most 0.18 fC (schematic, `signoff sim` runs of fine_offset of commit 1ce862c, 40 samples, and scratch kick runs at the five corners). Pairs of 12/0.5, 16/0.5, 8/0.5, 10/0.8 and 12/1.0 um traded offset (2.70 to 3.25 mV at tt) against kick (0.14 to 0.24 fC) and plate load (30 to 73 fF), and 12/0.7 um was kept. A width slip on the pair (W = 1.2 um) raised the offset only to 7.6 mV, because the small pair also loads the plates less, so the planted slip is on its length.
+- **Plate load modelled as 57 fF to ground.** The amplifier benches' model of the fine top plates first carried the preamplifier's differential input capacitance (57 fF at tt) from each plate to ground. Its source follows a common-mode input, so the gate shows only 19 fF in common mode, and the model overstated the common-mode load (resamp_cm at ff_hot read -9.17 to +0.87 mV at 3 sigma). Each plate now carries 19 fF to ground and each pair of plates 19 fF between them, and resamp_cm at ff_hot reads -9.51 to +0.51 mV, as with the 20 fF plates before the preamplifier (`signoff sim` of commit c63390f, amplifier extracted).
 
 ## Layout
 - **Source and drain shorted by a gate contact.** The kit's generator alternates the gate contacts of a short-channel device with two fingers between top and bottom, and the bottom contact crossed the metal1 leads of both diffusions, so LVS found VINP shorted to CSP. Every unit under L = 0.5 um is now a single finger, and the script stops if a device has gate contacts below its diffusion.
