@@ -97,8 +97,9 @@ The fix of E14 adds devices to the fine comparator, so it was reviewed as a chan
      - serious
      - The amplify-phase loop rows load the amplifier with the real comparator networks, top
        plates floating, and move the neighbouring residues in step with the one under test.
-     - ``resamp_loop`` with the sixteen fine comparators as load and four amplifiers driven
-       alike (rows ``pm_diff`` and ``pm_cm``)
+     - ``resamp_loop`` with the sixteen fine comparators as load and the four amplifiers
+       driven alike, with neighbours still and alternately (rows ``pm_diff``, ``pm_cm`` and
+       their mode rows)
    * - S2
      - The fine strobe followed CK1 and fell with PH1E, so every fine comparator went back to
        reset as its top plates were released. The reset edge kicked the floating plates up by
@@ -220,8 +221,8 @@ The fix of E14 adds devices to the fine comparator, so it was reviewed as a chan
        with a stronger local inverter, so both paths lag PH1E alike. Each attempt on the way is
        in ``doc/failures.md``. In the CI run of commit 9223606
        every continuous-sine row is met except two at ss_cold, where the switch has the least
-       overdrive: the residue-resolved input reads 0.27 LSB and the SNDR loss 1.05 dB (open,
-       ``signoff/pending``). The tracking
+       overdrive: the residue-resolved input reads 0.27 LSB and the SNDR loss 1.05 dB, both met
+       since the fixes of E14 and E18. The tracking
        remainder reads at most 0.17 LSB, the two paths' delays differ by -0.12 to +0.17 ns, the
        offset reads 0.12 to 0.26 mV and the settled common mode -9.5 to +7.9 mV at 3 sigma.
      - ``adc_sine`` at every corner (rows ``sine_centre``, ``sine_instant``, ``sine_resolved``,
@@ -258,3 +259,9 @@ The fix of E14 adds devices to the fine comparator, so it was reviewed as a chan
      - 21 kOhm loads with 6 um hold capacitors on the outputs, and the kick checked up to
        750 mV: at most 0.20 fC at any corner.
      - scratch kick runs of one comparator at the five corners (doc/failures.md)
+   * - E18
+     - Neighbouring amplifiers moving opposite left the auto-zero loop 53.6 degrees at ss_cold;
+       the bench had driven all four alike.
+     - moderate
+     - Auto-zero switches' n-well at VCMH, so no body effect.
+     - ``resamp_loop``: three modes, double injection

@@ -56,9 +56,11 @@ array set pins {
     DL1  {VDD VDD VDD}
 }
 
-# Transistor rows, bottom to top. The refresh switches come first, next to the refresh array,
-# with at most one switch on OUTP, OUTN or CTRL in a row, so the other tracks of a row can leave
-# to the left and its refresh track to the right without crossing.
+# Transistor rows, bottom to top, each in its own well or ring tied to VSS or VDD, or to the net
+# given third: the auto-zero switches' n-well is at VCMH, where both their terminals sit in
+# auto-zero, so they have no body effect. The refresh switches come first, next to the refresh
+# array, with at most one switch on OUTP, OUTN or CTRL in a row, so the other tracks of a row can
+# leave to the left and its refresh track to the right without crossing.
 set rows {
     {n {MR2P.0 MR5P.0}}
     {p {MR3P.0 MR6P.0}}
@@ -73,7 +75,7 @@ set rows {
     {p {DL1.0 M8.0 M9.0 M9.1 M8.1 M8.2 M9.2 M9.3 M8.3 DL1.1}}
     {n {DC1.0 M3.0 M4.0 DC1.1}}
     {n {DP1.0 M1.0 M2.0 M2.1 M1.1 M1.2 M2.2 M2.3 M1.3 DP1.1}}
-    {p {MAZP.0 MAZN.0}}
+    {p {MAZP.0 MAZN.0} VCMH}
 }
 
 # Refresh nets, with their trunks right of the rows and away from every other net, the P
@@ -221,9 +223,10 @@ proc row_width {units} {
 }
 
 # Draw one transistor row with its guard ring from ybot up, return its top edge
-proc draw_row {well units ybot} {
+proc draw_row {well units ybot {bulk ""}} {
     global size devinfo gap track xrow trunkx refresh rowboxes
     set supply [expr {$well eq "n" ? "VSS" : "VDD"}]
+    if {$bulk ne ""} { set supply $bulk }
     load resamp
 
     # assign tracks: drains and sources below, gates above
@@ -605,8 +608,8 @@ set xrefresh [expr {$x - [u $trunkp] + [u 1.5]}]
 set rowboxes {}
 set y 0
 foreach row $rows {
-    lassign $row well units
-    set y [expr {[draw_row $well $units $y] + [u 3.0]}]
+    lassign $row well units bulk
+    set y [expr {[draw_row $well $units $y $bulk] + [u 3.0]}]
 }
 set ytransistors $y
 

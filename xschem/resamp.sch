@@ -65,13 +65,13 @@ C {sky130_fd_pr/pfet_01v8.sym} 0 300 0 0 {name=MAZP W=4 L=0.15 nf=1 mult=1 ad=1.
 C {lab_pin.sym} 20 330 0 0 {name=l43 lab=OUTP}
 C {lab_pin.sym} 20 270 0 0 {name=l44 lab=XP}
 C {lab_pin.sym} -20 300 0 0 {name=l45 lab=PH1EB}
-C {lab_pin.sym} 20 300 0 0 {name=l46 lab=VDD}
-T {auto-zero, standard Vt at L=0.15 for half the low-Vt threshold mismatch on a shorter channel; W=4 holds the summing node while the input tracks, and a wider switch lowers the settled common mode at ff_hot} 40 250 0 0 0.2 0.2 {}
+C {lab_pin.sym} 20 300 0 0 {name=l46 lab=VCMH}
+T {auto-zero, standard Vt at L=0.15 for half the low-Vt threshold mismatch on a shorter channel; W=4 holds the summing node while the input tracks, and a wider switch lowers the settled common mode at ff_hot; n-well at VCMH, its source level, so no body effect: 4.6 instead of 10 kOhm at ss_cold keeps the auto-zero loop's margin} 40 250 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_01v8.sym} 200 300 0 0 {name=MAZN W=4 L=0.15 nf=1 mult=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 nrd=0.0725 nrs=0.0725 sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 220 330 0 0 {name=l47 lab=OUTN}
 C {lab_pin.sym} 220 270 0 0 {name=l48 lab=XN}
 C {lab_pin.sym} 180 300 0 0 {name=l49 lab=PH1EB}
-C {lab_pin.sym} 220 300 0 0 {name=l50 lab=VDD}
+C {lab_pin.sym} 220 300 0 0 {name=l50 lab=VCMH}
 C {sky130_fd_pr/nfet_01v8_lvt.sym} 0 600 0 0 {name=M1 W=32 L=0.3 nf=1 mult=1 ad=9.28 as=9.28 pd=64.58 ps=64.58 nrd=0.009062 nrs=0.009062 sa=0 sb=0 sd=0 model=nfet_01v8_lvt spiceprefix=X}
 C {lab_pin.sym} 20 570 0 0 {name=l51 lab=DP}
 C {lab_pin.sym} 20 630 0 0 {name=l52 lab=TAIL}
