@@ -574,7 +574,8 @@ snap internal
 load resamp
 
 # Trunk and track order: clocks one trunk apart at one end, CTRL between the supplies, and
-# each P net mirrored by its N net
+# each P net mirrored by its N net. VCMH's trunk reaches up to the auto-zero row and couples
+# 16 fF to OUTN beside it against 1 fF to OUTP (doc/failures.md).
 set nets [list PH1 - PH1E - PH1B - PH1EB - VSS CTRL VDD VINP CSP OUTP VBC XP VBP DP TAIL DN VBN \
     XN VCMH OUTN CSN VINN]
 set x 0

@@ -38,12 +38,9 @@ MIT, 1995, sections 3.4, 4.4, 4.5 and 6.2.
 
 ## Results
 
-The figures below come from `.ci/run` on a clean clone of commit c63390f, which ran
+The figures below come from `.ci/run` on a clean clone of commit 74d95e5, which ran
 `signoff run` whole on `signoff/resamp.toml` and `signoff/urbis.toml` at the five corners.
-`signoff/resamp.toml` ended `SIGNOFF PASS` and `signoff/urbis.toml` ended `SIGNOFF OPEN`. Its
-only missed row is the continuous sine's residue-resolved input at ss_cold, which
-`signoff/pending` lists. The view
-column says what a bench simulated:
+Both ended `SIGNOFF PASS`, with no row missed. The view column says what a bench simulated:
 
 | view | meaning |
 | --- | --- |
@@ -62,33 +59,45 @@ converter benches' logs. `doc/datasheet.md` gives it with the model's parameters
 | staircase error (LSB) | at most 1 | 0 | 0 | 0 | 0 | 0 | schematic, amplifier extracted |
 | staircase falling steps | 0 | 0 | 0 | 0 | 0 | 0 | schematic, amplifier extracted |
 | far-code and over-range error (LSB) | at most 1 | 0 | 0 | 0 | 0 | 0 | schematic, amplifier extracted |
-| analog power (mW) | at most 7.5 | 4.598 |  |  |  |  | schematic, amplifier extracted |
-| continuous sine, largest code-centre error (LSB) | at most 1 | 0.4443 | 0.7867 | 0.4615 | 0.4875 | 0.4933 | schematic, amplifier extracted |
-| continuous sine, fitted sampling instant after PH1E (ns) | -1 to 1 | -0.2073 | -0.3186 | -0.3218 | -0.1864 | -0.2165 | schematic, amplifier extracted |
-| continuous sine, largest residue-resolved input error (LSB) | at most 0.25 | 0.039 | 0.2992 | 0.1171 | 0.0479 | 0.0474 | schematic, amplifier extracted |
+| analog power (mW) | at most 7.5 | 4.597 |  |  |  |  | schematic, amplifier extracted |
+| continuous sine, largest code-centre error (LSB) | at most 1 | 0.444 | 0.5438 | 0.4613 | 0.5075 | 0.5105 | schematic, amplifier extracted |
+| continuous sine, fitted sampling instant after PH1E (ns) | -1 to 1 | -0.2076 | -0.2283 | -0.322 | -0.1545 | -0.1847 | schematic, amplifier extracted |
+| continuous sine, largest residue-resolved input error (LSB) | at most 0.25 | 0.0471 | 0.1207 | 0.1491 | 0.041 | 0.0434 | schematic, amplifier extracted |
 | continuous sine, largest correction used (LSB) | at most 0.8 | 0 | 0 | 0 | 0 | 0 | schematic, amplifier extracted |
-| continuous sine, SNDR below an ideal quantizer (dB) | at most 0.5 | 0 | -0.296 | 0 | 0 | 0 | schematic, amplifier extracted |
-| DNL, 95th-percentile instance of 200 (LSB) | at most 0.6 | 0.2206 | 0.2173 | 0.2368 | 0.2296 | 0.2495 | model |
-| SNDR at 9.9 MHz, 5th-percentile instance (dB) | at least 35.5 | 36.92 | 36.94 | 36.9 | 36.92 | 36.86 | model |
-| DNL at 40 MS/s, stretch (LSB) | at most 0.6 | 0.2398 | 0.2305 | 0.28 | 0.2328 | 0.2696 | model |
-| INL, 95th-percentile instance, stretch (LSB) | at most 0.5 | 0.2224 | 0.2132 | 0.2366 | 0.2302 | 0.2471 | model |
+| continuous sine, SNDR below an ideal quantizer (dB) | at most 0.5 | 0 | 0.373 | 0 | 0.065 | 0.065 | schematic, amplifier extracted |
+| DNL, 95th-percentile instance of 200 (LSB) | at most 0.6 | 0.2206 | 0.2173 | 0.2366 | 0.2208 | 0.2495 | model |
+| SNDR at 9.9 MHz, 5th-percentile instance (dB) | at least 35.5 | 36.92 | 36.94 | 36.9 | 36.92 | 36.87 | model |
+| DNL at 40 MS/s, stretch (LSB) | at most 0.6 | 0.2394 | 0.2394 | 0.28 | 0.2328 | 0.2696 | model |
+| INL, 95th-percentile instance, stretch (LSB) | at most 0.5 | 0.2224 | 0.2132 | 0.2366 | 0.23 | 0.2471 | model |
 | model against transistors, largest code difference | at most 1 | 0 |  |  |  |  | model and schematic, amplifier extracted |
 | model against transistors, samples one code apart | at most 6 | 0 |  |  |  |  | model and schematic, amplifier extracted |
-| amplifier settling, rising step (%) | at most 1 | 0.07642 | 0.06539 | 0.4297 | 0.01133 | 0.12 | schematic, amplifier extracted |
-| amplifier settling, falling step (%) | at most 1 | 0.078 | 0.06461 | 0.4281 | 0.01431 | 0.1246 | schematic, amplifier extracted |
-| phase margin, differential, amplify (deg) | at least 55 | 99.26 | 99.83 | 99.52 | 99.38 | 99.06 | schematic, amplifier extracted |
-| phase margin, common mode, amplify (deg) | at least 55 | 87.16 | 85.94 | 87.07 | 87.99 | 88.91 | schematic, amplifier extracted |
-| phase margin, differential, auto-zero (deg) | at least 55 | 88.71 | 75.68 | 89.41 | 90.22 | 99.21 | schematic, amplifier extracted |
-| phase margin, common mode, auto-zero (deg) | at least 55 | 88.95 | 91.84 | 90.09 | 89.67 | 89.84 | schematic, amplifier extracted |
-| amplifier start-up (cycles) | at most 100 | 7 | 9 | 8 | 6 | 7 | schematic, amplifier extracted |
-| VCMH buffer phase margin (deg) | at least 55 | 90.83 | 91.48 | 91.57 | 90.36 | 90.48 | schematic, amplifier extracted |
+| amplifier settling, rising step (%) | at most 1 | 0.07821 | 0.06803 | 0.4517 | 0.005646 | 0.1161 | schematic, amplifier extracted |
+| amplifier settling, falling step (%) | at most 1 | 0.09019 | 0.07106 | 0.4546 | 0.02433 | 0.142 | schematic, amplifier extracted |
+| phase margin, differential, amplify, least of three modes (deg) | at least 55 | 94.9 | 94.41 | 95.25 | 95.49 | 96.74 | schematic, amplifier extracted |
+| phase margin, common mode, amplify, least of three modes (deg) | at least 55 | 93.77 | 92.65 | 94.3 | 94.2 | 95.41 | schematic, amplifier extracted |
+| phase margin, differential, auto-zero, least of three modes (deg) | at least 55 | 73.8 | 58.18 | 74.45 | 75.37 | 81.47 | schematic, amplifier extracted |
+| phase margin, common mode, auto-zero, least of three modes (deg) | at least 55 | 83.5 | 82.19 | 83.07 | 85.15 | 85.63 | schematic, amplifier extracted |
+| phase margin, differential, amplify, four amplifiers alike (deg) | at least 55 | 98.25 | 98.41 | 98.23 | 99.16 | 99.24 | schematic, amplifier extracted |
+| phase margin, differential, amplify, four amplifiers neighbours still (deg) | at least 55 | 95.92 | 95.67 | 96.13 | 96.63 | 97.46 | schematic, amplifier extracted |
+| phase margin, differential, amplify, four amplifiers alternating (deg) | at least 55 | 94.9 | 94.41 | 95.25 | 95.49 | 96.74 | schematic, amplifier extracted |
+| phase margin, common mode, amplify, four amplifiers alike (deg) | at least 55 | 93.77 | 92.65 | 94.3 | 94.45 | 95.68 | schematic, amplifier extracted |
+| phase margin, common mode, amplify, four amplifiers neighbours still (deg) | at least 55 | 94.15 | 93.51 | 95.18 | 94.2 | 95.41 | schematic, amplifier extracted |
+| phase margin, common mode, amplify, four amplifiers alternating (deg) | at least 55 | 94.68 | 94.08 | 95.73 | 94.69 | 95.89 | schematic, amplifier extracted |
+| phase margin, differential, auto-zero, four amplifiers alike (deg) | at least 55 | 87.14 | 76.33 | 88.1 | 87.41 | 93.33 | schematic, amplifier extracted |
+| phase margin, differential, auto-zero, four amplifiers neighbours still (deg) | at least 55 | 79.42 | 65.46 | 79.94 | 80.66 | 86.77 | schematic, amplifier extracted |
+| phase margin, differential, auto-zero, four amplifiers alternating (deg) | at least 55 | 73.8 | 58.18 | 74.45 | 75.37 | 81.47 | schematic, amplifier extracted |
+| phase margin, common mode, auto-zero, four amplifiers alike (deg) | at least 55 | 90.95 | 92.42 | 91.61 | 92.31 | 92.56 | schematic, amplifier extracted |
+| phase margin, common mode, auto-zero, four amplifiers neighbours still (deg) | at least 55 | 85.63 | 85.71 | 85.91 | 86.66 | 87.11 | schematic, amplifier extracted |
+| phase margin, common mode, auto-zero, four amplifiers alternating (deg) | at least 55 | 83.5 | 82.19 | 83.07 | 85.15 | 85.63 | schematic, amplifier extracted |
+| amplifier start-up (cycles) | at most 100 | 7 | 8 | 8 | 6 | 7 | schematic, amplifier extracted |
+| VCMH buffer phase margin (deg) | at least 55 | 90.83 | 91.47 | 91.57 | 90.37 | 90.49 | schematic, amplifier extracted |
 | fine comparator offset sigma, 40 samples (mV) | at most 5 | 2.911 | 2.931 | 3.082 | 2.954 | 3.064 | schematic |
 | fine comparator offset sigma, 100 samples (mV) | at most 5 |  |  |  |  | 2.681 | schematic |
 | fine decision margin before PH1, 0.1 LSB (ns) | at least 0 | 0.303 | 0.5431 | 0.3477 | 0.2607 | 0.1564 | schematic |
-| amplifier tracking, stored error beyond the delay (LSB) | at most 0.2 | 0.0222 | 0.1692 | 0.0402 | 0.0113 | 0.0136 | schematic, amplifier extracted |
-| amplifier tracking, delay less the coarse comparator's (ns) | -0.4 to 0.4 | -0.0462 | 0.1724 | -0.1216 | -0.0086 | -0.0342 | schematic, amplifier extracted |
-| amplifier residual offset sigma, 20 samples (mV) | at most 0.5 | 0.2053 | 0.1266 | 0.1623 | 0.2675 | 0.2483 | schematic, amplifier extracted |
-| amplifier settled common mode, mean and 3 sigma of 20 samples (mV) | -10 to 10 | -4.197 to 5.616 | -2.004 to 7.928 | -5.103 to 4.463 | -2.506 to 7.592 | -9.509 to 0.5123 | schematic, amplifier extracted |
+| amplifier tracking, stored error beyond the delay (LSB) | at most 0.2 | 0.0161 | 0.0788 | 0.0297 | 0.0099 | 0.0148 | schematic, amplifier extracted |
+| amplifier tracking, delay less the coarse comparator's (ns) | -0.4 to 0.4 | -0.0723 | -0.0786 | -0.163 | -0.022 | -0.0482 | schematic, amplifier extracted |
+| amplifier residual offset sigma, 20 samples (mV) | at most 0.5 | 0.202 | 0.1445 | 0.1633 | 0.2577 | 0.2362 | schematic, amplifier extracted |
+| amplifier settled common mode, mean and 3 sigma of 20 samples (mV) | -10 to 10 | -4.447 to 5.372 | -2.155 to 7.77 | -5.334 to 4.245 | -2.782 to 7.298 | -9.85 to 0.1803 | schematic, amplifier extracted |
 | coarse comparator offset sigma, 40 samples (mV) | at most 4 | 3.45 | 3.225 | 3.413 | 3.619 | 3.815 | schematic |
 | coarse threshold shift at the strobe (LSB) | at most 0.4 | 0.1533 | 0.1197 | 0.1038 | 0.2012 | 0.1658 | schematic |
 | coarse errors after a far sample | 0 | 0 | 0 | 0 | 0 | 0 | schematic |
@@ -111,32 +120,42 @@ converter benches' logs. `doc/datasheet.md` gives it with the model's parameters
 Every row of the specification is met at every corner, on the drawn amplifier. The staircase
 and the far-code and over-range samples convert to their ideal codes, and the model meets DNL
 and SNDR with margin. The converter benches judge their codes only once every amplifier's
-common mode is within 10 mV of VCMH at the first judged step, and it read +1.7 to +7.5 mV over
+common mode is within 10 mV of VCMH at the first judged step, and it read +0.9 to +8.6 mV over
 the five corners and four converter benches. The largest figures are at ss_cold, where the
-converter's common mode is still settling from its start (+2.3 mV from the tenth period on, in
-the staircase). The amplifier's settled common mode over 20 mismatch samples, bias block
-included, stays within -9.5 and +7.9 mV of VCMH at 3 sigma, with ff_hot nearest its bound.
+converter's common mode is still settling from its start. The amplifier's settled common mode
+over 20 mismatch samples, bias block included, stays within -9.9 and +7.8 mV of VCMH at
+3 sigma, with ff_hot nearest its bound (-9.77 mV over 60 samples). Other drawings of the
+amplifier, whose renumbered devices take fresh mismatch draws from the same seeds, read -9.6 to
+-12.1 mV there with 20 samples, so that row holds only within the scatter of its own figure
+(open in `signoff/pending`).
 
-A continuous sine at 9.375 MHz converts with every code's centre within 0.79 LSB of the input
-at one fitted sampling instant, 0.19 to 0.32 ns before PH1E falls, and uses none of the
-correction range at any corner. Its 32 codes are those of an ideal quantizer on the same
-samples at tt, ss_hot, ff_cold and ff_hot, and at ss_cold their SNDR lies 0.30 dB above the
-ideal quantizer's. At ss_cold the input that the residue lines resolve still lies 0.30 LSB from
-the input (limit 0.25), open in `signoff/pending`. The auto-zero switches are standard-Vt
-devices, which have the least overdrive there, and the amplifiers store a sample expanded by
-about 0.6 % about mid-scale.
+A continuous sine at 9.375 MHz converts with every code's centre within 0.55 LSB of the input
+at one fitted sampling instant, 0.15 to 0.32 ns before PH1E falls, and uses none of the
+correction range at any corner. The input that the residue lines resolve lies within 0.15 LSB
+of the input (0.12 LSB at ss_cold). Its 32 codes are those of an ideal quantizer on the same
+samples at tt and ss_hot, and their SNDR lies 0.07 dB below the ideal quantizer's at ff_cold
+and ff_hot and 0.37 dB below at ss_cold (limit 0.5 dB).
+
+The residue amplifiers' loops are measured with the four amplifiers driven alike, with
+neighbours still and alternately, because the fine comparators' interpolation units couple
+each residue to its neighbours. The alternating mode gives the least margin, and the auto-zero
+differential loop at ss_cold is the tightest case: 58.2 degrees, against 55. The auto-zero
+switches are standard-Vt 4/0.15 um devices whose n-well sits at VCMH, where both their
+terminals are in auto-zero, so they have no body effect: 4.6 kOhm at ss_cold instead of the
+10 kOhm of a well at VDD, which also lets the summing node hold while the input tracks.
 
 Each fine comparator has a static preamplifier between its interpolation top plates and its
 StrongARM, so the strobe draws no input-dependent charge from the residue lines and a fine
 transition no longer moves with the coarse decision (Coarse-threshold sweeps, below). Its
 interpolation units are 5 um MIM (53 fF), and the drawn amplifier's settling error at ss_hot
-is 0.43%, well inside 1%. The fine decision with 0.1 LSB at the input completes 0.16 ns before
+is 0.45%, well inside 1%. The fine decision with 0.1 LSB at the input completes 0.16 ns before
 PH1 rises at ff_hot, the least margin of any corner. The analog power at tt is 4.60 mW, 0.48 mW
 more than before the preamplifiers (4.12 mW in the CI run of commit 9223606).
 
 At the crossed corners, which CI does not run, the amplifier's settled common mode at
 ss_cold_high_vdd reached +11.1 mV at 3 sigma before the present sizing, and every other case
-was met (doc/crossed_corners.md, not rerun on this design). What is still open is listed with
+was met (doc/crossed_corners.md, not rerun on this design except the loop margins, whose least
+is 72.1 degrees in auto-zero at ss_rc_low). What is still open is listed with
 its reason in `signoff/pending`, which `make test` prints.
 
 ## Converter benches
@@ -310,24 +329,26 @@ range.
 | held_error_lsb | largest charge error of the held run, the staircase's own tracking error |
 | check_gap_lsb | largest difference between the amplify-phase and the charge errors |
 
-The figures below come from `signoff sim` runs of the bench at each corner on commit f23a8a6,
-with the drawn amplifier extracted. The CPU time is that of the three ngspice runs together.
+The figures below come from the CI run of commit 74d95e5, with the drawn amplifier extracted.
+The CPU time is that of the three ngspice runs together.
 
 | corner | delay_ns | remainder_lsb | coarse_delay_ns | coarse_remainder_lsb | delay_diff_ns | coarse_gap_lsb | held_error_lsb | check_gap_lsb | CPU (s) |
 | --- | --- | --- | --- | --- | --- | --- | --- | --- | --- |
-| tt | 0.2539 | 0.0223 | 0.3001 | 0.0169 | -0.0462 | 0.0987 | 0.0041 | 0.0063 | 312 |
-| ss_cold | 0.6131 | 0.1696 | 0.4405 | 0.0324 | 0.1726 | 0.3639 | 0.0107 | 0.0122 | 308 |
-| ss_hot | 0.3456 | 0.0398 | 0.4669 | 0.0348 | -0.1213 | 0.2400 | 0.0073 | 0.0195 | 309 |
-| ff_cold | 0.1949 | 0.0113 | 0.2032 | 0.0164 | -0.0083 | 0.0303 | 0.0061 | 0.0088 | 464 |
-| ff_hot | 0.2172 | 0.0136 | 0.2525 | 0.0168 | -0.0353 | 0.0813 | 0.0099 | 0.0110 | 338 |
+| tt | 0.2292 | 0.0161 | 0.3016 | 0.0229 | -0.0723 | 0.1408 | 0.0038 | 0.0063 | 110 |
+| ss_cold | 0.3598 | 0.0788 | 0.4384 | 0.0509 | -0.0786 | 0.1879 | 0.0077 | 0.0105 | 94 |
+| ss_hot | 0.3045 | 0.0297 | 0.4675 | 0.0887 | -0.1630 | 0.3083 | 0.0098 | 0.0200 | 99 |
+| ff_cold | 0.1813 | 0.0099 | 0.2032 | 0.0456 | -0.0220 | 0.0541 | 0.0075 | 0.0075 | 125 |
+| ff_hot | 0.2028 | 0.0148 | 0.2510 | 0.0247 | -0.0482 | 0.0925 | 0.0126 | 0.0119 | 99 |
 
-The auto-zero switches are standard-Vt 4/0.15 um devices, which hold the summing node while the
-bottom plates track, and the coarse reset switches are 5/0.35 um, so the two paths lag PH1E's
-fall by similar amounts. The amplifiers' sample differs from the coarse comparator's by at most
-0.17 ns (ss_cold), 0.31 LSB at the sine's zero crossing, and by at most 0.36 LSB on any
-sample. ss_cold is the weak corner: the standard-Vt switch has the least overdrive there, the
-amplifiers lag 0.61 ns, and their remainder, largest where the sine turns and of the input's
-sign, reaches 0.17 LSB, that is a sample expanded by about 0.6%. With the 0.6/0.35 um low-Vt
+The auto-zero switches are standard-Vt 4/0.15 um devices with their n-well at VCMH, which hold
+the summing node while the bottom plates track, and the coarse reset switches are 5/0.35 um, so
+the two paths lag PH1E's fall by similar amounts. The amplifiers' sample differs from the
+coarse comparator's by at most 0.16 ns (ss_hot), 0.30 LSB at the sine's zero crossing, and by
+at most 0.31 LSB on any sample. The amplifiers lag 0.18 to 0.36 ns, the most at ss_cold, where
+the switch has the least overdrive, and their remainder, largest where the sine turns and of
+the input's sign, reaches 0.08 LSB there. With the switch's well at VDD the CI run of commit
+c63390f read a lag of 0.61 ns and a remainder of 0.17 LSB at ss_cold, a sample expanded by
+about 0.6%. With the 0.6/0.35 um low-Vt
 switches and 2/0.35 um coarse reset switches of commit ee4ad38 the amplifiers lagged 0.60 to
 1.05 ns at tt and ss_hot, their remainder reached 0.38 LSB at ss_hot, and the two samples
 differed by up to 0.56 LSB. doc/failures.md gives the attempts in between.
@@ -360,8 +381,8 @@ every other bench of `signoff/urbis.toml` that lists it.
 model's nominal instance (no mismatch, no noise) with the gain and settling of its own step
 run, and prints the largest code difference and the count of samples that differ by one.
 
-The gain that the model takes is the measured one. Over the corners its step runs read 3.29
-to 3.57 on the drawn amplifier in the CI run of commit c63390f. A gain error common to the
+The gain that the model takes is the measured one. Over the corners its step runs read 3.30
+to 3.58 on the drawn amplifier in the CI run of commit 74d95e5. A gain error common to the
 four amplifiers moves no zero crossing, so the codes do not change, and the lower gain only
 gives the fine comparators' offset and noise a larger weight at the input.
 
@@ -461,7 +482,7 @@ lists the amplifier simulates the extraction, the converter benches and the mode
 
 ![residue amplifier layout](doc/plots/resamp_layout.png)
 
-The picture shows the drawing of commit b0995d4, redrawn by `make layout-plot`.
+The picture shows the drawing of commit 74d95e5, redrawn by `make layout-plot`.
 
 ## Encoder flow
 
@@ -527,7 +548,7 @@ its antenna check finds no violation after routing. The per-stage timing summari
 The faults are `[[fault]]` entries, so `signoff run` applies each patch to a copy and checks that
 the row or check fails there. The CMFB fault's build redraws the layout (`make -B layout`), so
 its copy simulates the faulty drawing. The figures are those of the faulty copies in the CI run
-of commit c63390f.
+of commit 74d95e5.
 
 ## Run time
 
@@ -541,29 +562,34 @@ lines of `.ci/run` give the calibrated period, then the wall time and the CPU ti
 `.ci/run` and everything it started, each in seconds and in calibrated periods.
 `tools/calibration/README.md` describes the deck and how it was made.
 
-The CI run of commit c63390f on a clean clone, with a copy of shared/ beside it, an empty
-HOME and nothing else running, took 1205 s (20.1 minutes) of wall time on 8 cores and 7631 s
-of CPU (127.2 CPU minutes), that is 384 and 2434 calibrated periods of 3.135 s. This machine
-ran the calibration deck 2.9 times as fast as the one of the CI run of commit 9223606, whose
+The CI run of commit 74d95e5 on a clean clone, with a copy of shared/ beside it, an empty
+HOME and nothing else running, took 1359 s (22.7 minutes) of wall time on 8 cores and 8649 s
+of CPU (144.2 CPU minutes), that is 338 and 2148 calibrated periods of 4.026 s. This machine
+ran the calibration deck 2.2 times as fast as the one of the CI run of commit 9223606, whose
 calibrated period was 8.975 s, so the wall time holds the 30 minutes here. On that slower
-machine 30 minutes are 200 calibrated periods, so the wall time is still about twice too long
+machine 30 minutes are 200 calibrated periods, so the wall time is still 1.7 times too long
 there, and the CPU misses the aim of 1000 calibrated periods, which would land within two hours
 on 2 cores of the slowest machine seen (signoff/pending). The converter benches took these CPU
 times, summed over their settling and conversion runs and the corners:
 
-| bench | runs | CPU (s) | calibrated periods | calibrated periods at 9223606 |
+| bench | runs | CPU (s) | calibrated periods | calibrated periods at c63390f |
 | --- | --- | --- | --- | --- |
-| `adc_stair` | 5 | 1812 | 578 | 557 |
-| `adc_jump` | 5 | 836 | 267 | 235 |
-| `agree` | 1 | 400 | 128 | 113 |
-| `adc_sine` | 5 | 1101 | 351 | 303 |
-| `resamp_track` (three runs a corner) | 5 | 511 | 163 | 175 |
+| `adc_stair` | 5 | 2159 | 536 | 578 |
+| `adc_jump` | 5 | 1032 | 256 | 267 |
+| `agree` | 1 | 485 | 120 | 128 |
+| `adc_sine` | 5 | 1299 | 323 | 351 |
+| `resamp_track` (three runs a corner) | 5 | 527 | 131 | 163 |
+| `resamp_loop` (24 AC runs a corner) | 5 | 126 | 31 | |
 
-The whole run grew from 2084 to 2434 calibrated periods against the run of commit 9223606. The
-converter benches took 104 of them, because each fine comparator now has a static
-preamplifier, and the rest is spread over the block benches, the model's block runs and the
-planted faults, which were not timed one by one. The coarse-threshold sweeps are not part of
-CI (Coarse-threshold sweeps, above).
+The calibrated period itself read 4.026 s in this run against 3.135 s in the CI run of commit
+c63390f on the same machine, 28 % more, while the converter benches' CPU seconds rose by 3 to
+23 % with no change to their decks, so the machine ran slower this time, and the count of 2148
+periods against 2434 reflects the scatter of the period more than a saving. The loop bench reads each loop by double injection in three modes of the four
+amplifiers, 24 AC runs a corner instead of 8; it printed no CPU time in the CI run of commit
+c63390f, and a `signoff sim` run took 12 s at ss_cold as a deck and takes 20 s now. The rest is
+spread over the block benches, the model's block runs and the planted faults, which were not
+timed one by one. The coarse-threshold sweeps are not part of CI (Coarse-threshold sweeps,
+above).
 
 On eight cores of the slower machine the CPU alone needs about 40 minutes, so the 30 minutes
 cannot be held there without cutting a gate, a corner or a sample. The levers tried are these.

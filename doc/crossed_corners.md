@@ -46,6 +46,22 @@ corners with the new CMFB. The fine decision row was not added here and has not 
 the crossed corners. The table is printed by `tools/crossed_table.py` from the run's
 `build/signoff/crossed/spec` folder.
 
+In the corner table that closes this section, the `resamp_loop` rows come from the former
+loop bench, which drove the four amplifiers alike and broke each loop by shorting the input
+pair's drains. The bench now reads each loop by double injection with the four amplifiers
+alike, with neighbours still and alternately, and each row takes the least of the three modes. `signoff sim` of that bench on
+the drawing of commit 74d95e5, whose auto-zero switches have their n-well at VCMH, gave at the
+four corners that run the amplifier:
+
+| corner | pm_diff (deg) | pm_cm (deg) | pm_diff_autozero (deg) | pm_cm_autozero (deg) |
+| --- | --- | --- | --- | --- |
+| ss_cold_high_vdd | 94.3 | 91.7 | 72.1 | 82.0 |
+| ff_hot_low_vdd | 97.6 | 97.3 | 77.1 | 86.0 |
+| ss_rc_low | 95.3 | 97.2 | 72.1 | 83.5 |
+| ff_rc_high | 95.6 | 92.0 | 77.8 | 84.6 |
+
+Every one is met. The other benches were not rerun on that drawing.
+
 | corner | bench | figures | result |
 | --- | --- | --- | --- |
 | ss_cold_high_vdd | sw_gates | switch_ron 121 Ohm | met |

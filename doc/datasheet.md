@@ -60,7 +60,7 @@ Each period is 50 ns. The clock generator derives every phase from CK1 and CK2.
 | reference gates closed, residues settle | about 28 |
 
 The times are those that the `clk_phases` bench printed at tt in `signoff sim` runs of commit
-9cddfef and the `fine_decision` bench in the CI run of commit c63390f (schematic), counted from
+9cddfef and the `fine_decision` bench in the CI run of commit 74d95e5 (schematic), counted from
 the rise of STF and rounded to 0.1 ns. A fine decision of 0.1 LSB ends 0.16 to 0.54 ns before
 PH1 rises over the five corners in that run. STC follows PH2 by 1.15 to 2.54 ns over
 the corners, so the kick of the coarse capacitors on the taps has fallen
@@ -74,7 +74,7 @@ of a sample appears 75 ns after its sampling instant.
 
 ## Performance
 
-The figures below come from `.ci/run` on a clean clone of commit c63390f, which ran
+The figures below come from `.ci/run` on a clean clone of commit 74d95e5, which ran
 `signoff run` whole on `signoff/resamp.toml` and then `signoff/urbis.toml` at the five corners.
 The view column says what each bench simulated:
 
@@ -98,33 +98,45 @@ benches' logs.
 | staircase error (LSB) | at most 1 | 0 | 0 | 0 | 0 | 0 | schematic, amplifier extracted |
 | staircase falling steps | 0 | 0 | 0 | 0 | 0 | 0 | schematic, amplifier extracted |
 | far-code and over-range error (LSB) | at most 1 | 0 | 0 | 0 | 0 | 0 | schematic, amplifier extracted |
-| analog power (mW) | at most 7.5 | 4.598 |  |  |  |  | schematic, amplifier extracted |
-| continuous sine, largest code-centre error (LSB) | at most 1 | 0.4443 | 0.7867 | 0.4615 | 0.4875 | 0.4933 | schematic, amplifier extracted |
-| continuous sine, fitted sampling instant after PH1E (ns) | -1 to 1 | -0.2073 | -0.3186 | -0.3218 | -0.1864 | -0.2165 | schematic, amplifier extracted |
-| continuous sine, largest residue-resolved input error (LSB) | at most 0.25 | 0.039 | 0.2992 | 0.1171 | 0.0479 | 0.0474 | schematic, amplifier extracted |
+| analog power (mW) | at most 7.5 | 4.597 |  |  |  |  | schematic, amplifier extracted |
+| continuous sine, largest code-centre error (LSB) | at most 1 | 0.444 | 0.5438 | 0.4613 | 0.5075 | 0.5105 | schematic, amplifier extracted |
+| continuous sine, fitted sampling instant after PH1E (ns) | -1 to 1 | -0.2076 | -0.2283 | -0.322 | -0.1545 | -0.1847 | schematic, amplifier extracted |
+| continuous sine, largest residue-resolved input error (LSB) | at most 0.25 | 0.0471 | 0.1207 | 0.1491 | 0.041 | 0.0434 | schematic, amplifier extracted |
 | continuous sine, largest correction used (LSB) | at most 0.8 | 0 | 0 | 0 | 0 | 0 | schematic, amplifier extracted |
-| continuous sine, SNDR below an ideal quantizer (dB) | at most 0.5 | 0 | -0.296 | 0 | 0 | 0 | schematic, amplifier extracted |
-| DNL, 95th-percentile instance of 200 (LSB) | at most 0.6 | 0.2206 | 0.2173 | 0.2368 | 0.2296 | 0.2495 | model |
-| SNDR at 9.9 MHz, 5th-percentile instance (dB) | at least 35.5 | 36.92 | 36.94 | 36.9 | 36.92 | 36.86 | model |
-| DNL at 40 MS/s, stretch (LSB) | at most 0.6 | 0.2398 | 0.2305 | 0.28 | 0.2328 | 0.2696 | model |
-| INL, 95th-percentile instance, stretch (LSB) | at most 0.5 | 0.2224 | 0.2132 | 0.2366 | 0.2302 | 0.2471 | model |
+| continuous sine, SNDR below an ideal quantizer (dB) | at most 0.5 | 0 | 0.373 | 0 | 0.065 | 0.065 | schematic, amplifier extracted |
+| DNL, 95th-percentile instance of 200 (LSB) | at most 0.6 | 0.2206 | 0.2173 | 0.2366 | 0.2208 | 0.2495 | model |
+| SNDR at 9.9 MHz, 5th-percentile instance (dB) | at least 35.5 | 36.92 | 36.94 | 36.9 | 36.92 | 36.87 | model |
+| DNL at 40 MS/s, stretch (LSB) | at most 0.6 | 0.2394 | 0.2394 | 0.28 | 0.2328 | 0.2696 | model |
+| INL, 95th-percentile instance, stretch (LSB) | at most 0.5 | 0.2224 | 0.2132 | 0.2366 | 0.23 | 0.2471 | model |
 | model against transistors, largest code difference | at most 1 | 0 |  |  |  |  | model and schematic, amplifier extracted |
 | model against transistors, samples one code apart | at most 6 | 0 |  |  |  |  | model and schematic, amplifier extracted |
-| amplifier settling, rising step (%) | at most 1 | 0.07642 | 0.06539 | 0.4297 | 0.01133 | 0.12 | schematic, amplifier extracted |
-| amplifier settling, falling step (%) | at most 1 | 0.078 | 0.06461 | 0.4281 | 0.01431 | 0.1246 | schematic, amplifier extracted |
-| phase margin, differential, amplify (deg) | at least 55 | 99.26 | 99.83 | 99.52 | 99.38 | 99.06 | schematic, amplifier extracted |
-| phase margin, common mode, amplify (deg) | at least 55 | 87.16 | 85.94 | 87.07 | 87.99 | 88.91 | schematic, amplifier extracted |
-| phase margin, differential, auto-zero (deg) | at least 55 | 88.71 | 75.68 | 89.41 | 90.22 | 99.21 | schematic, amplifier extracted |
-| phase margin, common mode, auto-zero (deg) | at least 55 | 88.95 | 91.84 | 90.09 | 89.67 | 89.84 | schematic, amplifier extracted |
-| amplifier start-up (cycles) | at most 100 | 7 | 9 | 8 | 6 | 7 | schematic, amplifier extracted |
-| VCMH buffer phase margin (deg) | at least 55 | 90.83 | 91.48 | 91.57 | 90.36 | 90.48 | schematic, amplifier extracted |
+| amplifier settling, rising step (%) | at most 1 | 0.07821 | 0.06803 | 0.4517 | 0.005646 | 0.1161 | schematic, amplifier extracted |
+| amplifier settling, falling step (%) | at most 1 | 0.09019 | 0.07106 | 0.4546 | 0.02433 | 0.142 | schematic, amplifier extracted |
+| phase margin, differential, amplify, least of three modes (deg) | at least 55 | 94.9 | 94.41 | 95.25 | 95.49 | 96.74 | schematic, amplifier extracted |
+| phase margin, common mode, amplify, least of three modes (deg) | at least 55 | 93.77 | 92.65 | 94.3 | 94.2 | 95.41 | schematic, amplifier extracted |
+| phase margin, differential, auto-zero, least of three modes (deg) | at least 55 | 73.8 | 58.18 | 74.45 | 75.37 | 81.47 | schematic, amplifier extracted |
+| phase margin, common mode, auto-zero, least of three modes (deg) | at least 55 | 83.5 | 82.19 | 83.07 | 85.15 | 85.63 | schematic, amplifier extracted |
+| phase margin, differential, amplify, four amplifiers alike (deg) | at least 55 | 98.25 | 98.41 | 98.23 | 99.16 | 99.24 | schematic, amplifier extracted |
+| phase margin, differential, amplify, four amplifiers neighbours still (deg) | at least 55 | 95.92 | 95.67 | 96.13 | 96.63 | 97.46 | schematic, amplifier extracted |
+| phase margin, differential, amplify, four amplifiers alternating (deg) | at least 55 | 94.9 | 94.41 | 95.25 | 95.49 | 96.74 | schematic, amplifier extracted |
+| phase margin, common mode, amplify, four amplifiers alike (deg) | at least 55 | 93.77 | 92.65 | 94.3 | 94.45 | 95.68 | schematic, amplifier extracted |
+| phase margin, common mode, amplify, four amplifiers neighbours still (deg) | at least 55 | 94.15 | 93.51 | 95.18 | 94.2 | 95.41 | schematic, amplifier extracted |
+| phase margin, common mode, amplify, four amplifiers alternating (deg) | at least 55 | 94.68 | 94.08 | 95.73 | 94.69 | 95.89 | schematic, amplifier extracted |
+| phase margin, differential, auto-zero, four amplifiers alike (deg) | at least 55 | 87.14 | 76.33 | 88.1 | 87.41 | 93.33 | schematic, amplifier extracted |
+| phase margin, differential, auto-zero, four amplifiers neighbours still (deg) | at least 55 | 79.42 | 65.46 | 79.94 | 80.66 | 86.77 | schematic, amplifier extracted |
+| phase margin, differential, auto-zero, four amplifiers alternating (deg) | at least 55 | 73.8 | 58.18 | 74.45 | 75.37 | 81.47 | schematic, amplifier extracted |
+| phase margin, common mode, auto-zero, four amplifiers alike (deg) | at least 55 | 90.95 | 92.42 | 91.61 | 92.31 | 92.56 | schematic, amplifier extracted |
+| phase margin, common mode, auto-zero, four amplifiers neighbours still (deg) | at least 55 | 85.63 | 85.71 | 85.91 | 86.66 | 87.11 | schematic, amplifier extracted |
+| phase margin, common mode, auto-zero, four amplifiers alternating (deg) | at least 55 | 83.5 | 82.19 | 83.07 | 85.15 | 85.63 | schematic, amplifier extracted |
+| amplifier start-up (cycles) | at most 100 | 7 | 8 | 8 | 6 | 7 | schematic, amplifier extracted |
+| VCMH buffer phase margin (deg) | at least 55 | 90.83 | 91.47 | 91.57 | 90.37 | 90.49 | schematic, amplifier extracted |
 | fine comparator offset sigma, 40 samples (mV) | at most 5 | 2.911 | 2.931 | 3.082 | 2.954 | 3.064 | schematic |
 | fine comparator offset sigma, 100 samples (mV) | at most 5 |  |  |  |  | 2.681 | schematic |
 | fine decision margin before PH1, 0.1 LSB (ns) | at least 0 | 0.303 | 0.5431 | 0.3477 | 0.2607 | 0.1564 | schematic |
-| amplifier tracking, stored error beyond the delay (LSB) | at most 0.2 | 0.0222 | 0.1692 | 0.0402 | 0.0113 | 0.0136 | schematic, amplifier extracted |
-| amplifier tracking, delay less the coarse comparator's (ns) | -0.4 to 0.4 | -0.0462 | 0.1724 | -0.1216 | -0.0086 | -0.0342 | schematic, amplifier extracted |
-| amplifier residual offset sigma, 20 samples (mV) | at most 0.5 | 0.2053 | 0.1266 | 0.1623 | 0.2675 | 0.2483 | schematic, amplifier extracted |
-| amplifier settled common mode, mean and 3 sigma of 20 samples (mV) | -10 to 10 | -4.197 to 5.616 | -2.004 to 7.928 | -5.103 to 4.463 | -2.506 to 7.592 | -9.509 to 0.5123 | schematic, amplifier extracted |
+| amplifier tracking, stored error beyond the delay (LSB) | at most 0.2 | 0.0161 | 0.0788 | 0.0297 | 0.0099 | 0.0148 | schematic, amplifier extracted |
+| amplifier tracking, delay less the coarse comparator's (ns) | -0.4 to 0.4 | -0.0723 | -0.0786 | -0.163 | -0.022 | -0.0482 | schematic, amplifier extracted |
+| amplifier residual offset sigma, 20 samples (mV) | at most 0.5 | 0.202 | 0.1445 | 0.1633 | 0.2577 | 0.2362 | schematic, amplifier extracted |
+| amplifier settled common mode, mean and 3 sigma of 20 samples (mV) | -10 to 10 | -4.447 to 5.372 | -2.155 to 7.77 | -5.334 to 4.245 | -2.782 to 7.298 | -9.85 to 0.1803 | schematic, amplifier extracted |
 | coarse comparator offset sigma, 40 samples (mV) | at most 4 | 3.45 | 3.225 | 3.413 | 3.619 | 3.815 | schematic |
 | coarse threshold shift at the strobe (LSB) | at most 0.4 | 0.1533 | 0.1197 | 0.1038 | 0.2012 | 0.1658 | schematic |
 | coarse errors after a far sample | 0 | 0 | 0 | 0 | 0 | 0 | schematic |
@@ -146,22 +158,28 @@ benches' logs.
 
 Every row of the specification is met at every corner. The staircase and the far-code and
 over-range samples convert to their ideal codes at all five corners on the drawn amplifier,
-with every amplifier's common mode between +1.7 and +7.5 mV from VCMH at the first judged
-step. The amplifier's residual offset is 0.13 to 0.27 mV sigma on the extraction, referred to
+with every amplifier's common mode between +0.9 and +8.6 mV from VCMH at the first judged
+step. The amplifier's residual offset is 0.14 to 0.26 mV sigma on the extraction, referred to
 the input through the gain that the same run measures, and its settled common mode over
-mismatch stays within 10 mV of VCMH at 3 sigma at every corner. The DNL at 40 MS/s and the INL
+mismatch stays within 10 mV of VCMH at 3 sigma at every corner, at ff_hot by 0.15 mV, which is
+less than the figure's scatter between mismatch draws (README, Results). The DNL at 40 MS/s and the INL
 are stretch rows, which are printed and gate nothing.
 
 Input stepped by 1/16 LSB over one LSB centred on each of the seven coarse thresholds changes
 code once, within 1/16 LSB of the threshold, at every corner, with no falling step (`make
 thresholds`, outside CI, on commit 9cf6ad0, schematic with the amplifier extracted).
 
-A continuous 9.375 MHz sine at -0.5 dBFS converts with every code's centre within 0.79 LSB of
-the input at one fitted sampling instant, 0.19 to 0.32 ns before PH1E falls. One row of that
-bench is not met at ss_cold: the residue-resolved input lies 0.30 LSB from the input against
-0.25. The amplifiers store a moving input expanded by about 0.6 % there. The 32 codes are an
-ideal quantizer's at the other four corners, and at ss_cold their SNDR lies 0.30 dB above the
-ideal quantizer's on the same samples.
+A continuous 9.375 MHz sine at -0.5 dBFS converts with every code's centre within 0.55 LSB of
+the input at one fitted sampling instant, 0.15 to 0.32 ns before PH1E falls, and the input
+that the residue lines resolve lies within 0.15 LSB of the input at every corner. The 32 codes
+are an ideal quantizer's at tt and ss_hot, and their SNDR lies 0.07 to 0.37 dB below the ideal
+quantizer's on the same samples at the other corners, the most at ss_cold.
+
+The residue amplifiers' loop margins are measured by double injection with the four amplifiers
+driven alike, with neighbours still and alternately, since the fine comparators' units couple
+neighbouring residues. The least, 58.2 degrees, is the auto-zero differential loop at ss_cold
+in the alternating mode; the auto-zero switches' n-well sits at VCMH, so they have no body
+effect there.
 
 The model's codes agree with the transistors' on every step of the staircase at tt. Power is
 4.60 mW at tt with the drawn amplifier, against the limit of 7.5 mW. The encoder's setup slack
@@ -176,10 +194,10 @@ preamplifier, and `sampling_noise_mv` from kT/C of the measured sampling units.
 
 | parameter | tt | ss_cold | ss_hot | ff_cold | ff_hot |
 | --- | --- | --- | --- | --- | --- |
-| `gain` | 3.47 | 3.567 | 3.478 | 3.392 | 3.292 |
-| `settle_pct` | 0.078 | 0.06539 | 0.4297 | 0.01431 | 0.1246 |
-| `settle_40msps_pct` | 7.271 | 6.827 | 13.77 | 3.69 | 8.589 |
-| `resamp_offset_mv` | 0.1474 | 0.09152 | 0.1097 | 0.195 | 0.1706 |
+| `gain` | 3.48 | 3.576 | 3.486 | 3.403 | 3.303 |
+| `settle_pct` | 0.09019 | 0.07106 | 0.4546 | 0.02433 | 0.142 |
+| `settle_40msps_pct` | 7.504 | 7.014 | 14.08 | 3.866 | 8.862 |
+| `resamp_offset_mv` | 0.1434 | 0.1052 | 0.1074 | 0.1875 | 0.1608 |
 | `cap_sigma_pct` | 0.1319 | 0.1287 | 0.1287 | 0.1353 | 0.1353 |
 | `fine_offset_mv` | 2.775 | 2.786 | 2.983 | 2.758 | 2.894 |
 | `coarse_offset_mv` | 3.865 | 3.64 | 3.797 | 3.999 | 4.15 |
@@ -210,6 +228,6 @@ dotted line marks the end of the 20 ns settling window.
 ![residue amplifier layout](plots/resamp_layout.png)
 
 The layout picture is made by `layout/plot.py` (`make layout-plot`) from the GDS that
-`layout/resamp.tcl` writes, here the drawing of commit b0995d4, unchanged since, which the CI run of commit
-9223606 found DRC clean and LVS matched at 31,881 um2. The sampling, feedback and CMFB sense units
+`layout/resamp.tcl` writes, here the drawing of commit 74d95e5, which the CI run of that commit
+found DRC clean and LVS matched at 31,881 um2. The sampling, feedback and CMFB sense units
 sit in the array at the top and the CMFB refresh units in their own array at the bottom right.

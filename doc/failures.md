@@ -67,6 +67,9 @@ corner is named, and are not repeated in CI; the README gives the signed-off fig
 
 - **Coarse reset switches against the amplifiers' delay.** The coarse top plate lags a moving input by about its reset switch's resistance times the plate's capacitance, while the amplifiers' lag fell with the new switch, so the coarse sample came out 0.33 ns later than the residues' at ss_cold with 8/0.35 um reset switches (delay_diff_ns of 0.059, 0.333, 0.043, 0.055 and 0.047 at tt, ss_cold, ss_hot, ff_cold and ff_hot, `signoff sim` of resamp_track on commit daace4b). The low-Vt reset follows temperature less than the amplifiers' standard-Vt switch, so no width matches every corner. At 5 um the difference stays within 0.17 ns. The local PH1E inverter was scaled with the switch (2.1/1.05 um instead of 0.84/0.42 um), because with 8 um switches on the old inverter PH1EB reached half the supply only 22 ps before PH1 at tt and 9 ps after it at ss_cold, and the plates would then follow the bottom plates' release. With the scaled inverter it passes half the supply 87 to 114 ps after PH1E and 187 to 213 ps before PH1 (nominal runs of the coarse offset bench's clocks). The wider reset switches add their own charge mismatch to the comparator: the offset sigma read 3.49, 3.27, 3.45, 3.69 and 3.85 mV at 8 um (`signoff sim` runs of cmp_coarse_offset on a scratch copy of the netlist, 40 samples) and reads 3.45, 3.23, 3.41, 3.62 and 3.82 mV at 5 um, against 3.38, 3.18, 3.38, 3.56 and 3.79 mV at 2 um (CI run of commit 7542aa7), and the threshold shift at the strobe reads 0.153, 0.120, 0.104, 0.201 and 0.166 LSB with every far-jump and half-LSB decision right (`signoff sim` of cmp_coarse_offset and cmp_coarse on commit f23a8a6).
 
+- **Auto-zero loop margin with the four amplifiers moving alternately.** The loop bench drove the four amplifiers alike and broke each loop by shorting the input pair's drains, the mildest of the ring's modes and a method that reads about 2.5 degrees high. Driven in the ring's three modes, with the loop gain read by double injection at the input pair's gates, the auto-zero differential loop read 73.3, 62.2 and 53.6 deg at ss_cold alike, with neighbours still and alternately, against 55, and 71.0 to 80.5 deg alternately at the other corners (`signoff sim` of resamp_loop on commit 9f76354, extracted). When neighbours move opposite, the top plates of the comparators between them stand still, so the outputs lose the phase lead that the plates' reset switches give when all four move together, and the pole of the summing node through the auto-zero switch lies near the 109 MHz crossover. The standard-Vt 4/0.15 um switch, its n-well at VDD, measures 10.0 kOhm at VCMH at ss_cold against 2.0 kOhm at tt. Scratch runs of the bench on the extraction with the switch alone edited, ss_cold, alternating: a 1 Ohm resistor in its place 92.5 deg, the ceiling; a standard 8/0.15 um switch with its well at VDD 56.4 deg, since the crossover rises with it; the well at VCMH, where both terminals sit in auto-zero, at 3, 3.5, 4, 5 and 6 um 56.2, 57.2, 58.2, 60.2 and 62.0 deg. With its well at VCMH the switch conducts better at every corner (4.6, 1.65 and 1.09 kOhm at ss_cold, tt and ff_hot for 4 um), so it also puts more channel charge on the summing nodes, and the settled common mode at ff_hot, the row nearest its bound, moves down: nominal runs of the offset bench at ff_hot on one extraction with the switch edited read -4.05 mV with the 4 um switch and its well at VDD, -4.39, -4.04 and -3.68 mV with its well at VCMH at 4, 3.5 and 3 um.
+  Each change of the drawing renumbers the extracted devices, so the same seeds give each drawing a fresh mismatch draw, and the settled common mode's 3-sigma figure of 20 samples at ff_hot scattered from -9.64 to -12.10 mV over the five drawings below (`signoff sim`, extracted). The 4 um switch with its well at VCMH (commit 74d95e5) is kept: 58.2 deg at ss_cold, a settled common mode of -9.85 mV at ff_hot (-9.77 mV over 60 samples), a tracking remainder at ss_cold of 0.079 LSB (0.169 with the well at VDD) and a residue-resolved sine input of 0.12 LSB there (0.30). Its VCMH trunk, which now reaches the auto-zero row at the top, runs beside OUTN's and couples 16.0 fF to OUTN against 1.1 fF to OUTP; in a nominal scratch run with that coupling set to 1.05 fF the offset at ff_hot read 0.69 mV instead of 0.34 mV, so it offsets another asymmetry of the drawing rather than adding one. Drawings tried and not kept: VCMH moved to the last trunk, beside VINN (3.3 fF to OUTN), read -10.40 mV at ff_hot; a 3.5 um switch on that trunk order read -12.10 mV at ff_hot and +10.00 mV at ss_cold, and on the former order -10.73 mV at ff_hot; a 3.2 um switch on the new order read -9.64 mV at ff_hot and 56.5 deg, but its continuous sine at ss_cold lost 0.64 dB of SNDR against 0.5 (0.37 dB with the 4 um switch). The common mode at ff_hot therefore stands within the scatter of its own figure from its bound on every drawing. Against an ideal switch of the same resistance, a nominal scratch run puts 1.7 mV of the -4.4 mV at ff_hot on the switch's charge; the rest is the CMFB's own error there. signoff/pending keeps this as an open item.
+
 ## Comparators
 - **Fine offset 4.9 mV.** The latch NMOS added 0.4 mV per mV of its own mismatch. Latch NMOS of 4/0.5 um and a narrower tail gave 3.7 mV.
 - **Undecided SR latch.** The common-mode dip on the latch nodes set both SR inputs. Inverters with a low switching point now drive the latch.
@@ -124,7 +127,7 @@ corner is named, and are not repeated in CI; the README gives the signed-off fig
 - **Converter start far from settled.** Setting only the CMFB control node by `.ic` left the output common mode 235 mV low, because the amplifier's common-mode gain turns a millivolt on CTRL into tens of millivolts at the output. The converter benches now also start the outputs and inputs at VCMH, with the clocks in the amplify phase.
 - **CI over its time budget.** The first CI run with every block in place took 44 minutes of wall time and 285 CPU minutes. The amplifier step bench ran with a 20 ps step limit and took about 7 minutes a run, twice over, and the coarse bench about 8.7 minutes a corner. A 0.1 ns limit in the step bench changed its figures by less than 2% (0.00787 against 0.00776% at tt) in 90 s, and a 0.2 ns limit in the coarse bench moved the threshold shift from 0.263 to 0.261 LSB at tt in 320 s. The converter benches dropped a warm-up conversion and one of the two threshold pairs per coarse threshold, and the two configurations now run at once.
 - **Slow whole-converter runs.** A 200 ps step limit gave about 20 minutes for the staircase with ideal stand-ins. The KLU solver and a 1 ns limit cut the device-load time by a third.
-- **Continuous input expanded about mid-scale.** The first continuous-sine runs (`adc_sine`, 9.375 MHz at -0.5 dBFS, 32 samples, drawn amplifier extracted, `signoff sim` of commit b52ae9e) read the input resolved by the residue lines 0.28, 0.51, 0.60, 0.14 and 0.22 LSB from the input at tt, ss_cold, ss_hot, ff_cold and ff_hot, every error pointing away from mid-scale, and at ss_cold and ss_hot some codes' centres lay 1.15 and 1.16 LSB from the input. The held staircase cannot show it, because the circuit has most of a phase to settle after each step. An AC run of four amplifiers in auto-zero (schematic, scratch deck) gives the cause. At 9.375 MHz the differential summing node moves by -0.0109 + 0.0116j volts per volt of input at ss_hot (-0.0044 + 0.0063j at tt), because the tracking current of the four sampling units flows through the 0.6 um auto-zero switch into outputs loaded by the fine comparators' units. Referred through the summing node's charge, the real part expands the sample by about 1.8 % at ss_hot, which is the 0.6 LSB at the sine's peaks. At 2 and 4 um the same runs give -0.0034 and -0.0017 for the real part at ss_hot. The coarse comparators sample about 0.4 ns earlier than the residue path (their top plates are reset through a 2/0.35 um switch), so at the zero crossings the residue-resolved input lay 0.81 to 1.10 LSB outside its coarse segment at tt and the ss corners. With the standard-Vt 4/0.15 um auto-zero switches, the 32/0.3 um input pair and the 5/0.35 um coarse reset switches (the attempts are under Amplifier tracking bench and Residue amplifier and bias), the CI run of commit 9223606 read the residue-resolved input 0.08 to 0.11 LSB from the input except 0.27 LSB at ss_cold, no correction used at any corner, and every code's centre within 0.77 LSB of the input. ss_cold and its SNDR loss of 1.05 dB stay open (signoff/pending).
+- **Continuous input expanded about mid-scale.** The first continuous-sine runs (`adc_sine`, 9.375 MHz at -0.5 dBFS, 32 samples, drawn amplifier extracted, `signoff sim` of commit b52ae9e) read the input resolved by the residue lines 0.28, 0.51, 0.60, 0.14 and 0.22 LSB from the input at tt, ss_cold, ss_hot, ff_cold and ff_hot, every error pointing away from mid-scale, and at ss_cold and ss_hot some codes' centres lay 1.15 and 1.16 LSB from the input. The held staircase cannot show it, because the circuit has most of a phase to settle after each step. An AC run of four amplifiers in auto-zero (schematic, scratch deck) gives the cause. At 9.375 MHz the differential summing node moves by -0.0109 + 0.0116j volts per volt of input at ss_hot (-0.0044 + 0.0063j at tt), because the tracking current of the four sampling units flows through the 0.6 um auto-zero switch into outputs loaded by the fine comparators' units. Referred through the summing node's charge, the real part expands the sample by about 1.8 % at ss_hot, which is the 0.6 LSB at the sine's peaks. At 2 and 4 um the same runs give -0.0034 and -0.0017 for the real part at ss_hot. The coarse comparators sample about 0.4 ns earlier than the residue path (their top plates are reset through a 2/0.35 um switch), so at the zero crossings the residue-resolved input lay 0.81 to 1.10 LSB outside its coarse segment at tt and the ss corners. With the standard-Vt 4/0.15 um auto-zero switches, the 32/0.3 um input pair and the 5/0.35 um coarse reset switches (the attempts are under Amplifier tracking bench and Residue amplifier and bias), the CI run of commit 9223606 read the residue-resolved input 0.08 to 0.11 LSB from the input except 0.27 LSB at ss_cold, no correction used at any corner, and every code's centre within 0.77 LSB of the input. ss_cold and its SNDR loss of 1.05 dB stayed open, the SNDR loss until the fine comparators' preamplifiers and the residue-resolved input until the auto-zero switches' well moved to VCMH (both entries below and above).
 
 ## Bench scripting
 - **ngspice control traps.** A `>` inside `let` is taken as a redirect, `$c.bp` is read as a variable name, vectors defined in a transient plot vanish after `destroy all`, and `min()` and `max()` take one argument. The benches use `gt` and `lt`, `{$c}`, vectors defined before the first analysis, and loops over `vecmax`.

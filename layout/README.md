@@ -17,11 +17,13 @@ per net runs down the left side. The refresh capacitors have an array of their o
 bottom right, beside the refresh switches and more than 200 um below the main array, and the four
 refresh nets have their own trunks between those switches and that array. Each row has its
 own guard ring, a substrate tap ring around the NMOS rows and an n-well with an n-tap ring
-around the PMOS rows, whose bottom side carries the row's supply rail.
+around the PMOS rows, whose bottom side carries the row's supply rail. The auto-zero switches'
+n-well is tied to VCMH instead of VDD (a third entry in the row list of `resamp.tcl`): both
+their terminals sit at VCMH in auto-zero, so they have no body effect.
 
 | row, top down | units | well |
 | --- | --- | --- |
-| auto-zero switches | MAZP, MAZN | n-well |
+| auto-zero switches | MAZP, MAZN | n-well on VCMH |
 | input pair | dummy, M1 M2 M2 M1 M1 M2 M2 M1, dummy (units of W = 8 um) | substrate |
 | cascodes | dummy, M3 M4, dummy | substrate |
 | loads | dummy, M8 M9 M9 M8 M8 M9 M9 M8, dummy (units of W = 10 um) | n-well |
@@ -126,32 +128,34 @@ amplifier, the converter benches and the model included, simulates this extracti
 
 ## Results
 
-`signoff run signoff/resamp.toml` on commit b0995d4 ran DRC, LVS, the extraction, every
-amplifier row at the five corners and the planted fault, and ended `SIGNOFF PASS`. That
-drawing has the standard-Vt 4/0.15 um auto-zero switches and the 32 um input pair. The
-capacitances further down come from its extraction.
+`.ci/run` on a clean clone of commit 74d95e5 ran `signoff run signoff/resamp.toml`: DRC, LVS,
+the extraction, the loop rows at the five corners and the planted fault, and it ended
+`SIGNOFF PASS`. That drawing has the standard-Vt 4/0.15 um auto-zero switches in an n-well on
+VCMH and the 32 um input pair. The capacitances further down come from its extraction.
 
 | check | result |
 | --- | --- |
 | DRC, KLayout deck on one thread and Magic's full rules | no errors |
 | LVS | match, 49 devices and 14 ports |
 | area | 99.9 um by 319.2 um, 31,881 um2 |
-| extracted wiring capacitance | 768 fF in all, 153 fF of it between VDD and VSS |
+| extracted wiring capacitance | 781 fF in all, 138 fF of it between VDD and VSS |
 
 The nets that set the amplifier's behaviour carry the following extracted capacitance, each
 total counting every coupling once.
 
 | net | total (fF) | to VSS (fF) |
 | --- | --- | --- |
-| XP, XN | 45.9, 45.0 | 17.7, 18.4 |
-| DP, DN | 20.9, 20.9 | 5.1, 4.3 |
-| OUTP, OUTN | 79.2, 73.0 | 22.2, 21.8 |
-| CTRL | 104.4 | 47.3 |
+| XP, XN | 45.9, 45.2 | 17.9, 18.4 |
+| DP, DN | 21.0, 21.1 | 5.1, 4.2 |
+| OUTP, OUTN | 79.3, 81.0 | 22.2, 17.3 |
+| CTRL | 101.6 | 48.1 |
 | CRTP, CRTN | 29.1, 29.6 | 15.6, 14.8 |
 | CRBP, CRBN | 28.2, 28.7 | 11.7, 12.1 |
 
-XP and XN couple by 6.3 fF. The schematic carries 2 fF on each inner net. CTRL couples to the
-clocks by 0.54 fF (PH1), 0.35 fF (PH1E), 0.33 fF (PH1B) and 0.61 fF (PH1EB).
+XP and XN couple by 6.3 fF. The schematic carries 2 fF on each inner net. VCMH's trunk, which
+reaches the auto-zero row at the top, runs beside OUTN's and couples 16.0 fF to OUTN against
+1.1 fF to OUTP. doc/failures.md gives what moving it did. CTRL couples to the clocks by
+0.54 fF (PH1), 0.35 fF (PH1E), 0.33 fF (PH1B) and 0.61 fF (PH1EB).
 
 The refresh nets couple to the signal nets as follows. The remaining couplings sit inside the
 refresh switches themselves, between the two terminals of MR1 (output side) and of MR2 and
@@ -167,29 +171,19 @@ MR3 (CTRL side).
 Between the two sides, CRTP couples to CRTN by 1.57 fF, CRBP to CRTN by 1.63 fF and CRBN to
 CRTP by 0.86 fF.
 
-The amplifier rows on the extraction, from the same run:
+The loop rows of that run take the least margin over three modes of the four amplifiers
+(alike, neighbours still, alternating), read by double injection (`benches/resamp_loop.py`):
 
 | row | limit | tt | ss_cold | ss_hot | ff_cold | ff_hot |
 | --- | --- | --- | --- | --- | --- | --- |
-| settle_rise (%) | at most 1 | 0.034 | 0.034 | 0.271 | 0.0030 | 0.050 |
-| settle_fall (%) | at most 1 | 0.035 | 0.033 | 0.270 | 0.0058 | 0.054 |
-| pm_diff (deg) | at least 55 | 97.3 | 98.2 | 98.3 | 96.6 | 97.1 |
-| pm_cm (deg) | at least 55 | 88.0 | 87.3 | 88.4 | 88.4 | 89.3 |
-| pm_diff_autozero (deg) | at least 55 | 92.0 | 78.2 | 92.3 | 93.2 | 101.6 |
-| pm_cm_autozero (deg) | at least 55 | 88.9 | 91.7 | 90.0 | 89.6 | 89.8 |
-| startup (cycles) | at most 100 | 7 | 9 | 8 | 6 | 7 |
+| pm_diff (deg) | at least 55 | 94.9 | 94.4 | 95.2 | 95.5 | 96.7 |
+| pm_cm (deg) | at least 55 | 93.8 | 92.6 | 94.3 | 94.2 | 95.4 |
+| pm_diff_autozero (deg) | at least 55 | 73.8 | 58.2 | 74.4 | 75.4 | 81.5 |
+| pm_cm_autozero (deg) | at least 55 | 83.5 | 82.2 | 83.1 | 85.2 | 85.6 |
 
-`signoff sim signoff/urbis.toml resamp_offset` on the same commit gave the drawn amplifier's
-offset and settled common mode:
-
-| row | limit | tt | ss_cold | ss_hot | ff_cold | ff_hot |
-| --- | --- | --- | --- | --- | --- | --- |
-| resamp_offset (mV) | at most 0.5 | 0.202 | 0.125 | 0.160 | 0.262 | 0.245 |
-| resamp_cm, 3 sigma (mV) | -10 to 10 | -4.19 to 5.62 | -2.01 to 7.93 | -5.10 to 4.47 | -2.49 to 7.58 | -9.50 to 0.53 |
-
-The converter benches have not been run on this drawing. With the 0.6/0.35 um auto-zero
-switches of commit 7542aa7, the converter's common mode sat -2.7 to +2.0 mV from VCMH at the
-first judged step over the five corners (CI run of that commit).
+`signoff/urbis.toml` in the same CI run judged the step, start-up, offset and common-mode rows
+on the same extraction, and the converter benches on it; the README's results table gives
+them.
 
 ## Planted fault
 
