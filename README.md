@@ -136,9 +136,9 @@ of the input (0.12 LSB at ss_cold). Its 32 codes are those of an ideal quantizer
 samples at tt and ss_hot, and their SNDR lies 0.07 dB below the ideal quantizer's at ff_cold
 and ff_hot and 0.37 dB below at ss_cold (limit 0.5 dB).
 
-The residue amplifiers' loops are measured with the four amplifiers driven alike, with
-neighbours still and alternately, because the fine comparators' interpolation units couple
-each residue to its neighbours. The alternating mode gives the least margin, and the auto-zero
+The residue amplifiers' loops are measured by double injection (`benches/resamp_loop.py`) with
+the four amplifiers driven alike, with neighbours still and alternately, because the fine
+comparators' interpolation units couple each residue to its neighbours. The alternating mode gives the least margin, and the auto-zero
 differential loop at ss_cold is the tightest case: 58.2 degrees, against 55. The auto-zero
 switches are standard-Vt 4/0.15 um devices whose n-well sits at VCMH, where both their
 terminals are in auto-zero, so they have no body effect: 4.6 kOhm at ss_cold instead of the
@@ -584,12 +584,12 @@ times, summed over their settling and conversion runs and the corners:
 The calibrated period itself read 4.026 s in this run against 3.135 s in the CI run of commit
 c63390f on the same machine, 28 % more, while the converter benches' CPU seconds rose by 3 to
 23 % with no change to their decks, so the machine ran slower this time, and the count of 2148
-periods against 2434 reflects the scatter of the period more than a saving. The loop bench reads each loop by double injection in three modes of the four
-amplifiers, 24 AC runs a corner instead of 8; it printed no CPU time in the CI run of commit
-c63390f, and a `signoff sim` run took 12 s at ss_cold as a deck and takes 20 s now. The rest is
-spread over the block benches, the model's block runs and the planted faults, which were not
-timed one by one. The coarse-threshold sweeps are not part of CI (Coarse-threshold sweeps,
-above).
+periods against 2434 reflects the scatter of the period more than a saving. The loop bench
+reads each loop by double injection in three modes of the four amplifiers, 24 AC runs a corner
+instead of 8; it printed no CPU time in the CI run of commit c63390f, and a `signoff sim` run
+took 12 s at ss_cold as a deck and takes 20 s now. The rest is spread over the block benches,
+the model's block runs and the planted faults, which were not timed one by one. The
+coarse-threshold sweeps are not part of CI (Coarse-threshold sweeps, above).
 
 On eight cores of the slower machine the CPU alone needs about 40 minutes, so the 30 minutes
 cannot be held there without cutting a gate, a corner or a sample. The levers tried are these.
