@@ -30,7 +30,7 @@ import numpy as np
 sys.path.insert(0, str(Path(__file__).resolve().parent.parent))
 
 from urbis.conversion import MeasureError  # noqa: E402
-from urbis.converter import PROJECT, bench_main, run_ngspice, signoff_setting  # noqa: E402
+from urbis.converter import PROJECT, bench_main, read_table, run_ngspice, signoff_setting  # noqa: E402
 from urbis.loopgain import double_injection, phase_margin, split_gates  # noqa: E402
 
 AMPLIFIERS = 4
@@ -185,22 +185,17 @@ xload r0p r0n r1p r1n r2p r2n r3p r3n rstb vcmh vdd 0 residue_load
 
 
 def read_run(path):
-    """Frequency and the complex vectors vf, vr, ir of one run's file."""
-    path = Path(path)
-    if not path.is_file():
-        raise MeasureError(f"{path} was not written")
-    with path.open() as handle:
-        names = handle.readline().split()
+    """Frequency and the complex vectors vf, vr, ir of one run's file.
+
+    wrdata writes a complex vector as two columns under one name, real part first.
+    """
+    names, data = read_table(path)
     expected = ["frequency", "vf", "vf", "vr", "vr", "ir", "ir"]
-    if names != expected:
-        raise MeasureError(f"{path} has columns {names}, not {expected}")
-    data = np.loadtxt(path, skiprows=1, ndmin=2)
-    if data.shape[0] < 10 or data.shape[1] != len(expected):
-        raise MeasureError(f"{path} is empty or garbled")
-    frequency = data[:, 0]
+    if names != expected or data.shape[0] < 10:
+        raise MeasureError(f"{path} has columns {names} and {data.shape[0]} rows, not {expected}")
     vectors = {key: data[:, 1 + 2 * index] + 1j * data[:, 2 + 2 * index]
                for index, key in enumerate(("vf", "vr", "ir"))}
-    return frequency, vectors
+    return data[:, 0], vectors
 
 
 def main():

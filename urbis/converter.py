@@ -183,8 +183,8 @@ def run_ngspice(deck_text, folder, name="run"):
     return log
 
 
-def read_waves(path):
-    """Columns of a wrdata file with vector names, by name."""
+def read_table(path):
+    """Header names and data rows of a wrdata file written with wr_vecnames."""
     path = Path(path)
     if not path.is_file():
         raise MeasureError(f"{path} was not written")
@@ -196,6 +196,12 @@ def read_waves(path):
         raise MeasureError(f"{path} is garbled: {error}") from error
     if data.shape[0] < 2 or data.shape[1] != len(names):
         raise MeasureError(f"{path} is empty or garbled")
+    return names, data
+
+
+def read_waves(path):
+    """Columns of a wrdata file with vector names, by name."""
+    names, data = read_table(path)
     return {name.lower(): data[:, column] for column, name in enumerate(names)}
 
 
