@@ -49,8 +49,9 @@ SPLITS = {
     ("pfet", "ctrl", None): "ctrlg",
 }
 
-# 20 points a decade put the crossover between points 12 % apart in frequency; against 40
-# points the margins moved by less than 0.05 deg.
+# 20 points a decade put the crossover between points 12 % apart in frequency. Against 40
+# points a decade at ss_cold the margins moved by at most 0.34 deg (the amplify-phase
+# common-mode loop, alike) and the least auto-zero margin by 0.005 deg.
 SWEEP = "ac dec 20 100k 20g"
 
 
