@@ -243,7 +243,7 @@ code and every code change with its position. The row `threshold_monotonic` allo
 step.
 
 `signoff/threshold/threshold.toml` runs the bench at the five corners and at each of the seven
-thresholds. The 35 runs took 8775 s of CPU and 25 minutes of wall time on 6 cores, about 250 s
+thresholds. The 35 runs took 10435 s of CPU and 31 minutes of wall time on 6 cores, about 300 s
 each, which CI cannot pay for, so they run as a make target outside CI. `JOBS` sets the cores
 (8 by default), and `tools/threshold_table.py` prints the table below from the run folder:
 
@@ -253,8 +253,10 @@ python3 tools/threshold_table.py build/signoff/threshold
 ```
 
 Each cell gives the code changes of one sweep in LSB from the threshold, and a falling one is
-marked. The figures come from `make thresholds JOBS=6` on commit 9cf6ad0 (schematic, amplifier
-extracted). Every sweep changed
+marked. The figures come from `make thresholds JOBS=6` started on commit 1ac6cfe, the drawing of
+commit 74d95e5 with the auto-zero switches' n-well at VCMH (schematic, amplifier extracted); a
+change to how the benches read their wave files, commit 001f359, landed while it ran. They are
+the same to the last digit as on commit 9cf6ad0, before that switch change. Every sweep changed
 code once, between the two samples on either side of the threshold, so each transition lies
 within 1/16 LSB of its threshold at every corner, and no code fell:
 

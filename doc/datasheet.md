@@ -167,7 +167,7 @@ are stretch rows, which are printed and gate nothing.
 
 Input stepped by 1/16 LSB over one LSB centred on each of the seven coarse thresholds changes
 code once, within 1/16 LSB of the threshold, at every corner, with no falling step (`make
-thresholds`, outside CI, on commit 9cf6ad0, schematic with the amplifier extracted).
+thresholds`, outside CI, started on commit 1ac6cfe, schematic with the amplifier extracted).
 
 A continuous 9.375 MHz sine at -0.5 dBFS converts with every code's centre within 0.55 LSB of
 the input at one fitted sampling instant, 0.15 to 0.32 ns before PH1E falls, and the input
