@@ -40,7 +40,9 @@ MIT, 1995, sections 3.4, 4.4, 4.5 and 6.2.
 
 The figures below come from `.ci/run` on a clean clone of commit 74d95e5, which ran
 `signoff run` whole on `signoff/resamp.toml` and `signoff/urbis.toml` at the five corners.
-Both ended `SIGNOFF PASS`, with no row missed. The view column says what a bench simulated:
+Both ended `SIGNOFF PASS`, with no row missed. The CI run of commit 63a8b6f, whose changes since
+touch documents, comments and the way the benches read their wave files, gave every figure the
+same and ended `SIGNOFF PASS` for both. The view column says what a bench simulated:
 
 | view | meaning |
 | --- | --- |
@@ -583,7 +585,10 @@ times, summed over their settling and conversion runs and the corners:
 | `resamp_track` (three runs a corner) | 5 | 527 | 131 | 163 |
 | `resamp_loop` (24 AC runs a corner) | 5 | 126 | 31 | |
 
-The calibrated period itself read 4.026 s in this run against 3.135 s in the CI run of commit
+The CI run of commit 63a8b6f, with the same figures, took 1677 s (28.0 minutes) of wall time
+and 11065 s of CPU, 365 and 2409 calibrated periods of 4.594 s, on the same machine.
+
+The calibrated period itself read 4.026 s in the run of commit 74d95e5 against 3.135 s in the CI run of commit
 c63390f on the same machine, 28 % more, while the converter benches' CPU seconds rose by 3 to
 23 % with no change to their decks, so the machine ran slower this time, and the count of 2148
 periods against 2434 reflects the scatter of the period more than a saving. The loop bench
