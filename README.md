@@ -144,7 +144,8 @@ comparators' interpolation units couple each residue to its neighbours. The alte
 differential loop at ss_cold is the tightest case: 58.2 degrees, against 55. The auto-zero
 switches are standard-Vt 4/0.15 um devices whose n-well sits at VCMH, where both their
 terminals are in auto-zero, so they have no body effect: 4.6 kOhm at ss_cold instead of the
-10 kOhm of a well at VDD, which also lets the summing node hold while the input tracks.
+10 kOhm of a well at VDD (operating points of the device alone at VCMH), which also lets the
+summing node hold while the input tracks.
 
 Each fine comparator has a static preamplifier between its interpolation top plates and its
 StrongARM, so the strobe draws no input-dependent charge from the residue lines and a fine
