@@ -42,7 +42,7 @@ The figures below come from `.ci/run` on a clean clone of commit 74d95e5, which 
 `signoff run` whole on `signoff/resamp.toml` and `signoff/urbis.toml` at the five corners.
 Both ended `SIGNOFF PASS`, with no row missed. The CI run of commit 63a8b6f, whose changes since
 touch documents, comments and the way the benches read their wave files, gave every figure the
-same and ended `SIGNOFF PASS` for both. The view column says what a bench simulated:
+same and ended `SIGNOFF PASS` for both. So did the CI run of commit aecee5b. The view column says what a bench simulated:
 
 | view | meaning |
 | --- | --- |
@@ -587,7 +587,9 @@ times, summed over their settling and conversion runs and the corners:
 | `resamp_loop` (24 AC runs a corner) | 5 | 126 | 31 | |
 
 The CI run of commit 63a8b6f, with the same figures, took 1677 s (28.0 minutes) of wall time
-and 11065 s of CPU, 365 and 2409 calibrated periods of 4.594 s, on the same machine.
+and 11065 s of CPU, 365 and 2409 calibrated periods of 4.594 s, on the same machine, and that of
+commit aecee5b, again with the same figures and `SIGNOFF PASS` for both configurations, took
+1529 s (25.5 minutes) and 9874 s, 272 and 1759 calibrated periods of 5.614 s.
 
 The calibrated period itself read 4.026 s in the run of commit 74d95e5 against 3.135 s in the CI run of commit
 c63390f on the same machine, 28 % more, while the converter benches' CPU seconds rose by 3 to
